@@ -330,10 +330,11 @@ def build(sizes):
     row_points["d"].append(d_stub)
 
     # bottom plates reach Metal5 through a tab from each plate
-    for net, x in (("botp", 2.3), ("botn", 18.3)):
+    for net, x, x_plate in (("botp", 2.3, plate_left), ("botn", 18.3, plate_right)):
         draw.stack(x, row_y[net], 2, 5)
         draw.square("Metal4", x, row_y[net], PAD)
-        draw.box("Metal5", x - 0.25, row_y[net] - 0.25, x + 0.25, plate_low + 0.2)
+        draw.box("Metal5", x - 0.25, row_y[net] - 0.25, x + 0.25, plate_low + 0.5)
+        draw.box("Metal5", min(x - 0.25, x_plate), plate_low, max(x + 0.25, x_plate + plate), plate_low + 0.5)
         row_points[net].append(x)
 
     # M2 tracks over every via of each net

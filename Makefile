@@ -1,0 +1,40 @@
+# Tamdac build
+
+PYTHON := .venv/bin/python
+CELLS := dac_unit
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all install gds test signoff check clean
+.DELETE_ON_ERROR:
+
+all: install gds
+
+# Python environment
+install: .venv/.installed
+
+.venv/.installed: pyproject.toml
+	python3 -m venv .venv
+	$(PYTHON) -m pip install -e '.[test]'
+	touch $@
+
+# Layouts
+gds: $(GDS)
+
+$(GDS): build/gds/%.gds: cells/%.py
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
+
+# Tests and sign-off
+test: install
+	$(PYTHON) -m pytest -q tests
+
+signoff: gds
+	signoff run signoff/dac32.toml
+
+check:
+	$(MAKE) test
+	$(MAKE) signoff
+
+clean:
+	rm -rf build spec tamdac.egg-info

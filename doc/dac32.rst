@@ -1,0 +1,129 @@
+dac32 feedback DAC
+==================
+
+``dac32`` is the 32-element differential feedback DAC of a second-order, 33-level switched-capacitor delta-sigma modulator. Every element contains one unit capacitor on the positive side and one on the negative side. The bottom plate of each unit is switched by transmission gates, and the top plates of each side are joined on one bus (``topp``, ``topn``) that goes to the summing node of the first integrator. The top-plate switches and the integrator belong to the modulator and are not part of this block.
+
+In phase 1 every bottom plate is connected to its phase-1 terminal (``inp`` or ``inn``). In phase 2 the positive bottom plate of element ``k`` is connected to ``vrefp`` when ``d[k]`` is high and to ``vrefn`` when it is low, and the negative bottom plate always takes the opposite reference. When the array serves only as the feedback DAC, ``inp`` and ``inn`` are tied to the common mode (1.65 V). When it also samples the modulator input, they carry the input, and the block is otherwise the same.
+
+With the integrator's feedback capacitance equal to the total DAC capacitance of one side, code 32 gives +2 V and code 0 gives -2 V differential output, so one LSB is 125 mV.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Description
+   * - ``d[0:31]``
+     - input
+     - Element selection lines from the encoder, 3.3 V CMOS, held for a clock period
+   * - ``phi1``, ``phi2``
+     - input
+     - Non-overlapping clock phases, 3.3 V CMOS
+   * - ``inp``, ``inn``
+     - input
+     - Phase-1 terminals of the positive and negative bottom plates
+   * - ``vrefp``, ``vrefn``
+     - input
+     - References, 2.65 V and 0.65 V
+   * - ``topp``, ``topn``
+     - inout
+     - Top-plate buses to the integrator's summing nodes
+   * - ``vdrv``
+     - supply
+     - Driver supply, also the n-well bias of every PMOS
+   * - ``vss``
+     - ground
+     - Substrate, guard ring and driver ground
+
+The references are clean supplies from outside the block. Ripple on ``vdrv`` can reach the output only through the gate drive (overlap capacitance, charge injection and incomplete settling).
+
+Unit cell
+---------
+
+The unit cell ``dac_unit`` holds both capacitors of one element. Each is a ``cap_cmim`` unit of 8.9 um by 8.9 um. Each bottom plate has three transmission gates, one to its phase-1 terminal and one to each reference. Every gate is drawn at the PDK's minimum size, ``sg13_hv_nmos`` at 0.3 um by 0.45 um and ``sg13_hv_pmos`` at 0.3 um by 0.4 um (width by length).
+
+A local driver on ``vdrv`` decodes ``phi1``, ``phi2`` and ``d`` into the six gate signals of the cell:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Signal
+     - Logic
+     - Gates it closes
+   * - ``p1``, ``p1b``
+     - ``phi1`` and its complement
+     - ``botp`` to ``inp``, ``botn`` to ``inn``
+   * - ``a``, ``ab``
+     - ``phi2`` and ``d``, and its complement
+     - ``botp`` to ``vrefp``, ``botn`` to ``vrefn``
+   * - ``b``, ``bb``
+     - ``phi2`` and not ``d``, and its complement
+     - ``botp`` to ``vrefn``, ``botn`` to ``vrefp``
+
+The schematic is ``cells/dac_unit.spice``, and ``cells/dac_unit.py`` generates the layout.
+
+Unit-cell layout
+----------------
+
+The cell is 21.4 um wide and 18.895 um tall (404.4 um2). The two capacitors sit side by side in the upper part, the positive one on the left. Their bottom plates are Metal5 and their top plates are the PCell's TopMetal1 plates, where ``topp`` and ``topn`` are labelled. The plates are wider than 10 um, so Metal5 keeps 0.6 um of space (rule Mn.f of the layout rules) between the two plates and 0.3 um to each side edge.
+
+The 30 transistors form one strip below the capacitors, an NMOS row above a substrate tap and a PMOS row under an n-well tap, in 15 columns at a 1.34 um pitch. Reading from the left, the columns hold the three gates of the positive bottom plate, the driver (two inverters for ``phi1``, the ``d`` inverter, the two NAND gates and their output inverters) and the three gates of the negative bottom plate. Gate signals, references and the bottom-plate nets run on eleven Metal2 rows between the NMOS and PMOS rows, and every device pin reaches its row on a vertical Metal1 line.
+
+The global nets run as vertical Metal4 stripes over the full height of the cell, so cells of one orientation join by abutment in a column:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Net
+     - Stripe centre (um from the left edge)
+     - Width (um)
+   * - ``inp``
+     - 1.0
+     - 0.4
+   * - ``vrefp``
+     - 3.3
+     - 0.5
+   * - ``phi1``
+     - 4.4
+     - 0.3
+   * - ``vss``
+     - 5.6
+     - 0.5
+   * - ``vrefn``
+     - 6.8
+     - 0.5
+   * - ``phi2``
+     - 12.0
+     - 0.3
+   * - ``vdrv``
+     - 13.2
+     - 0.5
+   * - ``inn``
+     - 15.6
+     - 0.4
+
+Metal4 is kept free from x = 7.3 um to 11.7 um. The ``d`` input is a Metal3 stub from x = 7.9 um to 11.1 um that crosses this free band, so the array can bring the selection line of each row of a column down its own Metal4 lane and drop one via onto the stub.
+
+The thick-oxide and n-well regions run to the left and right edges of the cell and merge with those of a neighbour in the same row. Every other layer keeps half its spacing rule from the cell edges, so the cell can be placed next to a copy of itself, either unrotated or rotated by 180 degrees. In a common-centroid array the rotated elements fill whole columns, so the Metal4 stripes of a column line up and the array joins the columns at its top and bottom edges.
+
+``cells/dac_unit.py`` refuses a capacitor below rule MIM.a (1.14 um) or MIM.f (1.3 um2), a gate narrower than the PDK's 0.3 um minimum of the thick-oxide PCells, a gate shorter than rule Gat.a3 (0.45 um) or Gat.a4 (0.4 um), and any size that is not a number. It then exits with status 2 and leaves no GDS file. Only the default sizes are run through DRC and LVS.
+
+Timing of the selection lines
+-----------------------------
+
+The quantizer's code is captured at the rising edge of ``phi1``. The encoder's 32 outputs are combinational in that code and in the encoder's state registers, and the state registers take their next value at the following rising edge of ``phi1``. Every ``d[k]`` may change only while ``phi2`` is low and must be stable before ``phi2`` rises. The DAC therefore feeds back code ``n`` in phase 2 of the same clock period ``n``.
+
+No register may be placed between the encoder and the array. One added cycle of delay turns the characteristic polynomial of the loop into z^3 - 2z^2 + 3z - 1, which has a pair of roots of magnitude 1.52, and the modulator is then unstable. The closed-loop test that runs the Verilog encoder in the loop is part of the encoder work and is still open.
+
+Transfer prediction
+-------------------
+
+The transfer testbench compares the block's output at the major-carry codes with a prediction. Each output is predicted from one common element weight, the mean of the 32 extracted element weights, and from the testbench's feedback capacitor. Only a common offset is removed before the largest difference is taken in LSB.
+
+The prediction must not use the weight of each element. A systematic error of single elements from the layout would then be predicted away instead of being counted against the 0.05 LSB limit. For example, 6 fF of wiring capacitance on four elements (5 % of a unit) reads 0.1 LSB at code 16 with those four elements on, before the common offset is removed. That is twice the limit. The transfer testbench is not built yet.

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any design work. Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. Only the unit cell is built today, so every test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 24 18 10 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Part of the work
+     - Open item
+   * - R1
+     - The integrator is reset in phase 1, so the output exists for only 94.7 ns. A slow switch freezes there and still reads within the window.
+     - high
+     - Phase 2 held for 2 us, timed from the 50 % point of ``phi2`` to the last exit from the 2 mV band. The hold length is printed when the band is never entered. Sizing budgets against 94.7 ns.
+     - Settle testbench, a clocked run checked at the sampling instant, ``tenth_switch`` fault run
+     - Sizing and schematic testbenches, extracted array
+     - ``dac32:spec:settling``, ``tamdac:settle_bench``
+   * - R2
+     - A tenth of the minimum gate (0.03 um) cannot be drawn, and a drawable switch of one finger in ten still settles in about 19 ns.
+     - high
+     - None to the design, because weakening the switch to catch a fault is not acceptable. The patch cuts the width below the minimum. If the PCell or the extraction cannot produce that device, the fault stays listed as a miss.
+     - ``tenth_switch`` fault run
+     - Extracted array
+     - ``tamdac:fault:tenth_switch``
+   * - R3
+     - Phase 1 read no noise because its integrator was in reset, and a fixed ideal feedback capacitor scaled the variance with the capacitor corner. The prediction error came out near 50 %.
+     - high
+     - Reset open and top plates on the summing node in both phases, feedback capacitor of ``cap_cmim``, gain measured in the same deck, ``onoise_total`` squared, a prediction for each corner.
+     - Noise testbench, ``noise_prediction`` row, one phase against kT/C_tot
+     - Sizing and schematic testbenches
+     - ``dac32:spec:noise``, ``tamdac:noise_bench``
+   * - R4
+     - A first-order encoder is 51 to 65 dB below fixed order and passes the 30 dB in-band row. The first second-order rule is no better in band than first order.
+     - high
+     - Faults ``first_order_order`` on ``shaping_order`` and ``first_order_inband`` on ``inband``, the second listed as a miss until caught. The loop testbench prints first-order figures, and the encoder study chooses a rule 20 dB below first order.
+     - Loop testbench, both fault runs, encoder study report
+     - Encoder and loop
+     - ``tamdac:fault:first_order_inband``, ``tamdac:fault:first_order_order``, ``tamdac:encoder_study``
+   * - R5
+     - The error was taken against the nominal LSB, so each sample's gain error put a tone near -82 dBFS in band and hid the shaping.
+     - medium
+     - The error is taken against the straight line through the sample's own 33 levels.
+     - Test that scales every weight by 1 % and requires the same ``inband_gain_db``
+     - Encoder and loop
+     - ``tamdac:loop``
+   * - R6
+     - An 8.2 um unit is 92 fF at ``bcs`` and gives -105.4 dBFS, short of the -106 dBFS allocation.
+     - medium
+     - Unit of about 120 fF (8.9 um square), with area and time constant recomputed.
+     - Sizing test against 107 fF at ``bcs``
+     - Sizing and schematic testbenches
+     - ``tamdac:sizing``
+   * - R7
+     - Normalising at codes 0 and 32 hides a swapped reference or a negative side left at the common mode, and LVS passes both.
+     - medium
+     - Absolute outputs predicted with the testbench's ``cap_cmim`` feedback capacitor, only a common offset removed, signed output at code 32 held within 1 % of the hand value.
+     - Transfer testbench, test with the reference sense swapped
+     - Extracted array
+     - ``dac32:spec:transfer``, ``tamdac:transfer_bench``
+   * - R8
+     - An even input forces ``s`` to 0, so ``u2`` grows by ``u1`` every cycle and overflows a 16-bit register when odd codes are sparse.
+     - medium
+     - One saturation rule shared by the Python model and the Verilog, with register widths derived from it.
+     - Idle, sparse-odd and idle-then-sine cases in the Icarus comparison and the loop tests
+     - Encoder and loop
+     - ``tamdac:encoder``
+   * - R9
+     - Mirroring the tree halves about one axis leaves a pair's centroid up to 3.5 pitches from the centre.
+     - medium
+     - The two halves of every switching block are placed point-symmetric about the centre.
+     - Placement test, every group's centroid within half a pitch
+     - Array compiler
+     - ``tamdac:placement``
+
+Second review
+-------------
+
+A second review of the plan found two more cases. Their fixes are rules in the block description (dac32 feedback DAC, sections Timing of the selection lines and Transfer prediction).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 22 29 14
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+     - Open item
+   * - S1
+     - The encoder's latency and update edge were undefined. One registered cycle between encoder and array makes the modulator unstable.
+     - Timing rule for ``d``, with code ``n`` fed back in phase 2 of period ``n`` and no register added.
+     - Closed-loop test of the Verilog encoder (encoder and loop). Today a numpy check of the loop's roots and a short loop simulation in ``tests/test_review_cases.py``.
+     - ``tamdac:encoder_latency``
+   * - S2
+     - A systematic mismatch of single elements from the layout passes every row, because the transfer prediction uses the extracted capacitances.
+     - Each output is predicted from the mean of the 32 extracted element weights.
+     - Transfer testbench (extracted array). Today an arithmetic check in ``tests/test_review_cases.py``.
+     - ``tamdac:transfer_mean_weight``

@@ -1,0 +1,114 @@
+# Unit-cell layout generator
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+GENERATOR = ROOT / "cells" / "dac_unit.py"
+PORTS = {
+    "d": (30, 25), "phi1": (50, 25), "phi2": (50, 25), "inp": (50, 25), "inn": (50, 25),
+    "vrefp": (50, 25), "vrefn": (50, 25), "vdrv": (50, 25), "vss": (50, 25),
+    "topp": (126, 25), "topn": (126, 25),
+}
+
+
+def generate(out, **sizes):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    env = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout")
+    command = [klayout, "-zz", "-r", str(GENERATOR), "-rd", f"out={out}"]
+    for key, value in sizes.items():
+        command += ["-rd", f"{key}={value}"]
+    print("running", " ".join(command[3:]))
+    return subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def default_cell(tmp_path_factory):
+    out = tmp_path_factory.mktemp("unit") / "dac_unit.gds"
+    result = generate(out)
+    assert result.returncode == 0, result.stderr
+    layout = db.Layout()
+    layout.read(str(out))
+    return layout
+
+
+def test_default_cell_size(default_cell):
+    top = default_cell.top_cell()
+    assert top.name == "dac_unit"
+    box = top.dbbox()
+    print(f"dac_unit is {box.width():.3f} um by {box.height():.3f} um")
+    assert box.width() == pytest.approx(21.4, abs=0.01)
+    assert box.height() == pytest.approx(18.895, abs=0.01)
+
+
+def test_every_port_labelled_on_metal_in_top_cell(default_cell):
+    top = default_cell.top_cell()
+    found = {}
+    for (layer, datatype) in set(PORTS.values()):
+        index = default_cell.find_layer(layer, datatype)
+        assert index is not None, f"no label layer {layer}/{datatype}"
+        drawing = default_cell.find_layer(layer, 0)
+        metal = db.Region(top.begin_shapes_rec(drawing))
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                assert metal.interacting(db.Region(db.Box(point, point).enlarged(1))).count() > 0, \
+                    f"label {shape.text.string} is not on metal {layer}/0"
+                found[shape.text.string] = (layer, datatype)
+    assert found == PORTS
+
+
+def test_two_capacitors_side_by_side(default_cell):
+    top = default_cell.top_cell()
+    mim = db.Region(top.begin_shapes_rec(default_cell.find_layer(36, 0))).merged()
+    boxes = sorted((polygon.bbox() for polygon in mim.each()), key=lambda box: box.left)
+    assert len(boxes) == 2
+    for box in boxes:
+        assert box.width() * default_cell.dbu == pytest.approx(8.9)
+        assert box.height() * default_cell.dbu == pytest.approx(8.9)
+    assert boxes[0].bottom == boxes[1].bottom
+
+
+def test_rotated_copy_has_same_outline(default_cell):
+    top = default_cell.top_cell()
+    box = top.bbox()
+    turned = box.transformed(db.Trans(db.Trans.R180, box.right + box.left, box.top + box.bottom))
+    assert turned == box
+
+
+@pytest.mark.parametrize("sizes, rule", [
+    ({"cap_w": 1.13}, "MIM.a"),
+    ({"cap_l": 1.0}, "MIM.a"),
+    ({"cap_w": 1.14, "cap_l": 1.14}, "MIM.f"),
+    ({"switch_wn": 0.29}, "Wmin"),
+    ({"switch_wp": 0.03}, "Wmin"),
+    ({"switch_ln": 0.44}, "Gat.a3"),
+    ({"switch_lp": 0.39}, "Gat.a4"),
+    ({"cap_w": "9um"}, "not a number"),
+    ({"switch_wn": "abc"}, "not a number"),
+    ({"switch_lp": "nan"}, "not a finite number"),
+])
+def test_refusal_names_rule_and_leaves_no_gds(tmp_path, sizes, rule):
+    out = tmp_path / "dac_unit.gds"
+    out.write_bytes(b"stale")
+    result = generate(out, **sizes)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert rule in result.stderr
+    assert not out.exists()
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_just_inside_minimum_is_drawn(tmp_path):
+    out = tmp_path / "dac_unit.gds"
+    result = generate(out, cap_w=1.14, cap_l=1.15, switch_wn=0.3, switch_ln=0.45)
+    assert result.returncode == 0, result.stderr
+    assert out.stat().st_size > 0

@@ -1,0 +1,56 @@
+# Tamdac
+
+Tamdac sizes and compiles the feedback DAC of a second-order, 33-level switched-capacitor delta-sigma modulator for audio (20 kHz band, 5.12 MHz clock, OSR 128). It targets the thick-oxide devices of IHP SG13G2 at 3.3 V. A tree encoder of second-order switching blocks turns the quantizer's code into 32 element selection lines, and Tamdac delivers that encoder in Python and Verilog, the sizing equations with their predictions beside ngspice measurements, the array compiler and a sign-off flow that runs on every change.
+
+The block that is signed off is `dac32`, the 32-element differential DAC. Every element has one `cap_cmim` unit capacitor on each side, with transmission gates on the bottom plates and a local driver. In phase 1 the bottom plates sample `inp` and `inn`, and in phase 2 they are switched to `vrefp` or `vrefn` as the element's selection line decides. The top plates of each side are joined on a bus that goes to the first integrator. The ports, the unit cell and the timing rules are described in `doc/dac32.rst`.
+
+## State of the work
+
+Today the project contains the unit cell `dac_unit`, its layout generator and its schematic. Signoff runs DRC, LVS and extraction on it. The encoder, the behavioural loop, the sizing tool, the benches and the 32-element array are later steps of the work. Every row, cell and fault that is not built or not met yet is listed in `signoff/pending`, and `doc/design_review.rst` shows which step will close each finding of the design review.
+
+## Getting started
+
+On a fresh machine you need only two commands, run from the repository root:
+
+```
+make
+make check
+```
+
+`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib and pytest) and builds every layout and netlist from source (today the layout of `dac_unit`, in `build/gds/`). `make check` runs the tests and then `signoff run signoff/dac32.toml`, and it fails when either of them fails. The smaller targets are `make install`, `make gds`, `make test`, `make signoff` and `make clean`.
+
+The layout build needs `PDK_ROOT` to point to the folder that contains `ihp-sg13g2`.
+
+## Tools
+
+The project needs these programs on the `PATH`:
+
+| Program | Used for |
+|---|---|
+| `python3` (3.11 or later) | The `tamdac` package and the tests |
+| `make` | The build |
+| `klayout` | Layout generation with the PDK's PCells |
+| `ngspice` | The benches |
+| `magic`, `netgen` | Extraction and LVS, run by signoff |
+| `iverilog` | The Verilog encoder |
+| `signoff` | The sign-off of `dac32` |
+
+The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, so the work is still open even though the command exits with 0.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `tamdac/` | Python package (encoder, loop, sizing, compiler and bench post scripts) |
+| `cells/` | Unit-cell generators and their schematics |
+| `benches/` | ngspice testbenches |
+| `signoff/` | `dac32.toml`, the locked `dac32.limits.toml` and the open items in `pending` |
+| `tests/` | pytest tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for the fault patches |
+| `doc/` | Block description and design review table |
+| `rtl/` | Verilog encoder |
+
+Everything that `make` and signoff generate is written to `build/` and `spec/`, which git ignores. Never edit `signoff/dac32.limits.toml`, because it is a locked copy of the specification.
+
+## Continuous integration
+
+CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. You can run the same script on your own machine before you submit a change.
