@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CELLS := dac_unit
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all install gds test signoff check clean
+.PHONY: all install gds test signoff check clean tile-drc
 .DELETE_ON_ERROR:
 
 all: install gds
@@ -24,6 +24,13 @@ $(GDS): build/gds/%.gds: cells/%.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
+
+# Abutment tile, run outside CI
+tile-drc: build/gds/dac_unit.gds
+	klayout -zz -r cells/dac_unit_tile.py -rd unit=$< -rd out=build/gds/dac_unit_tile.gds
+	rm -rf build/tile-drc
+	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/dac_unit_tile.gds \
+		--topcell=dac_unit_tile --run_dir=build/tile-drc --mp=2 --no_density
 
 # Tests and sign-off
 test: install

@@ -179,8 +179,8 @@ def build(sizes):
             ["vrefp"], ["vrefn"], ["p1b"], ["ab"], ["bb"]]
 
     # vertical plan
-    tap_low, tap_high = 0.30, 0.66
-    rail_low, rail_high = 0.25, 0.71
+    tap_low, tap_high = 0.15, 0.51
+    rail_low, rail_high = 0.10, 0.56
     strap_low, strap_high = 0.93, 1.14
     yn = 1.35
     first_row = snap(yn + wn + 0.50)
@@ -209,7 +209,8 @@ def build(sizes):
     height = snap(plate_low + cap_l + 2 * mim_margin + plate_space / 2)
 
     # wells, thick oxide and taps
-    draw.box("ThickGateOx", 0, 0, width, tgo_high)
+    # The oxide keeps 0.83 um from the bottom edge, so it never touches the corner of a rotated neighbour (TGO.e).
+    draw.box("ThickGateOx", 0, yn - 0.52, width, tgo_high)
     draw.box("NWell", 0, nwell_low, width, nwell_high)
     draw.box("Activ", x0, tap_low, width - x0, tap_high)
     draw.box("pSD", x0 - 0.03, tap_low - 0.03, width - x0 + 0.03, tap_high + 0.03)

@@ -110,7 +110,9 @@ The global nets run as vertical Metal4 stripes over the full height of the cell,
 
 Metal4 is kept free from x = 7.3 um to 11.7 um. The ``d`` input is a Metal3 stub from x = 7.9 um to 11.1 um that crosses this free band, so the array can bring the selection line of each row of a column down its own Metal4 lane and drop one via onto the stub.
 
-The thick-oxide and n-well regions run to the left and right edges of the cell and merge with those of a neighbour in the same row. Every other layer keeps half its spacing rule from the cell edges, so the cell can be placed next to a copy of itself, either unrotated or rotated by 180 degrees. In a common-centroid array the rotated elements fill whole columns, so the Metal4 stripes of a column line up and the array joins the columns at its top and bottom edges.
+The thick-oxide and n-well regions run to the left and right edges of the cell and merge with those of a neighbour in the same row. Every other layer keeps half its spacing rule from the cell edges, so the cell can be placed next to a copy of itself, either unrotated or rotated by 180 degrees. In a common-centroid array the rotated elements fill whole columns, so the Metal4 stripes of a column line up and the array joins the columns at its top and bottom edges. The thick oxide keeps 0.83 um from the bottom edge, so its band never meets the corner of a rotated neighbour (rule TGO.e).
+
+``make tile-drc`` places a tile of 4 by 3 cells, the right two columns turned by 180 degrees, and runs the PDK's DRC deck on it (``run_drc.py`` with its extra rules, density rules off). It is run outside CI. Its run on 2026-12-20 found no violation. An earlier version of the cell, whose oxide reached the bottom edge, failed TGO.e and TGO.f at the corners where an unrotated and a rotated column meet.
 
 ``cells/dac_unit.py`` refuses a capacitor below rule MIM.a (1.14 um) or MIM.f (1.3 um2), a gate narrower than the PDK's 0.3 um minimum of the thick-oxide PCells, a gate shorter than rule Gat.a3 (0.45 um) or Gat.a4 (0.4 um), and any size that is not a number. It then exits with status 2 and leaves no GDS file. Only the default sizes are run through DRC and LVS.
 
@@ -127,3 +129,49 @@ Transfer prediction
 The transfer testbench compares the block's output at the major-carry codes with a prediction. Each output is predicted from one common element weight, the mean of the 32 extracted element weights, and from the testbench's feedback capacitor. Only a common offset is removed before the largest difference is taken in LSB.
 
 The prediction must not use the weight of each element. A systematic error of single elements from the layout would then be predicted away instead of being counted against the 0.05 LSB limit. For example, 6 fF of wiring capacitance on four elements (5 % of a unit) reads 0.1 LSB at code 16 with those four elements on, before the common offset is removed. That is twice the limit. The transfer testbench is not built yet.
+
+Unit-cell bench
+---------------
+
+The bench ``benches/dac_unit.sp`` drives one cell with ideal non-overlapping phases (2 ns of non-overlap, 0.5 ns edges) and holds the top plates at an ideal source at ``vcm``. Each phase is held for ten clock half periods so that the final level is known. Four cycles step both bottom plates through phase-1 levels of 1.15 V, 0.65 V, 2.15 V and 2.65 V on the positive side (the negative side takes the mirror levels), with ``d`` high for the first two cycles and low for the last two, so every plate makes full 2 V steps in both directions in both phases. The inputs and ``d`` step in the middle of a held phase, away from the phase edges.
+
+For every plate and phase the bench prints two figures, and signoff judges each of them at every corner on the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Figure
+     - Meaning
+     - Limit
+   * - ``unit.level_mv``
+     - Error of the bottom plate against its phase-1 input, or against the reference that ``d`` selects, at the end of the phase
+     - at most 2 mV (row ``unit_level``)
+   * - ``unit.settle_ns``
+     - Time from the 50 % point of the phase at the pin to the last exit from a 2 mV band around that target, within one clock half period of the edge. A plate still outside the band then reads the hold length (976.6 ns).
+     - at most 47 ns (row ``unit_settling``)
+
+The settling limit is half of the 94.7 ns charge-transfer window. The bench holds the top plates at an ideal source, so the array's buses and the integrator must fit in the other half. The targets in phase 2 come from the corner's parameters and not from the reference nodes, so a swapped reference reads 2000 mV.
+
+``tests/test_unit_bench.py`` runs the same deck on an ideal stand-in cell of switches and 120 fF capacitors. With 20 kOhm switches the bench reads 16.57 ns for every full step, against R C ln(1000) = 16.58 ns, and stand-ins just past and just inside 47 ns read 47.49 ns and 46.49 ns.
+
+These are the worst figures of each corner from ``signoff run signoff/dac32.toml --only spec`` on the extracted cell (Magic, wiring capacitance only), run on 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - Worst ``settle_ns``
+     - Worst ``level_mv``
+   * - ``tt``
+     - 16.49
+     - 1.6e-6
+   * - ``ss_hot``
+     - 28.16
+     - 7.1e-5
+   * - ``ff_cold``
+     - 9.85
+     - 3.1e-6
+
+The slowest transitions end near the upper reference, where only the PMOS of a gate conducts. The same run gives the cell's area as 404.35 um2 and its extracted wiring capacitance as 83.0 fF.

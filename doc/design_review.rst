@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. Only the unit cell is built today, so every test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
+Before any design work, a review of the plan listed nine failing cases (Design review of the architecture). Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. Only the unit cell is built today, so every test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The plan was reviewed before any design work. Each finding has a fix in the plan
    * - R2
      - A tenth of the minimum gate (0.03 um) cannot be drawn, and a drawable switch of one finger in ten still settles in about 19 ns.
      - high
-     - None to the design, because weakening the switch to catch a fault is not acceptable. The patch cuts the width below the minimum. If the PCell or the extraction cannot produce that device, the fault stays listed as a miss.
+     - None to the design, because weakening the switch to catch a fault is not acceptable. The patch cuts the width below the minimum, and since the unit-cell generator refuses such a width, it takes that refusal out in its copy too. If the PCell or the extraction cannot produce that device, the fault stays listed as a miss.
      - ``tenth_switch`` fault run
      - Extracted array
      - ``tamdac:fault:tenth_switch``
