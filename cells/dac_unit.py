@@ -45,23 +45,19 @@ def read_sizes(given):
         sizes[key] = value
 
     # refuse anything the kit cannot draw
-    for key in ("cap_w", "cap_l"):
-        if sizes[key] < MIM_MIN:
-            raise SizeError(f"{key}={sizes[key]:g} um is below the MIM width of rule MIM.a ({MIM_MIN} um)")
+    minimums = (
+        ("cap_w", MIM_MIN, "the MIM width", "rule MIM.a"),
+        ("cap_l", MIM_MIN, "the MIM width", "rule MIM.a"),
+        ("switch_wn", WN_MIN, "the kit's sg13_hv_nmos width", "PCell Wmin"),
+        ("switch_wp", WP_MIN, "the kit's sg13_hv_pmos width", "PCell Wmin"),
+        ("switch_ln", LN_MIN, "the 3.3 V NFET gate length", "rule Gat.a3"),
+        ("switch_lp", LP_MIN, "the 3.3 V PFET gate length", "rule Gat.a4"),
+    )
+    for key, minimum, what, rule in minimums:
+        if sizes[key] < minimum:
+            raise SizeError(f"{key}={sizes[key]:g} um is below {what} ({rule}, {minimum} um)")
     if sizes["cap_w"] * sizes["cap_l"] < MIM_AREA_MIN:
-        raise SizeError(f"capacitor area is below the MIM area of rule MIM.f ({MIM_AREA_MIN} um2)")
-    if sizes["switch_wn"] < WN_MIN:
-        raise SizeError(f"switch_wn={sizes['switch_wn']:g} um is below the kit's sg13_hv_nmos minimum width "
-                        f"(PCell Wmin, {WN_MIN} um)")
-    if sizes["switch_wp"] < WP_MIN:
-        raise SizeError(f"switch_wp={sizes['switch_wp']:g} um is below the kit's sg13_hv_pmos minimum width "
-                        f"(PCell Wmin, {WP_MIN} um)")
-    if sizes["switch_ln"] < LN_MIN:
-        raise SizeError(f"switch_ln={sizes['switch_ln']:g} um is below the 3.3 V NFET gate length of rule Gat.a3 "
-                        f"({LN_MIN} um)")
-    if sizes["switch_lp"] < LP_MIN:
-        raise SizeError(f"switch_lp={sizes['switch_lp']:g} um is below the 3.3 V PFET gate length of rule Gat.a4 "
-                        f"({LP_MIN} um)")
+        raise SizeError(f"capacitor area is below the MIM area (rule MIM.f, {MIM_AREA_MIN} um2)")
     return sizes
 
 
