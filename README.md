@@ -1,6 +1,6 @@
 # Tamdac
 
-Tamdac sizes and compiles the feedback DAC of a second-order, 33-level switched-capacitor delta-sigma modulator for audio (20 kHz band, 5.12 MHz clock, OSR 128). It targets the thick-oxide devices of IHP SG13G2 at 3.3 V. A tree encoder of second-order switching blocks turns the quantizer's code into 32 element selection lines, and Tamdac delivers that encoder in Python and Verilog, the sizing equations with their predictions beside ngspice measurements, the array compiler and a sign-off flow that runs on every change.
+Tamdac sizes and compiles the feedback DAC of a second-order, 33-level switched-capacitor delta-sigma modulator for audio (20 kHz band, 5.12 MHz clock, OSR 128). It targets the thick-oxide devices of IHP SG13G2 at 3.3 V. A tree encoder of second-order switching blocks turns the quantizer's code into 32 element selection lines. The finished tool will deliver that encoder in Python and Verilog, the sizing equations with their predictions beside ngspice measurements, the array compiler and a sign-off flow that runs on every change. The sign-off flow and the unit cell exist today.
 
 The block that is signed off is `dac32`, the 32-element differential DAC. Every element has one `cap_cmim` unit capacitor on each side, with transmission gates on the bottom plates and a local driver. In phase 1 the bottom plates sample `inp` and `inn`, and in phase 2 they are switched to `vrefp` or `vrefn` as the element's selection line decides. The top plates of each side are joined on a bus that goes to the first integrator. The ports, the unit cell and the timing rules are described in `doc/dac32.rst`.
 
@@ -41,13 +41,12 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is s
 
 | Folder | Contents |
 |---|---|
-| `tamdac/` | Python package (encoder, loop, sizing, compiler and bench post scripts) |
+| `tamdac/` | Python package, which will hold the encoder, loop, sizing, compiler and bench post scripts (empty today) |
 | `cells/` | Unit-cell generators and their schematics |
 | `benches/` | ngspice testbenches |
 | `signoff/` | `dac32.toml`, the locked `dac32.limits.toml` and the open items in `pending` |
 | `tests/` | pytest tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for the fault patches |
 | `doc/` | Block description and design review table |
-| `rtl/` | Verilog encoder |
 
 Everything that `make` and signoff generate is written to `build/` and `spec/`, which git ignores. Never edit `signoff/dac32.limits.toml`, because it is a locked copy of the specification.
 
