@@ -128,7 +128,7 @@ Transfer prediction
 
 The transfer testbench compares the block's output at the major-carry codes with a prediction. Each output is predicted from one common element weight, the mean of the 32 extracted element weights, and from the testbench's feedback capacitor. Only a common offset is removed before the largest difference is taken in LSB.
 
-The prediction must not use the weight of each element. A systematic error of single elements from the layout would then be predicted away instead of being counted against the 0.05 LSB limit. For example, 6 fF of wiring capacitance on four elements (5 % of a unit) reads 0.1 LSB at code 16 with those four elements on, before the common offset is removed. That is twice the limit. The transfer testbench is not built yet.
+The prediction must not use the weight of each element. A systematic error of single elements from the layout would then be predicted away instead of being counted against the 0.05 LSB limit. For example, 6 fF of wiring capacitance on four elements (5 % of a unit) is 0.1 LSB at code 16 with those four elements on. After the common offset is removed the mean-weight prediction reads 0.079 LSB, at code 15, against the 0.05 LSB limit, while a prediction from each element's own weight reads 0 (``tests/test_review_cases.py``). The transfer testbench is not built yet.
 
 Unit-cell bench
 ---------------
