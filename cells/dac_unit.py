@@ -4,6 +4,7 @@
 #   klayout -zz -r cells/dac_unit.py -rd out=build/gds/dac_unit.gds
 # Sizes may be given as -rd cap_w=8.9 -rd cap_l=8.9 -rd switch_wn=0.3 ... in um.
 
+import math
 import os
 import sys
 import tempfile
@@ -40,7 +41,7 @@ def read_sizes(given):
             value = float(str(text).strip().removesuffix("u"))
         except ValueError:
             raise SizeError(f"{key}={text!r} is not a number of um")
-        if value != value or value in (float("inf"), float("-inf")):
+        if not math.isfinite(value):
             raise SizeError(f"{key}={text!r} is not a finite number of um")
         sizes[key] = value
 
