@@ -23,7 +23,9 @@ gds: $(GDS)
 $(GDS): build/gds/%.gds: cells/%.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p $(@D)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
+	# The PDK's PCell loader writes fixed file names into TMPDIR, so parallel builds each get their own.
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+		klayout -zz -r $< -rd out=$@; status=$$?; rm -rf $$scratch; exit $$status
 
 # Abutment tile, run outside CI
 tile-drc: build/gds/dac_unit.gds

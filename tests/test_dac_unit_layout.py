@@ -22,7 +22,10 @@ def generate(out, **sizes):
     assert klayout, "klayout is not on PATH"
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set"
-    env = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout")
+    # The PDK's PCell loader writes fixed file names into TMPDIR, so each run gets its own.
+    scratch = Path(out).parent / "scratch"
+    scratch.mkdir(exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(scratch))
     command = [klayout, "-zz", "-r", str(GENERATOR), "-rd", f"out={out}"]
     for key, value in sizes.items():
         command += ["-rd", f"{key}={value}"]
@@ -104,7 +107,7 @@ def test_refusal_names_rule_and_leaves_no_gds(tmp_path, sizes, rule):
     assert result.returncode != 0
     assert rule in result.stderr
     assert not out.exists()
-    assert list(tmp_path.iterdir()) == []
+    assert [path.name for path in tmp_path.iterdir()] == ["scratch"]
 
 
 def test_just_inside_minimum_is_drawn(tmp_path):
