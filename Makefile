@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CELLS := dac_unit
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all install gds test signoff check clean tile-drc
+.PHONY: all install gds test signoff check clean tile-drc rtl-params synth
 .DELETE_ON_ERROR:
 
 all: install gds
@@ -26,6 +26,16 @@ $(GDS): build/gds/%.gds: cells/%.py
 	# The PDK's PCell loader writes fixed file names into TMPDIR, so parallel builds each get their own.
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 		klayout -zz -r $< -rd out=$@; status=$$?; rm -rf $$scratch; exit $$status
+
+# Encoder parameters, written from the model's limits
+rtl-params: install
+	$(PYTHON) -m tamdac.encoder > rtl/tree_encoder_params.vh
+
+# Encoder synthesis onto the kit's standard cells
+synth:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/synth
+	yosys -q -l build/synth/tree_encoder.log -c rtl/tree_encoder_synth.tcl
 
 # Abutment tile, run outside CI
 tile-drc: build/gds/dac_unit.gds

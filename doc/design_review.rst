@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, a review of the plan listed nine failing cases (Design review of the architecture). Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. Only the unit cell is built today, so every test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
+Before any design work, a review of the plan listed nine failing cases (Design review of the architecture). Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. The unit cell and the encoder are built today. Every other test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -66,10 +66,10 @@ Before any design work, a review of the plan listed nine failing cases (Design r
    * - R8
      - An even input forces ``s`` to 0, so ``u2`` grows by ``u1`` every cycle and overflows a 16-bit register when odd codes are sparse.
      - medium
-     - One saturation rule shared by the Python model and the Verilog, with register widths derived from it.
-     - Idle, sparse-odd and idle-then-sine cases in the Icarus comparison and the loop tests
+     - One saturation rule shared by the Python model and the Verilog, with register widths derived from it. ``u2`` saturates at plus or minus 63 (7 bits), and the rule keeps ``u1`` within plus or minus 1 (2 bits).
+     - Idle, sparse-odd, saturation and idle-then-sine cases in ``tests/test_encoder.py`` and in the Icarus comparison of ``tests/test_encoder_rtl.py``, which pass. The loop tests are still open.
      - Encoder and loop
-     - ``tamdac:encoder``
+     - ``tamdac:encoder_saturation``, ``tamdac:loop``
    * - R9
      - Mirroring the tree halves about one axis leaves a pair's centroid up to 3.5 pitches from the centre.
      - medium

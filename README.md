@@ -1,12 +1,12 @@
 # Tamdac
 
-Tamdac sizes and compiles the feedback DAC of a second-order, 33-level switched-capacitor delta-sigma modulator for audio (20 kHz band, 5.12 MHz clock, OSR 128). It targets the thick-oxide devices of IHP SG13G2 at 3.3 V. A tree encoder of second-order switching blocks turns the quantizer's code into 32 element selection lines. The finished tool will deliver that encoder in Python and Verilog, the sizing equations with their predictions beside ngspice measurements, the array compiler and a sign-off flow that runs on every change. The sign-off flow and the unit cell exist today.
+Tamdac sizes and compiles the feedback DAC of a second-order, 33-level switched-capacitor delta-sigma modulator for audio (20 kHz band, 5.12 MHz clock, OSR 128). It targets the thick-oxide devices of IHP SG13G2 at 3.3 V. A tree encoder of second-order switching blocks turns the quantizer's code into 32 element selection lines. The finished tool will deliver that encoder in Python and Verilog, the sizing equations with their predictions beside ngspice measurements, the array compiler and a sign-off flow that runs on every change. The sign-off flow, the unit cell and the encoder exist today.
 
 The block that is signed off is `dac32`, the 32-element differential DAC. Every element has one `cap_cmim` unit capacitor on each side, with transmission gates on the bottom plates and a local driver. In phase 1 the bottom plates sample `inp` and `inn`, and in phase 2 they are switched to `vrefp` or `vrefn` as the element's selection line decides. The top plates of each side are joined on a bus that goes to the first integrator. The ports, the unit cell and the timing rules are described in `doc/dac32.rst`.
 
 ## State of the work
 
-Today the project contains the unit cell `dac_unit`, its layout generator, its schematic and a bench that shows its function after extraction. The cell is 21.4 um by 18.895 um (404.35 um2, from `signoff run signoff/dac32.toml`). Signoff runs DRC, LVS and extraction on it, plants two layout faults in it (a shorted capacitor and a Metal2 spacing below its rule), and holds the bench to the project's rows `unit_level` and `unit_settling` at the three corners. The encoder, the behavioural loop, the sizing tool, the benches and the 32-element array are later steps of the work. Every row, cell and fault that is not built or not met yet is listed in `signoff/pending`, and `doc/design_review.rst` shows which step will close each finding of the design review.
+Today the project contains the unit cell `dac_unit`, its layout generator, its schematic and a bench that shows its function after extraction. The cell is 21.4 um by 18.895 um (404.35 um2, from `signoff run signoff/dac32.toml`). Signoff runs DRC, LVS and extraction on it, plants two layout faults in it (a shorted capacitor and a Metal2 spacing below its rule), and holds the bench to the project's rows `unit_level` and `unit_settling` at the three corners. The tree encoder exists as a Python model and as Verilog that agrees with the model on every line in every cycle of its test cases in Icarus Verilog (`doc/encoder.rst`). Its second-order rule is not yet compared with a first-order encoder in the behavioural loop. The behavioural loop, the sizing tool, the benches and the 32-element array are later steps of the work. Every row, cell and fault that is not built or not met yet is listed in `signoff/pending`, and `doc/design_review.rst` shows which step will close each finding of the design review.
 
 ## Getting started
 
@@ -17,7 +17,9 @@ make
 make check
 ```
 
-`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib and pytest) and builds every layout and netlist from source (today the layout of `dac_unit`, in `build/gds/`). `make check` runs the tests and then `signoff run signoff/dac32.toml`, and it fails when either of them fails. The smaller targets are `make install`, `make gds`, `make test`, `make signoff` and `make clean`.
+`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib and pytest) and the `tamdac` command, and builds every layout and netlist from source (today the layout of `dac_unit`, in `build/gds/`). `make check` runs the tests and then `signoff run signoff/dac32.toml`, and it fails when either of them fails. The smaller targets are `make install`, `make gds`, `make test`, `make signoff` and `make clean`. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`.
+
+To see the selection lines of a few codes, run `.venv/bin/tamdac encode` and type the codes, or give it a file of codes.
 
 The layout build needs `PDK_ROOT` to point to the folder that contains `ihp-sg13g2`.
 
@@ -32,7 +34,9 @@ The project needs these programs on the `PATH`:
 | `klayout` | Layout generation with the PDK's PCells |
 | `ngspice` | The benches |
 | `magic`, `netgen` | Extraction and LVS, run by signoff |
-| `iverilog` | The Verilog encoder |
+| `iverilog`, `vvp` | The Verilog encoder against the model |
+| `yosys` | Synthesis of the encoder |
+| `patch` | The encoder's planted faults in the tests |
 | `signoff` | The sign-off of `dac32` |
 
 The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, so the work is still open even though the command exits with 0.
@@ -41,12 +45,13 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is s
 
 | Folder | Contents |
 |---|---|
-| `tamdac/` | Python package, which will hold the encoder, loop, sizing, compiler and bench post scripts (empty today) |
+| `tamdac/` | Python package: the encoder, the behavioural modulator and the `tamdac` command, and later the loop, sizing, compiler and bench post scripts |
+| `rtl/` | Verilog encoder, its generated limits and its synthesis script |
 | `cells/` | Unit-cell generators and their schematics |
 | `benches/` | ngspice testbenches |
 | `signoff/` | `dac32.toml`, the locked `dac32.limits.toml` and the open items in `pending` |
 | `tests/` | pytest tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for the fault patches |
-| `doc/` | Block description and design review table |
+| `doc/` | Block description, encoder guide and design review table |
 
 Everything that `make` and signoff generate is written to `build/` and `spec/`, which git ignores. Never edit `signoff/dac32.limits.toml`, because it is a locked copy of the specification.
 
