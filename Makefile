@@ -29,7 +29,8 @@ $(GDS): build/gds/%.gds: cells/%.py
 
 # Encoder parameters, written from the model's limits
 rtl-params: install
-	$(PYTHON) -m tamdac.encoder > rtl/tree_encoder_params.vh
+	$(PYTHON) -m tamdac.encoder > rtl/tree_encoder_params.vh.new
+	mv rtl/tree_encoder_params.vh.new rtl/tree_encoder_params.vh
 
 # Encoder synthesis onto the kit's standard cells
 synth:

@@ -220,8 +220,8 @@ def shaped_spectra(generator, codes):
     for n, value in enumerate(first):
         state = min(max(state + value, -U2_LIMIT), U2_LIMIT)
         second[n] = state
-    spectra = [welch(signal, nperseg=4096)[1] for signal in (sequence, first, second)]
-    return welch(sequence, nperseg=4096)[0], spectra, np.abs(second).max()
+    estimates = [welch(signal, nperseg=4096) for signal in (sequence, first, second)]
+    return estimates[0][0], [spectrum for _, spectrum in estimates], np.abs(second).max()
 
 
 @pytest.mark.parametrize("generator, order", [("first", 1), ("second", 2)])

@@ -3,6 +3,8 @@
 import numpy as np
 import pytest
 
+from tamdac.encoder import thermometer as fixed_order
+
 LEVELS = 33
 LSB = 1 / 16
 FCLK = 5.12e6
@@ -132,7 +134,7 @@ def test_extra_encoder_delay_overloads_quantizer():
 # Case 2, systematic element mismatch
 
 def thermometer(codes, elements=ELEMENTS):
-    return np.array([np.arange(elements) < code for code in codes])
+    return fixed_order(codes, elements).astype(bool)
 
 
 def transfer_error_lsb(actual, predicted, codes, selection):

@@ -57,4 +57,4 @@ Everything that `make` and signoff generate is written to `build/` and `spec/`, 
 
 ## Continuous integration
 
-CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 7 min 13 s on 2026-12-20, of which the tests took 122 s and signoff about 4 min. The encoder tests alone took 58 s on the same two cores, 40 s of them in Icarus Verilog and Yosys.
+CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 7 min 13 s on 2026-12-20, of which the tests took 122 s and signoff about 4 min. The encoder tests alone took 58 s on the same two cores, 40 s of them in the Verilog tests (Icarus Verilog and Yosys).
