@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CELLS := dac_unit
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all install gds test signoff check clean tile-drc rtl-params synth
+.PHONY: all install gds test signoff check clean tile-drc rtl-params synth netlist mc500
 .DELETE_ON_ERROR:
 
 all: install gds
@@ -32,6 +32,16 @@ rtl-params: install
 	$(PYTHON) -m tamdac.encoder > rtl/tree_encoder_params.vh.new
 	mv rtl/tree_encoder_params.vh.new rtl/tree_encoder_params.vh
 
+# Array placements and schematics, written from the compiler
+netlist: install
+	set -e; for elements in 8 16 32; do \
+		cell=cells/dac$$elements; \
+		$(PYTHON) -m tamdac.compiler place $$elements > $$cell.placement.new || { rm -f $$cell.placement.new; exit 1; }; \
+		mv $$cell.placement.new $$cell.placement; \
+		$(PYTHON) -m tamdac.compiler netlist $$cell.placement > $$cell.spice.new || { rm -f $$cell.spice.new; exit 1; }; \
+		mv $$cell.spice.new $$cell.spice; \
+	done
+
 # Encoder synthesis onto the kit's standard cells
 synth:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
@@ -44,6 +54,15 @@ tile-drc: build/gds/dac_unit.gds
 	rm -rf build/tile-drc
 	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/dac_unit_tile.gds \
 		--topcell=dac_unit_tile --run_dir=build/tile-drc --mp=2 --no_density
+
+# Loop bench over 500 mismatch samples, run outside CI
+MC_RUN := build/signoff/dac32.sim.loop/spec/loop
+mc500: install
+	signoff sim signoff/dac32.toml loop --schematic --samples 500
+	$(PYTHON) -m tamdac.report $(MC_RUN) --samples 500 --command "make mc500" \
+		--run "It ran on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes') on $$(nproc) cores." \
+		> doc/loop_mc500.md.new || { rm -f doc/loop_mc500.md.new; exit 1; }
+	mv doc/loop_mc500.md.new doc/loop_mc500.md
 
 # Tests and sign-off
 test: install

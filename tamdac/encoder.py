@@ -61,40 +61,53 @@ def second_order_sign(u1, u2, tie):
     return 1 - 2 * tie, 1 - tie
 
 
-def run_tree(codes, layers, kind, u1, u2, tie, peaks, lines, signs):
-    """Encode `codes`, updating the states of every block and the largest |u1| and |u2|.
+@register_jitable
+def block_sign(kind, x, u1, u2, tie):
+    """Switching sequence of one block for input x, and the block's next u1, u2 and tie."""
+    sign = 0
+    if x % 2 == 1:
+        if kind == FIXED:
+            sign = 1
+        elif kind == FIRST:
+            sign = 1 if u1 <= 0 else -1
+        else:
+            sign, tie = second_order_sign(u1, u2, tie)
+
+    # integrate the switching sequence
+    if kind != FIXED:
+        u1 += sign
+    if kind == SECOND:
+        u2 = saturate(u2 + u1, U2_LIMIT)
+    return sign, u1, u2, tie
+
+
+@register_jitable(inline="always")
+def tree_step(code, layers, kind, u1, u2, tie, peaks, nodes, lines, signs):
+    """One clock period of the tree: `lines` and `signs` are this period's rows.
 
     Blocks are numbered in heap order. Block 0 is the input block, and the upper and lower
     outputs of block b feed nodes 2b + 1 and 2b + 2. The last 2^layers nodes are the
     element lines, so the upper output of a block drives the lower-numbered elements.
     """
     blocks = (1 << layers) - 1
-    nodes = np.zeros(2 * blocks + 1, np.int64)
+    nodes[0] = code
+    for block in range(blocks):
+        x = nodes[block]
+        # Pass the states by value, because array arguments make every call count references
+        sign, u1[block], u2[block], tie[block] = block_sign(kind, x, u1[block], u2[block], tie[block])
+        peaks[0] = max(peaks[0], abs(u1[block]))
+        peaks[1] = max(peaks[1], abs(u2[block]))
+        signs[block] = sign
+        nodes[2 * block + 1], nodes[2 * block + 2] = split(x, sign)
+    for line in range(blocks + 1):
+        lines[line] = nodes[blocks + line]
+
+
+def run_tree(codes, layers, kind, u1, u2, tie, peaks, lines, signs):
+    """Encode `codes`, updating the states of every block and the largest |u1| and |u2|."""
+    nodes = np.zeros(2 * ((1 << layers) - 1) + 1, np.int64)
     for n in range(codes.shape[0]):
-        nodes[0] = codes[n]
-        for block in range(blocks):
-            x = nodes[block]
-            sign = 0
-            if x % 2 == 1:
-                if kind == FIXED:
-                    sign = 1
-                elif kind == FIRST:
-                    sign = 1 if u1[block] <= 0 else -1
-                else:
-                    sign, tie[block] = second_order_sign(u1[block], u2[block], tie[block])
-
-            # integrate the switching sequence
-            if kind != FIXED:
-                u1[block] += sign
-                peaks[0] = max(peaks[0], abs(u1[block]))
-            if kind == SECOND:
-                u2[block] = saturate(u2[block] + u1[block], U2_LIMIT)
-                peaks[1] = max(peaks[1], abs(u2[block]))
-
-            signs[n, block] = sign
-            nodes[2 * block + 1], nodes[2 * block + 2] = split(x, sign)
-        for line in range(blocks + 1):
-            lines[n, line] = nodes[blocks + line]
+        tree_step(codes[n], layers, kind, u1, u2, tie, peaks, nodes, lines[n], signs[n])
 
 
 run_tree_compiled = njit(cache=True)(run_tree)

@@ -1,16 +1,35 @@
 # Behavioural modulator
 
+import functools
 import math
+import sys
+import time
+from dataclasses import dataclass
 
 import numpy as np
+from numba import njit
+from scipy.signal import welch
+
+from tamdac.encoder import GENERATORS, TreeEncoder, tree_step
 
 FCLK = 5.12e6
+FBAND = 20e3
 LEVELS = 33
 RECORD = 2**17
 SINE_BIN = 25
+AMPLITUDE = 0.5
+SEGMENT = 2**14
+SLOPE_BAND = (2e3, 20e3)
+
+# Fixed thermometer order, element k on when k < code; every other run goes through the tree
+THERMOMETER = -1
 
 
-def sine(periods, amplitude=0.5, cycles=SINE_BIN, record=RECORD, phase=0.0):
+class LoopError(ValueError):
+    pass
+
+
+def sine(periods, amplitude=AMPLITUDE, cycles=SINE_BIN, record=RECORD, phase=0.0):
     """Coherent sine of `cycles` periods in `record` clock periods, full scale 1."""
     n = np.arange(periods)
     return amplitude * np.sin(2 * np.pi * cycles * n / record + phase)
@@ -32,3 +51,164 @@ def modulator_codes(stimulus):
         feedback = level / half
         first, second = first + value - feedback, second + first - 2 * feedback
     return codes
+
+
+def run_loop(stimulus, weights, layers, kind, u1, u2, tie, peaks, codes, error):
+    """The modulator with the tree encoder and a DAC of the given element weights.
+
+    The weights have a mean of one, so the DAC spans -1 to +1 and its level for a code lies
+    on the straight line through its levels at codes 0 and full scale. `error` receives the
+    DAC's departure from that line in units of one element.
+    """
+    elements = 1 << layers
+    half = elements // 2
+    nodes = np.zeros(2 * elements - 1, np.int64)
+    lines = np.zeros(elements, np.int64)
+    signs = np.zeros(elements - 1, np.int64)
+    total = 0.0
+    for k in range(elements):
+        total += weights[k]
+
+    first = second = 0.0
+    for n in range(stimulus.shape[0]):
+        # quantize
+        level = math.floor(second * half + 0.5)
+        level = min(max(level, -half), half)
+        code = level + half
+        codes[n] = code
+
+        # select the elements
+        if kind == THERMOMETER:
+            for k in range(elements):
+                lines[k] = 1 if k < code else 0
+        else:
+            tree_step(code, layers, kind, u1, u2, tie, peaks, nodes, lines, signs)
+        selected = 0.0
+        deviation = 0.0
+        for k in range(elements):
+            if lines[k] != 0:
+                selected += weights[k]
+                deviation += weights[k] - 1.0
+        error[n] = deviation
+
+        # integrate
+        feedback = (2.0 * selected - total) / elements
+        first, second = first + stimulus[n] - feedback, second + first - 2.0 * feedback
+
+
+# Compile on every import. numba's cache is keyed on this file alone, so it would keep an
+# old copy of the encoder's step after tamdac/encoder.py changes.
+run_loop_compiled = njit(run_loop)
+
+
+@dataclass
+class LoopRun:
+    generator: str
+    codes: np.ndarray
+    error: np.ndarray
+    peaks: tuple
+
+    @functools.cached_property
+    def spectrum(self):
+        return error_spectrum(self.error)
+
+    @property
+    def inband(self):
+        return inband_power(*self.spectrum)
+
+    @property
+    def slope(self):
+        return shaping_slope(*self.spectrum)
+
+
+def check_weights(weights):
+    """The weights as floats of mean one, or an error naming the fault."""
+    array = np.asarray(weights, dtype=float)
+    if array.ndim != 1 or array.size not in (8, 16, 32):
+        raise LoopError(f"the DAC has 8, 16 or 32 element weights, not {array.size}")
+    if not np.all(np.isfinite(array)) or np.any(array <= 0):
+        raise LoopError(f"element weights must be finite and positive: {array}")
+    return array / array.mean()
+
+
+def error_spectrum(error):
+    """Welch spectrum of the DAC error, Hann window, segments of 2^14 with half overlap."""
+    if len(error) < SEGMENT:
+        raise LoopError(f"the record of {len(error)} periods is shorter than one segment of {SEGMENT}")
+    return welch(error, fs=FCLK, window="hann", nperseg=SEGMENT)
+
+
+def inband_power(frequency, density):
+    """Power of a one-sided spectrum from its first bin to 20 kHz."""
+    band = (frequency > 0) & (frequency <= FBAND)
+    return float(density[band].sum() * (frequency[1] - frequency[0]))
+
+
+def shaping_slope(frequency, density):
+    """Least-squares slope of the spectrum in dB against log frequency over 2 to 20 kHz."""
+    band = (frequency >= SLOPE_BAND[0]) & (frequency <= SLOPE_BAND[1])
+    values = density[band]
+    if not np.all(values > 0):
+        raise LoopError("the error spectrum has an empty bin between 2 and 20 kHz, so it has no slope")
+    return float(np.polyfit(np.log10(frequency[band]), 10 * np.log10(values), 1)[0])
+
+
+def run(weights, generator, stimulus=None, compiled=True):
+    """One loop run with the given weights, through the tree or in thermometer order."""
+    normal = check_weights(weights)
+    if stimulus is None:
+        stimulus = sine(RECORD)
+    stimulus = np.ascontiguousarray(stimulus, dtype=float)
+    if generator == "thermometer":
+        kind, encoder = THERMOMETER, TreeEncoder(normal.size, "fixed")
+    else:
+        kind, encoder = GENERATORS[generator], TreeEncoder(normal.size, generator)
+    codes = np.zeros(stimulus.size, np.int64)
+    error = np.zeros(stimulus.size)
+    loop = run_loop_compiled if compiled else run_loop
+    loop(stimulus, normal, encoder.layers, kind, encoder.u1, encoder.u2, encoder.tie, encoder.peaks, codes,
+         error)
+    return LoopRun(generator, codes, error, tuple(int(peak) for peak in encoder.peaks))
+
+
+def decibels(ratio):
+    if not ratio > 0 or not math.isfinite(ratio):
+        raise LoopError(f"a power ratio of {ratio} has no value in dB")
+    return 10 * math.log10(ratio)
+
+
+def compare(weights, stimulus=None):
+    """Figures of the second-order and first-order runs against fixed thermometer order."""
+    runs = {generator: run(weights, generator, stimulus) for generator in ("second", "first", "thermometer")}
+    fixed = runs["thermometer"].inband
+    if not fixed > 0:
+        raise LoopError("the DAC error in fixed element order is zero, so the weights have no mismatch to shape")
+    figures = {
+        "inband_gain_db": decibels(fixed / runs["second"].inband),
+        "shaping_slope_db_dec": runs["second"].slope,
+        "first_order_gain_db": decibels(fixed / runs["first"].inband),
+        "first_order_slope_db_dec": runs["first"].slope,
+        "below_first_order_db": decibels(runs["first"].inband / runs["second"].inband),
+        "u1_peak": runs["second"].peaks[0],
+        "u2_peak": runs["second"].peaks[1],
+    }
+    return figures, runs
+
+
+def benchmark(repeats=5, seed=1):
+    """Print the time of one 2^17-period run of each generator, after compilation."""
+    weights = 1 + 0.0011 * np.random.default_rng(seed).standard_normal(32)
+    stimulus = sine(RECORD)
+    run(weights, "second", stimulus[:SEGMENT])
+    for generator in ("second", "first", "thermometer"):
+        times = []
+        for _ in range(repeats):
+            start = time.perf_counter()
+            run(weights, generator, stimulus)
+            times.append(time.perf_counter() - start)
+        print(f"loop: {generator:11s} {RECORD} periods, best {min(times) * 1e3:.0f} ms, "
+              f"median {np.median(times) * 1e3:.0f} ms of {repeats} runs")
+
+
+if __name__ == "__main__":
+    benchmark(int(sys.argv[1]) if len(sys.argv) > 1 else 5)

@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from tamdac import loop
 from tamdac.loop import FCLK, RECORD, SINE_BIN, modulator_codes, sine
 
 OSR = 128
@@ -53,3 +54,122 @@ def test_sine_is_coherent():
     spectrum = np.abs(np.fft.rfft(wave)) / (RECORD / 2)
     assert spectrum[SINE_BIN] == pytest.approx(0.5, rel=1e-9)
     assert np.delete(spectrum, SINE_BIN).max() < 1e-9
+
+
+# Loop with element weights
+
+WEIGHT_SIGMA = 0.00079
+
+
+def sample_weights(seed, elements=32):
+    return 1 + WEIGHT_SIGMA * np.random.default_rng(seed).standard_normal(elements)
+
+
+def shaped_noise(order, periods=2**20, seed=7):
+    noise = np.random.default_rng(seed).standard_normal(periods + order)
+    for _ in range(order):
+        noise = np.diff(noise)
+    return noise
+
+
+def test_inband_power_against_hand_value():
+    # First difference of unit white noise: one-sided density 2 / fclk * 4 sin^2(pi f / fclk)
+    error = shaped_noise(1)
+    frequency, density = loop.error_spectrum(error)
+    step = frequency[1] - frequency[0]
+    bins = np.arange(1, int(loop.FBAND / step) + 1) * step
+    hand = np.sum(2 / FCLK * 4 * np.sin(np.pi * bins / FCLK) ** 2) * step
+    measured = loop.inband_power(frequency, density)
+    print(f"in-band power {measured:.4e}, hand {hand:.4e}, {10 * np.log10(measured / hand):+.3f} dB")
+    assert abs(10 * np.log10(measured / hand)) < 0.3
+
+
+@pytest.mark.parametrize("order, slope", [(1, 20), (2, 40)])
+def test_shaping_slope_of_shaped_noise(order, slope):
+    frequency, density = loop.error_spectrum(shaped_noise(order))
+    measured = loop.shaping_slope(frequency, density)
+    print(f"(1 - z^-1)^{order}: {measured:.2f} dB/dec")
+    assert abs(measured - slope) < 2
+
+
+def test_slope_of_an_empty_bin_fails():
+    frequency, density = loop.error_spectrum(shaped_noise(1))
+    density[10] = 0
+    with pytest.raises(loop.LoopError, match="empty bin"):
+        loop.shaping_slope(frequency, density)
+
+
+def test_short_record_fails():
+    with pytest.raises(loop.LoopError, match="shorter than one segment"):
+        loop.error_spectrum(np.ones(loop.SEGMENT - 1))
+
+
+@pytest.mark.parametrize("generator", ["second", "first", "thermometer"])
+def test_compiled_loop_equals_plain_python(generator):
+    weights = sample_weights(3)
+    stimulus = loop.sine(loop.SEGMENT)
+    compiled = loop.run(weights, generator, stimulus)
+    plain = loop.run(weights, generator, stimulus, compiled=False)
+    print(f"{generator}: {stimulus.size} periods, codes and errors equal, peaks {compiled.peaks}")
+    assert np.array_equal(compiled.codes, plain.codes)
+    assert np.array_equal(compiled.error, plain.error)
+    assert compiled.peaks == plain.peaks
+
+
+@pytest.mark.parametrize("generator", ["second", "first", "thermometer"])
+def test_equal_weights_give_the_ideal_modulator(generator):
+    stimulus = loop.sine(loop.SEGMENT)
+    result = loop.run(np.ones(32), generator, stimulus)
+    assert np.array_equal(result.codes, modulator_codes(stimulus))
+    assert not np.any(result.error)
+
+
+def test_error_is_the_departure_from_the_line_through_the_end_levels():
+    weights = sample_weights(4)
+    stimulus = loop.sine(loop.SEGMENT)
+    result = loop.run(weights, "thermometer", stimulus)
+    normal = weights / weights.mean()
+    levels = np.concatenate(([0], np.cumsum(normal)))
+    expected = levels[result.codes] - result.codes
+    print(f"largest error {np.abs(expected).max():.2e} of one element")
+    assert np.allclose(result.error, expected, rtol=0, atol=1e-12)
+
+
+@pytest.fixture(scope="module")
+def figures():
+    return loop.compare(sample_weights(5))[0]
+
+
+def test_common_gain_leaves_the_figures(figures):
+    # One percent on every weight is a gain error that no element order can shape
+    scaled = loop.compare(1.01 * sample_weights(5))[0]
+    print(f"inband_gain_db {figures['inband_gain_db']:.6f}, scaled {scaled['inband_gain_db']:.6f}")
+    assert scaled["inband_gain_db"] == pytest.approx(figures["inband_gain_db"], abs=1e-6)
+    assert scaled["shaping_slope_db_dec"] == pytest.approx(figures["shaping_slope_db_dec"], abs=1e-6)
+
+
+def test_first_order_run_rises_at_twenty_db_per_decade(figures):
+    print(", ".join(f"{name} {value:.2f}" for name, value in figures.items()))
+    assert 15 < figures["first_order_slope_db_dec"] < 25
+    assert figures["first_order_gain_db"] > 30
+
+
+def test_second_order_run_rises_faster_than_first(figures):
+    assert figures["shaping_slope_db_dec"] > figures["first_order_slope_db_dec"] + 10
+
+
+@pytest.mark.parametrize("weights, message", [
+    (np.ones(31), "8, 16 or 32"),
+    (np.ones((4, 8)), "8, 16 or 32"),
+    (np.r_[np.ones(31), np.nan], "finite and positive"),
+    (np.r_[np.ones(31), -1.0], "finite and positive"),
+    (np.r_[np.ones(31), 0.0], "finite and positive"),
+])
+def test_bad_weights_fail(weights, message):
+    with pytest.raises(loop.LoopError, match=message):
+        loop.run(weights, "second", loop.sine(loop.SEGMENT))
+
+
+def test_weights_without_mismatch_fail():
+    with pytest.raises(loop.LoopError, match="no mismatch"):
+        loop.compare(np.ones(32), loop.sine(loop.SEGMENT))
