@@ -10,15 +10,52 @@ from numba.extending import register_jitable
 FIXED = 0
 FIRST = 1
 SECOND = 2
-GENERATORS = {"fixed": FIXED, "first": FIRST, "second": SECOND}
+STEP_BACK = 3
+WEIGHTED = 4
+DOUBLE_STEP = 5
+DITHER = 6
+REVERSAL_DITHER = 7
+REVERSAL = 8
+GENERATORS = {
+    "fixed": FIXED,
+    "first": FIRST,
+    "second": SECOND,
+    "step_back": STEP_BACK,
+    "weighted": WEIGHTED,
+    "double_step": DOUBLE_STEP,
+    "dither": DITHER,
+    "reversal": REVERSAL,
+    "reversal_dither": REVERSAL_DITHER,
+}
 ELEMENT_COUNTS = (8, 16, 32)
 
-# Limits of the second-order states
-# u1 never leaves -1 to +1, because a block whose u1 is not zero must step back to zero
-# on its next odd input. u2 saturates at U2_LIMIT. The Verilog takes both limits and its
-# register widths from rtl/tree_encoder_params.vh, which is written from these numbers.
+# Block kind
+# tree_step passes each block its generator with the block's layer in the bits above
+# LAYER_SHIFT, because a step of two must know how many elements the block drives.
+LAYER_SHIFT = 4
+GENERATOR_MASK = (1 << LAYER_SHIFT) - 1
+
+# Product rule (second)
+# u1 stays within -1 to +1. An even input reverses u1 when u1 * u2 reaches
+# REVERSAL_THRESHOLD, and u2 saturates at U2_LIMIT. The layer-1 blocks also keep u3, the sum
+# of u2, which saturates at U3_LIMIT, and steer u3 + U2_WEIGHT * u2 toward zero instead of u2.
+# The Verilog takes these numbers and its register widths from rtl/tree_encoder_params.vh,
+# which is written from this file.
+REVERSAL_THRESHOLD = 2
 U1_LIMIT = 1
-U2_LIMIT = 63
+U2_LIMIT = 31
+U2_WEIGHT = 7
+U3_LIMIT = 63
+
+# Study rules
+STEP_BACK_U2_LIMIT = 63
+WEIGHTED_U1_LIMIT = 2
+WEIGHTED_U2_LIMIT = 63
+DOUBLE_STEP_WEIGHT = 3
+DOUBLE_STEP_THRESHOLD = 6
+DOUBLE_STEP_U1_LIMIT = 2
+DOUBLE_STEP_U2_LIMIT = 15
+LFSR_BITS = 7
 
 
 class EncoderError(ValueError):
@@ -46,43 +83,116 @@ def split(x, sign):
 
 
 @register_jitable
-def second_order_sign(u1, u2, tie):
-    """Sign of s for an odd input, and the next tie bit.
+def drive_sign(drive, tie):
+    """Sign of s that drives `drive` toward zero, and the next tie bit.
 
-    A block whose u1 is not zero steps back to zero. Otherwise s takes the sign that drives
-    u2 toward zero, and a tie at u2 = 0 alternates, starting with +1 after reset.
+    A tie at zero alternates, starting with +1 after reset.
     """
-    if u1 != 0:
-        return -u1, tie
-    if u2 > 0:
+    if drive > 0:
         return -1, tie
-    if u2 < 0:
+    if drive < 0:
         return 1, tie
     return 1 - 2 * tie, 1 - tie
 
 
 @register_jitable
-def block_sign(kind, x, u1, u2, tie):
-    """Switching sequence of one block for input x, and the block's next u1, u2 and tie."""
-    sign = 0
-    if x % 2 == 1:
-        if kind == FIXED:
-            sign = 1
-        elif kind == FIRST:
-            sign = 1 if u1 <= 0 else -1
-        else:
-            sign, tie = second_order_sign(u1, u2, tie)
+def dithered_sign(drive, tie):
+    """Sign of s that drives `drive` toward zero, with ties taken from a 7-bit LFSR in `tie`.
 
-    # integrate the switching sequence
-    if kind != FIXED:
-        u1 += sign
-    if kind == SECOND:
-        u2 = saturate(u2 + u1, U2_LIMIT)
-    return sign, u1, u2, tie
+    The LFSR (x^7 + x^6 + 1) uses XNOR feedback, so the cleared register of the reset is a
+    valid state, and it steps only on a tie. Its low bit gives the sign, 0 for +1.
+    """
+    if drive > 0:
+        return -1, tie
+    if drive < 0:
+        return 1, tie
+    feedback = 1 - (((tie >> (LFSR_BITS - 1)) ^ (tie >> (LFSR_BITS - 2))) & 1)
+    return 1 - 2 * (tie & 1), ((tie << 1) | feedback) & ((1 << LFSR_BITS) - 1)
+
+
+@register_jitable
+def within(u1, sign, limit):
+    """Sign of an odd step, turned round where it would take u1 past the limit."""
+    if u1 + sign > limit:
+        return -1
+    if u1 + sign < -limit:
+        return 1
+    return sign
+
+
+@register_jitable
+def interior(x, layer):
+    """True when an even input leaves room for a step of two in both outputs."""
+    return 2 <= x <= (1 << layer) - 2
 
 
 @register_jitable(inline="always")
-def tree_step(code, layers, kind, u1, u2, tie, peaks, nodes, lines, signs):
+def block_sign(kind, x, u1, u2, u3, tie):
+    """Switching sequence of one block for input x, and the block's next u1, u2, u3 and tie.
+
+    `kind` holds the generator in its low bits and the block's layer above LAYER_SHIFT.
+    """
+    generator = kind & GENERATOR_MASK
+    layer = kind >> LAYER_SHIFT
+    odd = x % 2 == 1
+    sign = 0
+
+    if generator == FIXED:
+        if odd:
+            sign = 1
+        return sign, u1, u2, u3, tie
+
+    if generator == FIRST:
+        if odd:
+            sign = 1 if u1 <= 0 else -1
+        return sign, u1 + sign, u2, u3, tie
+
+    if generator == WEIGHTED:
+        if odd:
+            sign, tie = drive_sign(u2 + 2 * u1, tie)
+            sign = within(u1, sign, WEIGHTED_U1_LIMIT)
+        u1 += sign
+        return sign, u1, saturate(u2 + u1, WEIGHTED_U2_LIMIT), u3, tie
+
+    if generator == DOUBLE_STEP:
+        drive = u2 + DOUBLE_STEP_WEIGHT * u1
+        if odd:
+            sign, tie = drive_sign(drive, tie)
+            sign = within(u1, sign, DOUBLE_STEP_U1_LIMIT)
+        elif interior(x, layer):
+            if drive > DOUBLE_STEP_THRESHOLD and u1 - 2 >= -DOUBLE_STEP_U1_LIMIT:
+                sign = -2
+            elif drive < -DOUBLE_STEP_THRESHOLD and u1 + 2 <= DOUBLE_STEP_U1_LIMIT:
+                sign = 2
+        u1 += sign
+        return sign, u1, saturate(u2 + u1, DOUBLE_STEP_U2_LIMIT), u3, tie
+
+    # step_back, dither, second, reversal and reversal_dither share the odd step
+    third = generator == SECOND and layer == 1
+    if odd and u1 != 0:
+        sign = -u1
+    elif odd and (generator == DITHER or generator == REVERSAL_DITHER):
+        sign, tie = dithered_sign(u2, tie)
+    elif odd and third:
+        sign, tie = drive_sign(u3 + U2_WEIGHT * u2, tie)
+    elif odd:
+        sign, tie = drive_sign(u2, tie)
+    if generator == STEP_BACK or generator == DITHER:
+        u1 += sign
+        return sign, u1, saturate(u2 + u1, STEP_BACK_U2_LIMIT), u3, tie
+
+    # Reverse a u1 that drives u2 away from zero, while the even input leaves room
+    if not odd and u1 * u2 >= REVERSAL_THRESHOLD and interior(x, layer):
+        sign = -2 * u1
+    u1 += sign
+    u2 = saturate(u2 + u1, U2_LIMIT)
+    if third:
+        u3 = saturate(u3 + u2, U3_LIMIT)
+    return sign, u1, u2, u3, tie
+
+
+@register_jitable(inline="always")
+def tree_step(code, layers, kind, u1, u2, u3, tie, peaks, nodes, lines, signs):
     """One clock period of the tree: `lines` and `signs` are this period's rows.
 
     Blocks are numbered in heap order. Block 0 is the input block, and the upper and lower
@@ -91,23 +201,31 @@ def tree_step(code, layers, kind, u1, u2, tie, peaks, nodes, lines, signs):
     """
     blocks = (1 << layers) - 1
     nodes[0] = code
+    block_kind = kind | (layers << LAYER_SHIFT)
+    level_start = 1
     for block in range(blocks):
+        # Step one layer down at the first block of every level
+        if block == level_start:
+            block_kind -= 1 << LAYER_SHIFT
+            level_start = 2 * level_start + 1
         x = nodes[block]
         # Pass the states by value, because array arguments make every call count references
-        sign, u1[block], u2[block], tie[block] = block_sign(kind, x, u1[block], u2[block], tie[block])
+        sign, u1[block], u2[block], u3[block], tie[block] = block_sign(block_kind, x, u1[block], u2[block],
+                                                                       u3[block], tie[block])
         peaks[0] = max(peaks[0], abs(u1[block]))
         peaks[1] = max(peaks[1], abs(u2[block]))
+        peaks[2] = max(peaks[2], abs(u3[block]))
         signs[block] = sign
         nodes[2 * block + 1], nodes[2 * block + 2] = split(x, sign)
     for line in range(blocks + 1):
         lines[line] = nodes[blocks + line]
 
 
-def run_tree(codes, layers, kind, u1, u2, tie, peaks, lines, signs):
-    """Encode `codes`, updating the states of every block and the largest |u1| and |u2|."""
+def run_tree(codes, layers, kind, u1, u2, u3, tie, peaks, lines, signs):
+    """Encode `codes`, updating the states of every block and the largest |u1|, |u2| and |u3|."""
     nodes = np.zeros(2 * ((1 << layers) - 1) + 1, np.int64)
     for n in range(codes.shape[0]):
-        tree_step(codes[n], layers, kind, u1, u2, tie, peaks, nodes, lines[n], signs[n])
+        tree_step(codes[n], layers, kind, u1, u2, u3, tie, peaks, nodes, lines[n], signs[n])
 
 
 run_tree_compiled = njit(cache=True)(run_tree)
@@ -165,8 +283,9 @@ class TreeEncoder:
         """States of the synchronous reset, and the peaks cleared."""
         self.u1 = np.zeros(self.blocks, np.int64)
         self.u2 = np.zeros(self.blocks, np.int64)
+        self.u3 = np.zeros(self.blocks, np.int64)
         self.tie = np.zeros(self.blocks, np.int64)
-        self.peaks = np.zeros(2, np.int64)
+        self.peaks = np.zeros(3, np.int64)
 
     def layer(self, block):
         """Layer of a block, counted from 1 at the element lines."""
@@ -189,7 +308,7 @@ class TreeEncoder:
         lines = np.zeros((codes.size, self.elements), np.uint8)
         signs = np.zeros((codes.size, self.blocks), np.int8)
         run = run_tree_compiled if compiled else run_tree
-        run(codes, self.layers, GENERATORS[self.generator], self.u1, self.u2, self.tie, self.peaks,
+        run(codes, self.layers, GENERATORS[self.generator], self.u1, self.u2, self.u3, self.tie, self.peaks,
             lines, signs)
         return lines, signs
 
@@ -203,13 +322,19 @@ def thermometer(codes, elements=32):
 def verilog_parameters():
     """Text of rtl/tree_encoder_params.vh."""
     return "\n".join((
-        "// Second-order state limits",
+        "// Product rule constants and register widths",
         "// Generated by `python -m tamdac.encoder` from tamdac/encoder.py; edit that file, not this one.",
+        f"localparam integer REVERSAL_THRESHOLD = {REVERSAL_THRESHOLD};",
         f"localparam integer U1_LIMIT = {U1_LIMIT};",
         f"localparam integer U2_LIMIT = {U2_LIMIT};",
+        f"localparam integer U2_WEIGHT = {U2_WEIGHT};",
+        f"localparam integer U3_LIMIT = {U3_LIMIT};",
         f"localparam integer U1_WIDTH = {signed_width(U1_LIMIT)};",
         f"localparam integer U2_WIDTH = {signed_width(U2_LIMIT)};",
+        f"localparam integer U3_WIDTH = {signed_width(U3_LIMIT)};",
         f"localparam integer SUM_WIDTH = {signed_width(U2_LIMIT + U1_LIMIT)};",
+        f"localparam integer SUM3_WIDTH = {signed_width(U3_LIMIT + U2_LIMIT)};",
+        f"localparam integer DRIVE_WIDTH = {signed_width(U3_LIMIT + U2_WEIGHT * U2_LIMIT)};",
         "",
     ))
 

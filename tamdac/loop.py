@@ -53,7 +53,7 @@ def modulator_codes(stimulus):
     return codes
 
 
-def run_loop(stimulus, weights, layers, kind, u1, u2, tie, peaks, codes, error):
+def run_loop(stimulus, weights, layers, kind, u1, u2, u3, tie, peaks, codes, error):
     """The modulator with the tree encoder and a DAC of the given element weights.
 
     The weights have a mean of one, so the DAC spans -1 to +1 and its level for a code lies
@@ -82,7 +82,7 @@ def run_loop(stimulus, weights, layers, kind, u1, u2, tie, peaks, codes, error):
             for k in range(elements):
                 lines[k] = 1 if k < code else 0
         else:
-            tree_step(code, layers, kind, u1, u2, tie, peaks, nodes, lines, signs)
+            tree_step(code, layers, kind, u1, u2, u3, tie, peaks, nodes, lines, signs)
         selected = 0.0
         deviation = 0.0
         for k in range(elements):
@@ -132,10 +132,15 @@ def check_weights(weights):
 
 
 def error_spectrum(error):
-    """Welch spectrum of the DAC error, Hann window, segments of 2^14 with half overlap."""
+    """Welch spectrum of the DAC error, Hann window, segments of 2^14 with half overlap.
+
+    Only the mean of the whole record is removed, because removing each segment's own mean
+    adds a false tone at the first bin that is larger than a second-order error there.
+    """
     if len(error) < SEGMENT:
         raise LoopError(f"the record of {len(error)} periods is shorter than one segment of {SEGMENT}")
-    return welch(error, fs=FCLK, window="hann", nperseg=SEGMENT)
+    error = np.asarray(error, dtype=float)
+    return welch(error - error.mean(), fs=FCLK, window="hann", nperseg=SEGMENT, detrend=False)
 
 
 def inband_power(frequency, density):
@@ -166,8 +171,8 @@ def run(weights, generator, stimulus=None, compiled=True):
     codes = np.zeros(stimulus.size, np.int64)
     error = np.zeros(stimulus.size)
     loop = run_loop_compiled if compiled else run_loop
-    loop(stimulus, normal, encoder.layers, kind, encoder.u1, encoder.u2, encoder.tie, encoder.peaks, codes,
-         error)
+    loop(stimulus, normal, encoder.layers, kind, encoder.u1, encoder.u2, encoder.u3, encoder.tie, encoder.peaks,
+         codes, error)
     return LoopRun(generator, codes, error, tuple(int(peak) for peak in encoder.peaks))
 
 
@@ -191,6 +196,7 @@ def compare(weights, stimulus=None):
         "below_first_order_db": decibels(runs["first"].inband / runs["second"].inband),
         "u1_peak": runs["second"].peaks[0],
         "u2_peak": runs["second"].peaks[1],
+        "u3_peak": runs["second"].peaks[2],
     }
     return figures, runs
 

@@ -16,6 +16,7 @@ ABOUT = {
     "below_first_order_db": ("In-band DAC error of the second-order encoder below first order", "dB"),
     "u1_peak": ("Largest |u1| of any block", ""),
     "u2_peak": ("Largest |u2| of any block", ""),
+    "u3_peak": ("Largest |u3| of any layer-1 block", ""),
 }
 LINE = re.compile(r"(\w+) = (\S+)")
 SEED = re.compile(r"loop: corner (\S+), seed (\d+)")

@@ -1,5 +1,11 @@
 # Behavioural modulator
 
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -72,16 +78,24 @@ def shaped_noise(order, periods=2**20, seed=7):
     return noise
 
 
-def test_inband_power_against_hand_value():
-    # First difference of unit white noise: one-sided density 2 / fclk * 4 sin^2(pi f / fclk)
-    error = shaped_noise(1)
+@pytest.mark.parametrize("order", [1, 2])
+def test_inband_power_against_hand_value(order):
+    # (1 - z^-1)^order on unit white noise: one-sided density 2 / fclk * (2 sin(pi f / fclk))^(2 order)
+    error = shaped_noise(order)
     frequency, density = loop.error_spectrum(error)
     step = frequency[1] - frequency[0]
     bins = np.arange(1, int(loop.FBAND / step) + 1) * step
-    hand = np.sum(2 / FCLK * 4 * np.sin(np.pi * bins / FCLK) ** 2) * step
+    hand = np.sum(2 / FCLK * (2 * np.sin(np.pi * bins / FCLK)) ** (2 * order)) * step
     measured = loop.inband_power(frequency, density)
-    print(f"in-band power {measured:.4e}, hand {hand:.4e}, {10 * np.log10(measured / hand):+.3f} dB")
+    print(f"order {order}: in-band power {measured:.4e}, hand {hand:.4e}, "
+          f"{10 * np.log10(measured / hand):+.3f} dB")
     assert abs(10 * np.log10(measured / hand)) < 0.3
+
+
+def test_offset_is_not_in_band():
+    error = shaped_noise(2)
+    shifted = loop.inband_power(*loop.error_spectrum(error + 0.01))
+    assert shifted == pytest.approx(loop.inband_power(*loop.error_spectrum(error)), rel=1e-9)
 
 
 @pytest.mark.parametrize("order, slope", [(1, 20), (2, 40)])
@@ -173,3 +187,22 @@ def test_bad_weights_fail(weights, message):
 def test_weights_without_mismatch_fail():
     with pytest.raises(loop.LoopError, match="no mismatch"):
         loop.compare(np.ones(32), loop.sine(loop.SEGMENT))
+
+
+# Planted fault of the loop rows
+
+def test_first_order_patch_turns_second_into_first(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    shutil.copytree(root / "tamdac", tmp_path / "tamdac", ignore=shutil.ignore_patterns("__pycache__"))
+    with open(root / "tests" / "faults" / "first_order.patch") as patch_file:
+        subprocess.run(["patch", "-p1", "--quiet"], cwd=tmp_path, stdin=patch_file, check=True)
+    script = ("import numpy as np; from tamdac.encoder import TreeEncoder; "
+              "codes = np.random.default_rng(5).integers(0, 33, 5000); "
+              "lines = [TreeEncoder(generator=name).encode(codes)[0] for name in ('second', 'first')]; "
+              "print(bool(np.array_equal(*lines)))")
+    environment = dict(os.environ, PYTHONPATH=str(tmp_path), NUMBA_CACHE_DIR=str(tmp_path / "cache"))
+    result = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True)
+    print(f"patched copy: second equals first on 5,000 random codes: {result.stdout.strip()}")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "True"
