@@ -58,9 +58,9 @@ tile-drc: build/gds/dac_unit.gds
 # Loop bench over 500 mismatch samples, run outside CI
 MC_RUN := build/signoff/dac32.sim.loop/spec/loop
 mc500: install
-	signoff sim signoff/dac32.toml loop --schematic --samples 500
-	$(PYTHON) -m tamdac.report $(MC_RUN) --samples 500 --command "make mc500" \
-		--run "It ran on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes') on $$(nproc) cores." \
+	run="It ran on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- tamdac cells signoff || echo ', with local changes in tamdac, cells or signoff,') on $$(nproc) cores." && \
+	signoff sim signoff/dac32.toml loop --schematic --samples 500 && \
+	$(PYTHON) -m tamdac.report $(MC_RUN) --samples 500 --command "make mc500" --run "$$run" \
 		> doc/loop_mc500.md.new || { rm -f doc/loop_mc500.md.new; exit 1; }
 	mv doc/loop_mc500.md.new doc/loop_mc500.md
 

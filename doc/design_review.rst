@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, a review of the plan listed nine failing cases (Design review of the architecture). Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. The unit cell and the encoder are built today. Every other test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
+Before any design work, a review of the plan listed nine failing cases (Design review of the architecture). Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. The unit cell, the encoder, the behavioural loop and the array's placement and schematic are built today. Every other test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -39,16 +39,16 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - A first-order encoder is 51 to 65 dB below fixed order and passes the 30 dB in-band row. The first second-order rule is no better in band than first order.
      - high
      - Faults ``first_order_order`` on ``shaping_order`` and ``first_order_inband`` on ``inband``, the second listed as a miss until caught. The loop testbench prints first-order figures, and the encoder study chooses a rule 20 dB below first order.
-     - Loop testbench, both fault runs, encoder study report
+     - Loop testbench and both fault runs in ``signoff run``, encoder study (``doc/encoder_study.md``). The study's product rule is at least 23.9 dB below first order on each of its 40 samples. ``first_order_order`` is caught, and ``first_order_inband`` is not, as expected.
      - Encoder and loop
-     - ``tamdac:fault:first_order_inband``, ``tamdac:fault:first_order_order``, ``tamdac:encoder_study``
+     - ``dac32:faults:first_order_inband``
    * - R5
      - The error was taken against the nominal LSB, so each sample's gain error put a tone near -82 dBFS in band and hid the shaping.
      - medium
      - The error is taken against the straight line through the sample's own 33 levels.
-     - Test that scales every weight by 1 % and requires the same ``inband_gain_db``
+     - Test that scales every weight by 1 % and requires the same ``inband_gain_db``, in ``tests/test_loop.py``, which passes
      - Encoder and loop
-     - ``tamdac:loop``
+     - None
    * - R6
      - An 8.2 um unit is 92 fF at ``bcs`` and gives -105.4 dBFS, short of the -106 dBFS allocation.
      - medium
@@ -66,17 +66,17 @@ Before any design work, a review of the plan listed nine failing cases (Design r
    * - R8
      - An even input forces ``s`` to 0, so ``u2`` grows by ``u1`` every cycle and overflows a 16-bit register when odd codes are sparse.
      - medium
-     - One saturation rule shared by the Python model and the Verilog, with register widths derived from it. ``u2`` saturates at plus or minus 63 (7 bits), and the rule keeps ``u1`` within plus or minus 1 (2 bits).
-     - Idle, sparse-odd, saturation and idle-then-sine cases in ``tests/test_encoder.py`` and in the Icarus comparison of ``tests/test_encoder_rtl.py``, which pass. The loop tests are still open.
+     - One saturation rule shared by the Python model and the Verilog, with register widths derived from it. ``u2`` saturates at plus or minus 31 (6 bits), the third state ``u3`` of the layer-1 blocks at plus or minus 63 (7 bits), and the rule keeps ``u1`` within plus or minus 1 (2 bits). The product rule also reverses ``u1`` on an even input, so an idle input no longer drives ``u2`` to its limit.
+     - Idle, sparse-odd, saturation and idle-then-sine cases in ``tests/test_encoder.py`` and in the Icarus comparison of ``tests/test_encoder_rtl.py``, and the loop tests in ``tests/test_loop.py``, which pass
      - Encoder and loop
-     - ``tamdac:encoder_saturation``, ``tamdac:loop``
+     - None
    * - R9
      - Mirroring the tree halves about one axis leaves a pair's centroid up to 3.5 pitches from the centre.
      - medium
      - The two halves of every switching block are placed point-symmetric about the centre.
-     - Placement test, every group's centroid within half a pitch
+     - Placement test in ``tests/test_compiler.py``, which passes: every group's centroid lies exactly at the centre for the 8-, 16- and 32-element placements. The tiler that draws the placement is not built yet.
      - Array compiler
-     - ``tamdac:placement``
+     - ``tamdac:cell:dac32``
 
 Second review
 -------------

@@ -14,9 +14,9 @@ ABOUT = {
     "first_order_gain_db": ("In-band DAC error below thermometer order, first-order encoder", "dB"),
     "first_order_slope_db_dec": ("Slope from 2 to 20 kHz, first-order encoder", "dB/dec"),
     "below_first_order_db": ("In-band DAC error of the second-order encoder below first order", "dB"),
-    "u1_peak": ("Largest |u1| of any block", ""),
-    "u2_peak": ("Largest |u2| of any block", ""),
-    "u3_peak": ("Largest |u3| of any layer-1 block", ""),
+    "u1_peak": ("Largest abs(u1) of any block", ""),
+    "u2_peak": ("Largest abs(u2) of any block", ""),
+    "u3_peak": ("Largest abs(u3) of any layer-1 block", ""),
 }
 LINE = re.compile(r"(\w+) = (\S+)")
 SEED = re.compile(r"loop: corner (\S+), seed (\d+)")

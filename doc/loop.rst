@@ -1,0 +1,92 @@
+Behavioural loop
+================
+
+The behavioural loop holds the encoder to the specification's rows ``inband`` and ``shaping_order``. It is the second-order 33-level modulator of the reference paper (An Audio ADC Delta-Sigma Modulator with 100-dB Peak SINAD and 102-dB DR Using a Second-Order Mismatch-Shaping DAC, Section II and Fig. 1), written as two delaying integrators with feedback to both, so that the noise transfer function is (1 - z^-1)^2 and the signal transfer function is z^-2. The quantizer's code goes through the tree encoder, and the DAC output is the sum of the selected element weights. That output is fed back to both integrators, so the element mismatch enters the loop at the first integrator, as it does in the circuit.
+
+Element weights
+---------------
+
+The weights are scaled to a mean of one before the loop runs. The DAC then spans -1 to +1, and a full-scale input means the sample's own full scale. The DAC error of every period is the departure of the selected weights from the straight line through the DAC's levels at code 0 and code 32, which every element order shares:
+
+.. math::
+
+   e[n] = \sum_k (w_k - 1)\, d_k[n]
+
+A common gain or offset of the array is therefore no part of the error. Measured against the nominal element instead, a sample's gain error of 18 to 269 ppm put a tone near -82 dBFS in band and hid the shaping (design review R5). A test scales every weight by 1 % and requires the same figures to within 1e-6 dB.
+
+Figures
+-------
+
+Every loop run uses a coherent sine of 25 periods in 2^17 clock periods (976.6 Hz) at -6 dBFS. The loop is run three times on the same weights, with the second-order encoder, with the first-order encoder and in fixed thermometer order (element ``k`` on when ``k`` is below the code). The DAC error of each run is analysed with Welch's method (Hann window, segments of 2^14 periods, half overlap).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``inband_gain_db``
+     - Error power of thermometer order over that of the second-order encoder, each summed from the first bin to 20 kHz, in dB. The row ``inband`` requires at least 30 dB.
+   * - ``shaping_slope_db_dec``
+     - Least-squares slope of the second-order run's spectrum in dB against log frequency, from 2 kHz to 20 kHz. The row ``shaping_order`` requires at least 30 dB/dec.
+   * - ``first_order_gain_db``, ``first_order_slope_db_dec``
+     - The same figures for the first-order encoder
+   * - ``below_first_order_db``
+     - Error power of the first-order run over that of the second-order run, in dB
+   * - ``u1_peak``, ``u2_peak``
+     - Largest ``|u1|`` and ``|u2|`` of any block in the second-order run
+
+A first-order encoder clears the 30 dB row by more than 15 dB at this oversampling ratio of 128 (design review R4), so only the slope tells the two encoders apart in the specification.
+
+The inner loop is compiled with numba. The compiled loop and the same function run as plain Python give equal codes and errors, bit for bit, on a run of 2^14 periods (``tests/test_loop.py``). The loop is compiled afresh in every process, which takes about 3 s, because numba's cache is keyed on ``tamdac/loop.py`` alone and would keep an old copy of the encoder after ``tamdac/encoder.py`` changes. ``python -m tamdac.loop`` prints the time of one run of 2^17 periods for each encoder. On one core of this machine (Intel Xeon at 2.0 GHz) the best of five runs took 122 ms with the second-order encoder, 56 ms with the first-order encoder and 9 ms in thermometer order, each including its Welch spectrum. One sample of the loop bench took 9.4 to 10.3 s on one core, most of it in starting Python and compiling the loop.
+
+Loop bench
+----------
+
+The bench ``loop`` in ``signoff/dac32.toml`` is a command that signoff runs once for each mismatch sample, at the typical corner (40 samples, seeds 1 to 40). It runs ``python -m tamdac.measure loop``, which does the following:
+
+#. It reads every ``cap_cmim`` of ``dac32`` from ``$SIGNOFF_NETLIST``, with its element (the ``d[k]`` port of its cell) and its side (the bus its top plate is on).
+#. It writes a small ngspice deck that includes ``$SIGNOFF_HEADER`` (the sample's mismatch models and seed) and puts a copy of each capacitor, with its drawn size, on its own AC source. Each capacitance is the AC current at 1 MHz over 2 pi f. The weight of element ``k`` is the sum of its positive and negative capacitors.
+#. It runs the three loops and prints the figures above.
+
+The bench stops with a message and a non-zero exit when a capacitor is missing or doubled, the netlist cannot be read, ngspice fails, or an output is missing. The weights are written to ``weights.txt`` in the sample's folder.
+
+Until the array is drawn, ``$SIGNOFF_NETLIST`` is the schematic ``cells/dac32.spice``, which ``make netlist`` writes from the placement ``cells/dac32.placement``. signoff therefore reports the rows as met on the schematic and keeps them open until the layout exists.
+
+With the kit's typical capacitance of 1.5 fF/um2 and 40 aF/um of edge, one 8.9 um square unit is 1.5 fF x 79.21 + 0.04 fF x 35.6 = 120.24 fF. ngspice gives 120.239 fF for the same unit at ``cap_typ`` without mismatch (``tests/test_weights.py``). The kit's mismatch model gives each unit a spread of 1 % over the square root of its area in um2, 0.112 %, so an element of two units has 0.079 %.
+
+Results
+-------
+
+The figures below are those of the loop bench on the schematic at the typical corner. The 40 samples are the seeds 1 to 40 that ``signoff run`` uses, and they are the first 40 of the 500 samples of ``make mc500`` (``doc/loop_mc500.md``), which ran at commit ``bf00958``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Limit
+     - 40 samples (least to greatest)
+     - 500 samples (least to greatest)
+   * - ``inband_gain_db``
+     - at least 30 dB
+     - 75.3 to 92.4 dB
+     - 73.6 to 93.4 dB
+   * - ``shaping_slope_db_dec``
+     - at least 30 dB/dec
+     - 40.3 to 46.2 dB/dec
+     - 39.6 to 46.2 dB/dec
+   * - ``first_order_gain_db``
+     -
+     - 51.1 to 64.3 dB
+     - 45.6 to 67.2 dB
+   * - ``first_order_slope_db_dec``
+     -
+     - 18.5 to 22.2 dB/dec
+     - 17.5 to 22.2 dB/dec
+   * - ``below_first_order_db``
+     -
+     - 23.2 to 30.6 dB
+     - 21.8 to 31.4 dB
+
+Both rows are met on every sample. The planted fault ``first_order_order`` (``tests/faults/first_order.patch``, which gives the product generator the first-order rule) fails ``shaping_order``, because a first-order encoder rises at about 20 dB/dec. The same patch as ``first_order_inband`` is not caught by ``inband``, because the first-order encoder is still more than 45 dB below thermometer order. It stays listed in ``signoff/pending``. Every first-order sample of the 500 lies below the least second-order sample, so a tighter in-band row between 67.2 dB and 73.6 dB would catch it.

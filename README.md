@@ -6,7 +6,7 @@ The block that is signed off is `dac32`, the 32-element differential DAC. Every 
 
 ## State of the work
 
-Today the project contains the unit cell `dac_unit`, its layout generator, its schematic and a bench that shows its function after extraction. The cell is 21.4 um by 18.895 um (404.35 um2, from `signoff run signoff/dac32.toml`). Signoff runs DRC, LVS and extraction on it, plants two layout faults in it (a shorted capacitor and a Metal2 spacing below its rule), and holds the bench to the project's rows `unit_level` and `unit_settling` at the three corners. The tree encoder exists as a Python model and as Verilog that agrees with the model on every line in every cycle of its test cases in Icarus Verilog (`doc/encoder.rst`). Its second-order rule is not yet compared with a first-order encoder in the behavioural loop. The behavioural loop, the sizing tool, the benches and the 32-element array are later steps of the work. Every row, cell and fault that is not built or not met yet is listed in `signoff/pending`, and `doc/design_review.rst` shows which step will close each finding of the design review.
+Today the project contains the unit cell `dac_unit`, its layout generator, its schematic and a bench that shows its function after extraction. The cell is 21.4 um by 18.895 um (404.35 um2, from `signoff run signoff/dac32.toml`). Signoff runs DRC, LVS and extraction on it, plants two layout faults in it (a shorted capacitor and a Metal2 spacing below its rule), and holds the bench to the project's rows `unit_level` and `unit_settling` at the three corners. The tree encoder exists as a Python model and as Verilog that agrees with the model on every line in every cycle of its test cases in Icarus Verilog (`doc/encoder.rst`). Its rule was chosen by the encoder study (`doc/encoder_study.md`) against a first-order encoder in the behavioural loop. The loop bench measures the element weights of the array's schematic in ngspice for each mismatch sample and holds the encoder to the rows `inband` and `shaping_order` (`doc/loop.rst`). The placement of the 8-, 16- and 32-element arrays and their schematics are written by the first part of the array compiler, but no array is drawn yet, so signoff holds those rows on the schematic only. The sizing tool, the other benches and the array layouts are later steps of the work. Every row, cell and fault that is not built or not met yet is listed in `signoff/pending`, and `doc/design_review.rst` shows which step will close each finding of the design review.
 
 ## Getting started
 
@@ -17,7 +17,7 @@ make
 make check
 ```
 
-`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib and pytest) and the `tamdac` command, and builds every layout and netlist from source (today the layout of `dac_unit`, in `build/gds/`). `make check` runs the tests and then `signoff run signoff/dac32.toml`, and it fails when either of them fails. The smaller targets are `make install`, `make gds`, `make test`, `make signoff` and `make clean`. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`.
+`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib and pytest) and the `tamdac` command, and builds every layout from source (today the layout of `dac_unit`, in `build/gds/`). The array schematics are generated files kept in the repository, and a test fails when they differ from what `make netlist` writes. `make check` runs the tests and then `signoff run signoff/dac32.toml`, and it fails when either of them fails. The smaller targets are `make install`, `make gds`, `make test`, `make signoff` and `make clean`. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`. `make netlist` rewrites the placements `cells/dac*.placement` and the array schematics `cells/dac*.spice` from `tamdac/compiler.py`. `make mc500` runs the loop bench on 500 mismatch samples and writes `doc/loop_mc500.md`, which takes about ten minutes on eight cores.
 
 To see the selection lines of a few codes, run `.venv/bin/tamdac encode` and type the codes, or give it a file of codes.
 
@@ -45,13 +45,13 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is s
 
 | Folder | Contents |
 |---|---|
-| `tamdac/` | Python package: the encoder, the behavioural modulator and the `tamdac` command, and later the loop, sizing, compiler and bench post scripts |
+| `tamdac/` | Python package: the encoder, the behavioural loop, the encoder study, the placement and netlister of the array compiler, the loop bench and the `tamdac` command, and later the sizing tool |
 | `rtl/` | Verilog encoder, its generated limits and its synthesis script |
-| `cells/` | Unit-cell generators and their schematics |
+| `cells/` | Unit-cell generator and schematic, array placements and schematics |
 | `benches/` | ngspice testbenches |
 | `signoff/` | `dac32.toml`, the locked `dac32.limits.toml` and the open items in `pending` |
 | `tests/` | pytest tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for the fault patches |
-| `doc/` | Block description, encoder guide and design review table |
+| `doc/` | Block description, encoder guide, encoder study, loop guide, 500-sample loop report and design review table |
 
 Everything that `make` and signoff generate is written to `build/` and `spec/`, which git ignores. Never edit `signoff/dac32.limits.toml`, because it is a locked copy of the specification.
 
