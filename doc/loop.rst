@@ -38,7 +38,7 @@ Every loop run uses a coherent sine of 25 periods in 2^17 clock periods (976.6 H
 
 A first-order encoder clears the 30 dB row by more than 15 dB at this oversampling ratio of 128 (design review R4), so only the slope tells the two encoders apart in the specification.
 
-The inner loop is compiled with numba. The compiled loop and the same function run as plain Python give equal codes and errors, bit for bit, on a run of 2^14 periods (``tests/test_loop.py``). The loop is compiled afresh in every process, which takes about 3 s, because numba's cache is keyed on ``tamdac/loop.py`` alone and would keep an old copy of the encoder after ``tamdac/encoder.py`` changes. ``python -m tamdac.loop`` prints the time of one run of 2^17 periods for each encoder. On one core of this machine (Intel Xeon at 2.0 GHz) the best of five runs took 122 ms with the second-order encoder, 56 ms with the first-order encoder and 9 ms in thermometer order, each including its Welch spectrum. One sample of the loop bench took 9.4 to 10.3 s on one core, most of it in starting Python and compiling the loop.
+The inner loop is compiled with numba. The compiled loop and the same function run as plain Python give equal codes and errors, bit for bit, on a run of 2^14 periods (``tests/test_loop.py``). The compiled loop is kept in numba's cache (``NUMBA_CACHE_DIR``, which CI sets to ``build/cache/numba``). The loop's kernel is defined in ``tamdac/encoder.py`` beside the tree step it inlines, because numba renews a cached function only when the file that defines it changes. ``python -m tamdac.loop`` prints the time of one run of 2^17 periods for each encoder. On one core of this machine (Intel Xeon at 2.0 GHz) the best of five runs took 122 ms with the second-order encoder, 56 ms with the first-order encoder and 9 ms in thermometer order, without the spectrum. One sample of the loop bench took 2.8 to 3.0 s on one core with the compiled loop in the cache, and 11.4 s when it had to compile the loop first.
 
 Loop bench
 ----------

@@ -29,6 +29,9 @@ GENERATORS = {
 }
 ELEMENT_COUNTS = (8, 16, 32)
 
+# Fixed thermometer order in the loop, element k on when k < code
+THERMOMETER = -1
+
 # Block kind
 # tree_step passes each block its generator with the block's layer in the bits above
 # LAYER_SHIFT, because a step of two must know how many elements the block drives.
@@ -229,6 +232,55 @@ def run_tree(codes, layers, kind, u1, u2, u3, tie, peaks, lines, signs):
 
 
 run_tree_compiled = njit(cache=True)(run_tree)
+
+
+def run_loop(stimulus, weights, layers, kind, u1, u2, u3, tie, peaks, codes, error):
+    """The modulator with the tree encoder and a DAC of the given element weights.
+
+    The weights have a mean of one, so the DAC spans -1 to +1 and its level for a code lies
+    on the straight line through its levels at codes 0 and full scale. `error` receives the
+    DAC's departure from that line in units of one element.
+    """
+    elements = 1 << layers
+    half = elements // 2
+    nodes = np.zeros(2 * elements - 1, np.int64)
+    lines = np.zeros(elements, np.int64)
+    signs = np.zeros(elements - 1, np.int64)
+    total = 0.0
+    for k in range(elements):
+        total += weights[k]
+
+    first = second = 0.0
+    for n in range(stimulus.shape[0]):
+        # quantize
+        level = math.floor(second * half + 0.5)
+        level = min(max(level, -half), half)
+        code = level + half
+        codes[n] = code
+
+        # select the elements
+        if kind == THERMOMETER:
+            for k in range(elements):
+                lines[k] = 1 if k < code else 0
+        else:
+            tree_step(code, layers, kind, u1, u2, u3, tie, peaks, nodes, lines, signs)
+        selected = 0.0
+        deviation = 0.0
+        for k in range(elements):
+            if lines[k] != 0:
+                selected += weights[k]
+                deviation += weights[k] - 1.0
+        error[n] = deviation
+
+        # integrate
+        feedback = (2.0 * selected - total) / elements
+        first, second = first + stimulus[n] - feedback, second + first - 2.0 * feedback
+
+
+# The loop lives in this file because numba's cache is keyed on the file that defines a
+# function. Kept in tamdac/loop.py, its cache would hold an old copy of the inlined tree step
+# after this file changed.
+run_loop_compiled = njit(cache=True)(run_loop)
 
 
 def check_codes(codes, elements):

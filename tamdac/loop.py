@@ -7,10 +7,9 @@ import time
 from dataclasses import dataclass
 
 import numpy as np
-from numba import njit
 from scipy.signal import welch
 
-from tamdac.encoder import GENERATORS, TreeEncoder, tree_step
+from tamdac.encoder import GENERATORS, THERMOMETER, TreeEncoder, run_loop, run_loop_compiled
 
 FCLK = 5.12e6
 FBAND = 20e3
@@ -21,8 +20,6 @@ AMPLITUDE = 0.5
 SEGMENT = 2**14
 SLOPE_BAND = (2e3, 20e3)
 
-# Fixed thermometer order, element k on when k < code; every other run goes through the tree
-THERMOMETER = -1
 
 
 class LoopError(ValueError):
@@ -51,54 +48,6 @@ def modulator_codes(stimulus):
         feedback = level / half
         first, second = first + value - feedback, second + first - 2 * feedback
     return codes
-
-
-def run_loop(stimulus, weights, layers, kind, u1, u2, u3, tie, peaks, codes, error):
-    """The modulator with the tree encoder and a DAC of the given element weights.
-
-    The weights have a mean of one, so the DAC spans -1 to +1 and its level for a code lies
-    on the straight line through its levels at codes 0 and full scale. `error` receives the
-    DAC's departure from that line in units of one element.
-    """
-    elements = 1 << layers
-    half = elements // 2
-    nodes = np.zeros(2 * elements - 1, np.int64)
-    lines = np.zeros(elements, np.int64)
-    signs = np.zeros(elements - 1, np.int64)
-    total = 0.0
-    for k in range(elements):
-        total += weights[k]
-
-    first = second = 0.0
-    for n in range(stimulus.shape[0]):
-        # quantize
-        level = math.floor(second * half + 0.5)
-        level = min(max(level, -half), half)
-        code = level + half
-        codes[n] = code
-
-        # select the elements
-        if kind == THERMOMETER:
-            for k in range(elements):
-                lines[k] = 1 if k < code else 0
-        else:
-            tree_step(code, layers, kind, u1, u2, u3, tie, peaks, nodes, lines, signs)
-        selected = 0.0
-        deviation = 0.0
-        for k in range(elements):
-            if lines[k] != 0:
-                selected += weights[k]
-                deviation += weights[k] - 1.0
-        error[n] = deviation
-
-        # integrate
-        feedback = (2.0 * selected - total) / elements
-        first, second = first + stimulus[n] - feedback, second + first - 2.0 * feedback
-
-
-# Compile on every import. numba's cache is keyed on this file alone, so it would keep an
-# old copy of the encoder's step after tamdac/encoder.py changes.
-run_loop_compiled = njit(run_loop)
 
 
 @dataclass
@@ -166,6 +115,8 @@ def run(weights, generator, stimulus=None, compiled=True):
     stimulus = np.ascontiguousarray(stimulus, dtype=float)
     if generator == "thermometer":
         kind, encoder = THERMOMETER, TreeEncoder(normal.size, "fixed")
+    elif generator not in GENERATORS:
+        raise LoopError(f"unknown generator {generator!r}; choose thermometer or one of {', '.join(GENERATORS)}")
     else:
         kind, encoder = GENERATORS[generator], TreeEncoder(normal.size, generator)
     codes = np.zeros(stimulus.size, np.int64)

@@ -174,6 +174,8 @@ def test_second_order_run_rises_faster_than_first(figures):
 
 @pytest.mark.parametrize("weights, message", [
     (np.ones(31), "8, 16 or 32"),
+    (np.ones(33), "8, 16 or 32"),
+    (np.ones(7), "8, 16 or 32"),
     (np.ones((4, 8)), "8, 16 or 32"),
     (np.r_[np.ones(31), np.nan], "finite and positive"),
     (np.r_[np.ones(31), -1.0], "finite and positive"),
@@ -184,6 +186,11 @@ def test_bad_weights_fail(weights, message):
         loop.run(weights, "second", loop.sine(loop.SEGMENT))
 
 
+def test_unknown_generator_fails():
+    with pytest.raises(loop.LoopError, match="unknown generator"):
+        loop.run(np.ones(32), "third", loop.sine(loop.SEGMENT))
+
+
 def test_weights_without_mismatch_fail():
     with pytest.raises(loop.LoopError, match="no mismatch"):
         loop.compare(np.ones(32), loop.sine(loop.SEGMENT))
@@ -192,17 +199,27 @@ def test_weights_without_mismatch_fail():
 # Planted fault of the loop rows
 
 def test_first_order_patch_turns_second_into_first(tmp_path):
+    # Run the copy before and after the patch with one numba cache, which must not keep the old encoder
     root = Path(__file__).resolve().parents[1]
     shutil.copytree(root / "tamdac", tmp_path / "tamdac", ignore=shutil.ignore_patterns("__pycache__"))
-    with open(root / "tests" / "faults" / "first_order.patch") as patch_file:
-        subprocess.run(["patch", "-p1", "--quiet"], cwd=tmp_path, stdin=patch_file, check=True)
-    script = ("import numpy as np; from tamdac.encoder import TreeEncoder; "
+    script = ("import numpy as np; from tamdac import loop; from tamdac.encoder import TreeEncoder; "
               "codes = np.random.default_rng(5).integers(0, 33, 5000); "
               "lines = [TreeEncoder(generator=name).encode(codes)[0] for name in ('second', 'first')]; "
-              "print(bool(np.array_equal(*lines)))")
+              "weights = 1 + 0.00079 * np.random.default_rng(5).standard_normal(32); "
+              "print(bool(np.array_equal(*lines)), round(loop.run(weights, 'second').slope, 1))")
     environment = dict(os.environ, PYTHONPATH=str(tmp_path), NUMBA_CACHE_DIR=str(tmp_path / "cache"))
-    result = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True)
-    print(f"patched copy: second equals first on 5,000 random codes: {result.stdout.strip()}")
-    assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == "True"
+
+    def answer():
+        result = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, env=environment,
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+        equal, slope = result.stdout.split()
+        return equal == "True", float(slope)
+
+    before = answer()
+    with open(root / "tests" / "faults" / "first_order.patch") as patch_file:
+        subprocess.run(["patch", "-p1", "--quiet"], cwd=tmp_path, stdin=patch_file, check=True)
+    after = answer()
+    print(f"second equals first on 5,000 random codes, loop slope: before {before}, after the patch {after}")
+    assert before[0] is False and before[1] > 30
+    assert after[0] is True and after[1] < 25
