@@ -58,7 +58,7 @@ With the kit's typical capacitance of 1.5 fF/um2 and 40 aF/um of edge, one 8.9 u
 Results
 -------
 
-The figures below are those of the loop bench on the schematic at the typical corner. The 40 samples are the seeds 1 to 40 that ``signoff run`` uses, and they are the first 40 of the 500 samples of ``make mc500`` (``doc/loop_mc500.md``), which ran at commit ``bf00958``.
+The figures below are those of the loop bench on the schematic at the typical corner. The 40 samples are the seeds 1 to 40 that ``signoff run`` uses, and they are the first 40 of the 500 samples of ``make mc500`` (``doc/loop_mc500.md``), which ran at commit ``0f80819``. An earlier run at commit ``bf00958``, before the loop's kernel moved beside the tree step, gave the same figures to the last digit printed.
 
 .. list-table::
    :header-rows: 1

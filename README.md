@@ -17,7 +17,7 @@ make
 make check
 ```
 
-`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib and pytest) and the `tamdac` command, and builds every layout from source (today the layout of `dac_unit`, in `build/gds/`). The array schematics are generated files kept in the repository, and a test fails when they differ from what `make netlist` writes. `make check` runs the tests and then `signoff run signoff/dac32.toml`, and it fails when either of them fails. The smaller targets are `make install`, `make gds`, `make test`, `make signoff` and `make clean`. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`. `make netlist` rewrites the placements `cells/dac*.placement` and the array schematics `cells/dac*.spice` from `tamdac/compiler.py`. `make mc500` runs the loop bench on 500 mismatch samples and writes `doc/loop_mc500.md`, which takes about ten minutes on eight cores.
+`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib and pytest) and the `tamdac` command, and builds every layout from source (today the layout of `dac_unit`, in `build/gds/`). The array schematics are generated files kept in the repository, and a test fails when they differ from what `make netlist` writes. `make check` runs the tests and then `signoff run signoff/dac32.toml`, and it fails when either of them fails. The smaller targets are `make install`, `make gds`, `make test`, `make signoff` and `make clean`. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`. `make netlist` rewrites the placements `cells/dac*.placement` and the array schematics `cells/dac*.spice` from `tamdac/compiler.py`. `make mc500` runs the loop bench on 500 mismatch samples and writes `doc/loop_mc500.md`. It took 4 min 13 s on eight cores at commit 0f80819.
 
 To see the selection lines of a few codes, run `.venv/bin/tamdac encode` and type the codes, or give it a file of codes.
 
@@ -57,4 +57,4 @@ Everything that `make` and signoff generate is written to `build/` and `spec/`, 
 
 ## Continuous integration
 
-CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 7 min 13 s on 2026-12-20, of which the tests took 122 s and signoff about 4 min. The encoder tests alone took 58 s on the same two cores, 40 s of them in the Verilog tests (Icarus Verilog and Yosys).
+CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 15 min 45 s on 2026-12-20 at commit 0f80819. The tests took 256 s, and signoff took about 11 min, of which 267 s went to the specification's benches (40 mismatch samples of the loop bench among them) and 363 s to the four planted faults.
