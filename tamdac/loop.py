@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.signal import welch
 
-from tamdac.encoder import GENERATORS, THERMOMETER, TreeEncoder, run_loop, run_loop_compiled
+from tamdac.encoder import ELEMENT_COUNTS, GENERATORS, THERMOMETER, TreeEncoder, run_loop, run_loop_compiled
 
 FCLK = 5.12e6
 FBAND = 20e3
@@ -73,7 +73,7 @@ class LoopRun:
 def check_weights(weights):
     """The weights as floats of mean one, or an error naming the fault."""
     array = np.asarray(weights, dtype=float)
-    if array.ndim != 1 or array.size not in (8, 16, 32):
+    if array.ndim != 1 or array.size not in ELEMENT_COUNTS:
         raise LoopError(f"the DAC has 8, 16 or 32 element weights, not {array.size}")
     if not np.all(np.isfinite(array)) or np.any(array <= 0):
         raise LoopError(f"element weights must be finite and positive: {array}")

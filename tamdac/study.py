@@ -82,12 +82,6 @@ def sample(seed):
     return seed, figures
 
 
-def decibels(ratio):
-    if not ratio > 0 or not math.isfinite(ratio):
-        raise ValueError(f"a power ratio of {ratio} has no value in dB")
-    return 10 * math.log10(ratio)
-
-
 def spread(values):
     """Minimum, median and maximum."""
     values = np.asarray(values, dtype=float)
@@ -109,7 +103,7 @@ def largest_tone(frequency, spectrum):
     for index in range(TONE_FIRST_BIN - 1, spectrum.size):
         low, high = max(0, index - TONE_HALF_WIDTH), min(spectrum.size, index + TONE_HALF_WIDTH + 1)
         neighbours = np.delete(spectrum[low:high], index - low)
-        level = decibels(spectrum[index] / np.median(neighbours))
+        level = loop.decibels(spectrum[index] / np.median(neighbours))
         if level > best:
             best, where = level, frequency[index]
     return best, float(where)
@@ -124,8 +118,8 @@ def summarise(results):
         first = [results[seed][0, "first"]["inband"] for seed in seeds]
         fixed = [results[seed][0, "thermometer"]["inband"] for seed in seeds]
         own = [results[seed][0, name]["inband"] for seed in seeds]
-        row["below_first"] = spread([decibels(a / b) for a, b in zip(first, own)])
-        row["below_fixed"] = spread([decibels(a / b) for a, b in zip(fixed, own)])
+        row["below_first"] = spread([loop.decibels(a / b) for a, b in zip(first, own)])
+        row["below_fixed"] = spread([loop.decibels(a / b) for a, b in zip(fixed, own)])
         row["slope"] = spread([results[seed][0, name]["slope"] for seed in seeds])
         row["u1"] = max(results[seed][0, name]["peaks"][0] for seed in seeds)
         row["u2"] = max(results[seed][0, name]["peaks"][1] for seed in seeds)
@@ -136,7 +130,7 @@ def summarise(results):
         for index in range(1, len(STIMULI)):
             first = [results[seed][index, "first"]["inband"] for seed in seeds]
             own = [results[seed][index, name]["inband"] for seed in seeds]
-            row["checks"].append((spread([decibels(a / b) for a, b in zip(first, own)]),
+            row["checks"].append((spread([loop.decibels(a / b) for a, b in zip(first, own)]),
                                   min(results[seed][index, name]["slope"] for seed in seeds)))
         row["smallest_slope"] = min([row["slope"][0]] + [slope for _, slope in row["checks"]])
         rows[name] = row

@@ -11,10 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
+from tamdac.encoder import ELEMENT_COUNTS
+
 # The model's 55 mOhm series resistor gives omega R C of about 4e-14 at 1 MHz, far below the digits read.
 FREQUENCY = 1e6
 
-ELEMENT_COUNTS = (8, 16, 32)
 BUSES = {"topp": "p", "topn": "n"}
 CAPACITOR = "cap_cmim"
 KIT_CELLS = frozenset("""

@@ -56,21 +56,17 @@ def test_bench_without_its_environment_fails(tmp_path):
     assert " = " not in result.stdout
 
 
-def test_bench_on_a_garbled_netlist_fails(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("XCN topn botn cap_cmim", "XCN topn botn cap_cmim_x", "not defined"),
+    ("XCN topn botn cap_cmim w=8.9u l=8.9u\n", "", "capacitors on side n"),
+])
+def test_bench_on_a_bad_netlist_fails(tmp_path, old, new, message):
     path = tmp_path / "cells.spice"
-    path.write_text(netlist(tmp_path).read_text().replace("XCN topn botn cap_cmim", "XCN topn botn cap_cmim_x"))
+    path.write_text(netlist(tmp_path).read_text().replace(old, new))
     result = bench(tmp_path, path, header(tmp_path))
     print(result.stderr)
-    assert result.returncode != 0 and "not defined" in result.stderr
+    assert result.returncode != 0 and message in result.stderr
     assert " = " not in result.stdout
-
-
-def test_bench_with_a_missing_capacitor_fails(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(netlist(tmp_path).read_text().replace("XCN topn botn cap_cmim w=8.9u l=8.9u\n", ""))
-    result = bench(tmp_path, path, header(tmp_path))
-    print(result.stderr)
-    assert result.returncode != 0 and "capacitors on side n" in result.stderr
 
 
 def test_bench_with_a_failed_ngspice_run_fails(tmp_path):
