@@ -645,8 +645,6 @@ def test_study_spread_and_refusals():
         study.spread([])
     with pytest.raises(ValueError):
         study.spread([1.0, float("nan")])
-    with pytest.raises(ValueError):
-        study.decibels(0.0)
 
 
 def test_study_best_rule_keeps_the_slope_floor_in_either_order():

@@ -186,6 +186,12 @@ def test_bad_weights_fail(weights, message):
         loop.run(weights, "second", loop.sine(loop.SEGMENT))
 
 
+@pytest.mark.parametrize("ratio", [0.0, -1.0, float("inf"), float("nan")])
+def test_power_ratio_without_a_value_in_db_fails(ratio):
+    with pytest.raises(loop.LoopError, match="no value in dB"):
+        loop.decibels(ratio)
+
+
 def test_unknown_generator_fails():
     with pytest.raises(loop.LoopError, match="unknown generator"):
         loop.run(np.ones(32), "third", loop.sine(loop.SEGMENT))
