@@ -29,7 +29,10 @@ Vrefn vrefn 0 {vrefn}
 Vtop top 0 {vcm}
 
 * non-overlapping phases, phase 1 in odd slots
-Vphi1 phi1 0 PULSE(0 {vdd} {tnov} {tedge} {tedge} {hold - tnov - 2 * tedge} {2 * hold})
+* Phase 1 is also on for the first half nanosecond, so the bottom plates start on their inputs.
+* With both phases off at time zero they float, and the operating point then needs ngspice's transient fallback.
+Vphi1 phi1 lead PULSE(0 {vdd} {tnov} {tedge} {tedge} {hold - tnov - 2 * tedge} {2 * hold})
+Vlead lead 0 PWL(0 {vdd} {tedge} {vdd} {2 * tedge} 0)
 Vphi2 phi2 0 PULSE(0 {vdd} {hold + tnov} {tedge} {tedge} {hold - tnov - 2 * tedge} {2 * hold})
 
 * phase-1 inputs, changed in the middle of phase 2

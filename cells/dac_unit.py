@@ -3,7 +3,10 @@
 # Run with: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #   klayout -zz -r cells/dac_unit.py -rd out=build/gds/dac_unit.gds
 # Sizes may be given as -rd cap_w=8.9 -rd cap_l=8.9 -rd switch_wn=0.3 ... in um.
+# The bounds on them come from the kit's technology parameters under $PDK_ROOT,
+# or from the file given as -rd tech=FILE.
 
+import json
 import math
 import os
 import sys
@@ -11,26 +14,49 @@ import tempfile
 
 import pya
 
-# kit minimums
-MIM_MIN = 1.14          # MIM.a
-MIM_AREA_MIN = 1.30     # MIM.f
-WN_MIN = 0.30           # sg13_hv_nmos PCell Wmin
-WP_MIN = 0.30           # sg13_hv_pmos PCell Wmin
-LN_MIN = 0.45           # Gat.a3
-LP_MIN = 0.40           # Gat.a4
-
+# Sizes of the switches and the capacitor, in um
 DEFAULTS = {
     "cap_w": 8.9, "cap_l": 8.9,
     "switch_wn": 0.3, "switch_ln": 0.45,
     "switch_wp": 0.3, "switch_lp": 0.4,
 }
 
+# Technology parameters that bound the sizes, read from the kit's sg13g2_tech.json
+TECH_FILE = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+TECH_KEYS = ("Mim_a", "Mim_f", "Mim_g", "nmosHV_minW", "nmosHV_maxW", "nmosHV_minL", "nmosHV_maxL",
+             "pmosHV_minW", "pmosHV_maxW", "pmosHV_minL", "pmosHV_maxL")
+
 
 class SizeError(Exception):
     pass
 
 
-def read_sizes(given):
+def read_limits(path):
+    """The kit's bounds in um (areas in um2); a missing, unreadable or garbled file is an error."""
+    if not path:
+        raise SizeError("PDK_ROOT is not set, so the kit's technology parameters cannot be read")
+    try:
+        with open(path) as handle:
+            params = json.load(handle)["techParams"]
+    except OSError as error:
+        raise SizeError(f"cannot read the kit's technology parameters {path}: {error.strerror}")
+    except (ValueError, KeyError, TypeError):
+        raise SizeError(f"the kit's technology parameters {path} have no readable techParams")
+    limits = {}
+    for key in TECH_KEYS:
+        value = params.get(key) if isinstance(params, dict) else None
+        text = str(value).strip() if value is not None else ""
+        try:
+            number = float(text.removesuffix("u"))
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number) or number <= 0:
+            raise SizeError(f"the kit's technology parameters {path} give no positive number for {key} ({value!r})")
+        limits[key] = number
+    return limits
+
+
+def read_sizes(given, limits):
     sizes = {}
     for key, default in DEFAULTS.items():
         text = given.get(key)
@@ -45,20 +71,25 @@ def read_sizes(given):
             raise SizeError(f"{key}={text!r} is not a finite number of um")
         sizes[key] = value
 
-    # refuse anything the kit cannot draw
-    minimums = (
-        ("cap_w", MIM_MIN, "the MIM width", "rule MIM.a"),
-        ("cap_l", MIM_MIN, "the MIM width", "rule MIM.a"),
-        ("switch_wn", WN_MIN, "the kit's sg13_hv_nmos width", "PCell Wmin"),
-        ("switch_wp", WP_MIN, "the kit's sg13_hv_pmos width", "PCell Wmin"),
-        ("switch_ln", LN_MIN, "the 3.3 V NFET gate length", "rule Gat.a3"),
-        ("switch_lp", LP_MIN, "the 3.3 V PFET gate length", "rule Gat.a4"),
+    # refuse anything the kit cannot draw, naming the rule or the PCell and the technology parameter
+    bounds = (
+        ("cap_w", "the MIM width", "rule MIM.a", "Mim_a", None, None),
+        ("cap_l", "the MIM width", "rule MIM.a", "Mim_a", None, None),
+        ("switch_wn", "the kit's sg13_hv_nmos width", "PCell", "nmosHV_minW", "PCell", "nmosHV_maxW"),
+        ("switch_wp", "the kit's sg13_hv_pmos width", "PCell", "pmosHV_minW", "PCell", "pmosHV_maxW"),
+        ("switch_ln", "the 3.3 V NFET gate length", "rule Gat.a3", "nmosHV_minL", "PCell", "nmosHV_maxL"),
+        ("switch_lp", "the 3.3 V PFET gate length", "rule Gat.a4", "pmosHV_minL", "PCell", "pmosHV_maxL"),
     )
-    for key, minimum, what, rule in minimums:
-        if sizes[key] < minimum:
-            raise SizeError(f"{key}={sizes[key]:g} um is below {what} ({rule}, {minimum} um)")
-    if sizes["cap_w"] * sizes["cap_l"] < MIM_AREA_MIN:
-        raise SizeError(f"capacitor area is below the MIM area (rule MIM.f, {MIM_AREA_MIN} um2)")
+    for key, what, low_rule, low, high_rule, high in bounds:
+        if sizes[key] < limits[low]:
+            raise SizeError(f"{key}={sizes[key]:g} um is below {what} ({low_rule}, {low} = {limits[low]:g} um)")
+        if high and sizes[key] > limits[high]:
+            raise SizeError(f"{key}={sizes[key]:g} um is above {what} ({high_rule}, {high} = {limits[high]:g} um)")
+    area = sizes["cap_w"] * sizes["cap_l"]
+    if area < limits["Mim_f"]:
+        raise SizeError(f"capacitor area {area:g} um2 is below the MIM area (rule MIM.f, Mim_f = {limits['Mim_f']:g} um2)")
+    if area > limits["Mim_g"]:
+        raise SizeError(f"capacitor area {area:g} um2 is above the largest MIM (rule MIM.g, Mim_g = {limits['Mim_g']:g} um2)")
     return sizes
 
 
@@ -111,7 +142,7 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
-def build(sizes):
+def build(sizes, limits):
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
@@ -121,6 +152,9 @@ def build(sizes):
     wn, ln = sizes["switch_wn"], sizes["switch_ln"]
     wp, lp = sizes["switch_wp"], sizes["switch_lp"]
     cap_w, cap_l = sizes["cap_w"], sizes["cap_l"]
+    # the gates and inverters of the local driver use the kit's smallest devices
+    wn_min, ln_min = limits["nmosHV_minW"], limits["nmosHV_minL"]
+    wp_min, lp_min = limits["pmosHV_minW"], limits["pmosHV_minL"]
 
     # device masters
     def device(name, w, l):
@@ -129,8 +163,8 @@ def build(sizes):
     masters = {
         ("n", "switch"): (device("nmosHV", wn, ln), wn, ln),
         ("p", "switch"): (device("pmosHV", wp, lp), wp, lp),
-        ("n", "logic"): (device("nmosHV", WN_MIN, LN_MIN), WN_MIN, LN_MIN),
-        ("p", "logic"): (device("pmosHV", WP_MIN, LP_MIN), WP_MIN, LP_MIN),
+        ("n", "logic"): (device("nmosHV", wn_min, ln_min), wn_min, ln_min),
+        ("p", "logic"): (device("pmosHV", wp_min, lp_min), wp_min, lp_min),
     }
     for master, _, _ in masters.values():
         if master is None or master.bbox().empty():
@@ -281,7 +315,7 @@ def build(sizes):
         gate, output = column[1], column[2]
 
         # one gate from NMOS to PMOS, contacted under its row's via
-        draw.box("GatPoly", xg - LP_MIN / 2, n_top, xg + LP_MIN / 2, yp)
+        draw.box("GatPoly", xg - lp_min / 2, n_top, xg + lp_min / 2, yp)
         contact = row_y[gate] - 0.31
         draw.poly_contact(xg, contact)
         line(xg, contact - CONT / 2 - 0.05, row_y[gate] + VIA / 2 + 0.05)
@@ -355,9 +389,12 @@ def build(sizes):
 def main():
     given = {key: globals().get(key) for key in DEFAULTS}
     out = globals().get("out") or "build/gds/dac_unit.gds"
+    pdk_root = os.environ.get("PDK_ROOT")
+    tech = globals().get("tech") or (pdk_root and os.path.join(pdk_root, TECH_FILE))
     try:
-        sizes = read_sizes(given)
-        layout, top, width, height = build(sizes)
+        limits = read_limits(tech)
+        sizes = read_sizes(given, limits)
+        layout, top, width, height = build(sizes, limits)
     except SizeError as error:
         print(f"dac_unit: {error}", file=sys.stderr)
         if os.path.exists(out):

@@ -114,7 +114,7 @@ The thick-oxide and n-well regions run to the left and right edges of the cell a
 
 ``make tile-drc`` places a tile of 4 by 3 cells, the right two columns turned by 180 degrees, and runs the PDK's DRC deck on it (``run_drc.py`` with its extra rules, density rules off). It is run outside CI. Its run on 2026-12-20 found no violation. An earlier version of the cell, whose oxide reached the bottom edge, failed TGO.e and TGO.f at the corners where an unrotated and a rotated column meet.
 
-``cells/dac_unit.py`` refuses a capacitor below rule MIM.a (1.14 um) or MIM.f (1.3 um2), a gate narrower than the PDK's 0.3 um minimum of the thick-oxide PCells, a gate shorter than rule Gat.a3 (0.45 um) or Gat.a4 (0.4 um), and any size that is not a number. It then exits with status 2 and leaves no GDS file. Only the default sizes are run through DRC and LVS.
+``cells/dac_unit.py`` reads its bounds from the kit's technology parameters (``techParams`` of ``sg13g2_tech.json`` in the kit's KLayout Python library) and refuses any size past one of them, naming the rule or the PCell and the parameter: a capacitor side below rule MIM.a (``Mim_a``, 1.14 um), a capacitor area below rule MIM.f (``Mim_f``, 1.3 um2) or above rule MIM.g (``Mim_g``, 5625 um2), a gate width outside the thick-oxide PCells' range (``nmosHV_minW`` and ``pmosHV_minW``, 0.3 um, to ``nmosHV_maxW`` and ``pmosHV_maxW``, 10 um), a gate length below rule Gat.a3 (``nmosHV_minL``, 0.45 um) or Gat.a4 (``pmosHV_minL``, 0.4 um) or above the PCells' 10 um (``nmosHV_maxL``, ``pmosHV_maxL``), and any size that is not a number. A missing or unreadable technology file, or one without a number for any of these parameters, is refused too; the generator holds no values of its own. It then exits with status 2 and leaves no GDS file. ``tests/test_dac_unit_layout.py`` runs a case just past each bound, and one cell with every maximum just inside, which it draws. Only the default sizes are run through DRC and LVS.
 
 Timing of the selection lines
 -----------------------------
@@ -155,23 +155,35 @@ The settling limit is half of the 94.7 ns charge-transfer window. The bench hold
 
 ``tests/test_unit_bench.py`` runs the same deck on an ideal stand-in cell of switches and 120 fF capacitors. With 20 kOhm switches the bench reads 16.57 ns for every full step, against R C ln(1000) = 16.58 ns, and stand-ins just past and just inside 47 ns read 47.49 ns and 46.49 ns.
 
-These are the worst figures of each corner from ``signoff run signoff/dac32.toml --only spec`` on the extracted cell (Magic, wiring capacitance only), run on 2026-12-20:
+The cell is extracted by Magic with the resistance and the capacitance of its wiring (``parasitics = "rc"``): 191 resistors and 83.0 fF. These are the worst figures of each corner, from ``signoff run signoff/dac32.toml --only drawn,spec`` with wire resistance, run on 2026-12-21 at the commit that set ``parasitics = "rc"``, and from ``signoff sim signoff/dac32.toml unit`` on the same deck with the wiring capacitance only, run the same day at commit 1348211:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 22 20 20 19 19
 
    * - Corner
-     - Worst ``settle_ns``
-     - Worst ``level_mv``
+     - Worst ``settle_ns``, R and C
+     - Worst ``settle_ns``, C only
+     - Worst ``level_mv``, R and C
+     - Worst ``level_mv``, C only
    * - ``tt``
+     - 16.58
      - 16.49
-     - 1.6e-6
+     - 4.1e-5
+     - 1.0e-6
    * - ``ss_hot``
-     - 28.16
+     - 27.73
+     - 27.63
+     - 7.1e-5
      - 7.1e-5
    * - ``ff_cold``
+     - 9.92
      - 9.85
-     - 3.1e-6
+     - 8.5e-5
+     - 2.6e-6
 
-The slowest transitions end near the upper reference, where only the PMOS of a gate conducts. The same run gives the cell's area as 404.35 um2 and its extracted wiring capacitance as 83.0 fF.
+Wire resistance adds at most 0.1 ns to the settling time. Every level error is below 0.1 uV, far under the tolerance of ngspice's transient, so those figures show only that every plate reaches its target.
+
+The deck turns phase 1 on for the first half nanosecond, so the bottom plates start on their inputs. With both phases off at time zero the plates floated, and with wire resistance the operating point at ``tt`` converged only through ngspice's transient fallback. That start left level errors of up to 3.7e-4 mV, and signoff read that figure as one printed without its unit's prefix. The earlier version of this table, run on 2026-12-20 with that start and capacitance only, gave 28.16 ns at ``ss_hot``.
+
+The slowest transitions end near the upper reference, where only the PMOS of a gate conducts. The same run gives the cell's area as 404.35 um2.

@@ -1,5 +1,6 @@
 # Unit-cell layout generator
 
+import json
 import os
 import shutil
 import subprocess
@@ -91,10 +92,17 @@ def test_rotated_copy_has_same_outline(default_cell):
     ({"cap_w": 1.13}, "MIM.a"),
     ({"cap_l": 1.0}, "MIM.a"),
     ({"cap_w": 1.14, "cap_l": 1.14}, "MIM.f"),
-    ({"switch_wn": 0.29}, "Wmin"),
-    ({"switch_wp": 0.03}, "Wmin"),
+    ({"switch_wn": 0.29}, "nmosHV_minW = 0.3 um"),
+    ({"switch_wp": 0.03}, "pmosHV_minW = 0.3 um"),
     ({"switch_ln": 0.44}, "Gat.a3"),
     ({"switch_lp": 0.39}, "Gat.a4"),
+    ({"cap_w": 75, "cap_l": 75.01}, "MIM.g"),
+    ({"cap_w": 1e4}, "MIM.g"),
+    ({"switch_wn": 10.01}, "nmosHV_maxW = 10 um"),
+    ({"switch_wn": 1e3}, "nmosHV_maxW = 10 um"),
+    ({"switch_wp": 10.01}, "pmosHV_maxW = 10 um"),
+    ({"switch_ln": 10.01}, "nmosHV_maxL = 10 um"),
+    ({"switch_lp": 10.01}, "pmosHV_maxL = 10 um"),
     ({"cap_w": "9um"}, "not a number"),
     ({"switch_wn": "abc"}, "not a number"),
     ({"switch_lp": "nan"}, "not a finite number"),
@@ -115,3 +123,58 @@ def test_just_inside_minimum_is_drawn(tmp_path):
     result = generate(out, cap_w=1.14, cap_l=1.15, switch_wn=0.3, switch_ln=0.45)
     assert result.returncode == 0, result.stderr
     assert out.stat().st_size > 0
+
+
+def test_just_inside_every_maximum_is_drawn(tmp_path):
+    out = tmp_path / "dac_unit.gds"
+    result = generate(out, cap_w=75, cap_l=75, switch_wn=10, switch_wp=10, switch_ln=10, switch_lp=10)
+    assert result.returncode == 0, result.stderr
+    layout = db.Layout()
+    layout.read(str(out))
+    mim = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(36, 0))).merged()
+    assert [box.area() * layout.dbu ** 2 for box in (p.bbox() for p in mim.each())] == [5625.0, 5625.0]
+
+
+def kit_params():
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+    return json.loads(path.read_text())
+
+
+def test_bounds_come_from_the_technology_file(tmp_path):
+    kit = kit_params()
+    kit["techParams"]["nmosHV_maxW"] = "5u"
+    tech = tmp_path / "tech.json"
+    tech.write_text(json.dumps(kit))
+    result = generate(tmp_path / "dac_unit.gds", tech=tech, switch_wn=5.01)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "nmosHV_maxW = 5 um" in result.stderr
+
+
+def without_mim_g(kit):
+    del kit["techParams"]["Mim_g"]
+    return json.dumps(kit)
+
+
+def garbled_value(kit):
+    kit["techParams"]["pmosHV_minL"] = "fouru"
+    return json.dumps(kit)
+
+
+@pytest.mark.parametrize("make, message", [
+    (None, "cannot read the kit's technology parameters"),
+    (lambda kit: json.dumps(kit)[:200], "no readable techParams"),
+    (lambda kit: json.dumps({"Layers": kit["Layers"]}), "no readable techParams"),
+    (without_mim_g, "no positive number for Mim_g"),
+    (garbled_value, "no positive number for pmosHV_minL"),
+], ids=["missing", "truncated", "no_params", "no_mim_g", "garbled_value"])
+def test_bad_technology_file_is_refused(tmp_path, make, message):
+    tech = tmp_path / "tech.json"
+    if make:
+        tech.write_text(make(kit_params()))
+    out = tmp_path / "dac_unit.gds"
+    result = generate(out, tech=tech)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not out.exists()
