@@ -4,10 +4,10 @@ PYTHON := .venv/bin/python
 CELLS := dac_unit
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all install gds test signoff check clean tile-drc rtl-params synth netlist mc500
+.PHONY: all install sizing sweeps gds test signoff check clean tile-drc rtl-params synth netlist mc500
 .DELETE_ON_ERROR:
 
-all: install gds
+all: install sizing gds
 
 # Python environment
 install: .venv/.installed
@@ -16,6 +16,24 @@ install: .venv/.installed
 	python3 -m venv .venv
 	$(PYTHON) -m pip install -e '.[test]'
 	touch $@
+
+# Kit sweeps and sizes, ahead of the layouts
+SWEEPS := build/sizing/sweeps
+SIZING_INPUTS := tamdac/characterise.py tamdac/kit.py cells/dac_unit.spice signoff/dac32.limits.toml
+
+sizing: build/sizing/dac32.json
+
+$(SWEEPS)/.done: $(SIZING_INPUTS) | install
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	$(PYTHON) -m tamdac characterise --out $(SWEEPS)
+	touch $@
+
+build/sizing/dac32.json: $(SWEEPS)/.done tamdac/sizing.py
+	$(PYTHON) -m tamdac size --sweeps $(SWEEPS) --out $@
+
+# Committed copies of the sweeps, which the tests read
+sweeps: install
+	$(PYTHON) -m tamdac characterise --out tests/cases
 
 # Layouts
 gds: $(GDS)

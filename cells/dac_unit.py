@@ -16,9 +16,9 @@ import pya
 
 # Sizes of the switches and the capacitor, in um
 DEFAULTS = {
-    "cap_w": 8.9, "cap_l": 8.9,
-    "switch_wn": 0.3, "switch_ln": 0.45,
-    "switch_wp": 0.3, "switch_lp": 0.4,
+    "cap_w": 8.86, "cap_l": 8.86,
+    "switch_wn": 0.345, "switch_ln": 0.45,
+    "switch_wp": 0.345, "switch_lp": 0.4,
 }
 
 # Technology parameters that bound the sizes, read from the kit's sg13g2_tech.json

@@ -2,24 +2,24 @@
 .subckt dac_unit d phi1 phi2 inp inn vrefp vrefn topp topn vdrv vss
 
 * unit capacitors, top plate first
-XCP topp botp cap_cmim w=8.9u l=8.9u
-XCN topn botn cap_cmim w=8.9u l=8.9u
+XCP topp botp cap_cmim w=8.86u l=8.86u
+XCN topn botn cap_cmim w=8.86u l=8.86u
 
 * positive bottom plate: inp in phase 1, vrefp for d=1, vrefn for d=0
-XN1 botp p1 inp vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-XP1 botp p1b inp vdrv sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
-XN2 botp a vrefp vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-XP2 botp ab vrefp vdrv sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
-XN3 botp b vrefn vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-XP3 botp bb vrefn vdrv sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+XN1 botp p1 inp vss sg13_hv_nmos w=0.345u l=0.45u ng=1 m=1
+XP1 botp p1b inp vdrv sg13_hv_pmos w=0.345u l=0.4u ng=1 m=1
+XN2 botp a vrefp vss sg13_hv_nmos w=0.345u l=0.45u ng=1 m=1
+XP2 botp ab vrefp vdrv sg13_hv_pmos w=0.345u l=0.4u ng=1 m=1
+XN3 botp b vrefn vss sg13_hv_nmos w=0.345u l=0.45u ng=1 m=1
+XP3 botp bb vrefn vdrv sg13_hv_pmos w=0.345u l=0.4u ng=1 m=1
 
 * negative bottom plate: inn in phase 1, the opposite reference in phase 2
-XN4 botn p1 inn vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-XP4 botn p1b inn vdrv sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
-XN5 botn a vrefn vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-XP5 botn ab vrefn vdrv sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
-XN6 botn b vrefp vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-XP6 botn bb vrefp vdrv sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+XN4 botn p1 inn vss sg13_hv_nmos w=0.345u l=0.45u ng=1 m=1
+XP4 botn p1b inn vdrv sg13_hv_pmos w=0.345u l=0.4u ng=1 m=1
+XN5 botn a vrefn vss sg13_hv_nmos w=0.345u l=0.45u ng=1 m=1
+XP5 botn ab vrefn vdrv sg13_hv_pmos w=0.345u l=0.4u ng=1 m=1
+XN6 botn b vrefp vss sg13_hv_nmos w=0.345u l=0.45u ng=1 m=1
+XP6 botn bb vrefp vdrv sg13_hv_pmos w=0.345u l=0.4u ng=1 m=1
 
 * phase 1 gate pair
 XN7 p1b phi1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1

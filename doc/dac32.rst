@@ -44,7 +44,7 @@ The references are clean supplies from outside the block. Ripple on ``vdrv`` can
 Unit cell
 ---------
 
-The unit cell ``dac_unit`` holds both capacitors of one element. Each is a ``cap_cmim`` unit of 8.9 um by 8.9 um. Each bottom plate has three transmission gates, one to its phase-1 terminal and one to each reference. Every gate is drawn at the PDK's minimum size, ``sg13_hv_nmos`` at 0.3 um by 0.45 um and ``sg13_hv_pmos`` at 0.3 um by 0.4 um (width by length).
+The unit cell ``dac_unit`` holds both capacitors of one element. Each is a ``cap_cmim`` unit of 8.86 um by 8.86 um. Each bottom plate has three transmission gates, one to its phase-1 terminal and one to each reference, each of ``sg13_hv_nmos`` at 0.345 um by 0.45 um and ``sg13_hv_pmos`` at 0.345 um by 0.4 um (width by length). The sizing tool chose both sizes (see Sizing). The gates of the driver are drawn at the PDK's minimum size, 0.3 um wide.
 
 A local driver on ``vdrv`` decodes ``phi1``, ``phi2`` and ``d`` into the six gate signals of the cell:
 
@@ -70,7 +70,7 @@ The schematic is ``cells/dac_unit.spice``, and ``cells/dac_unit.py`` generates t
 Unit-cell layout
 ----------------
 
-The cell is 21.4 um wide and 18.895 um tall (404.4 um2). The two capacitors sit side by side in the upper part, the positive one on the left. Their bottom plates are Metal5 and their top plates are the PCell's TopMetal1 plates, where ``topp`` and ``topn`` are labelled. The plates are wider than 10 um, so Metal5 keeps 0.6 um of space (rule Mn.f of the layout rules) between the two plates and 0.3 um to each side edge.
+The cell is 21.33 um wide and 18.945 um tall (404.1 um2). The two capacitors sit side by side in the upper part, the positive one on the left. Their bottom plates are Metal5 and their top plates are the PCell's TopMetal1 plates, where ``topp`` and ``topn`` are labelled. The plates are wider than 10 um, so Metal5 keeps 0.6 um of space (rule Mn.f of the layout rules) between the two plates and 0.3 um to each side edge.
 
 The 30 transistors form one strip below the capacitors, an NMOS row above a substrate tap and a PMOS row under an n-well tap, in 15 columns at a 1.34 um pitch. Reading from the left, the columns hold the three gates of the positive bottom plate, the driver (two inverters for ``phi1``, the ``d`` inverter, the two NAND gates and their output inverters) and the three gates of the negative bottom plate. Gate signals, references and the bottom-plate nets run on eleven Metal2 rows between the NMOS and PMOS rows, and every device pin reaches its row on a vertical Metal1 line.
 
@@ -155,35 +155,62 @@ The settling limit is half of the 94.7 ns charge-transfer window. The bench hold
 
 ``tests/test_unit_bench.py`` runs the same deck on an ideal stand-in cell of switches and 120 fF capacitors. With 20 kOhm switches the bench reads 16.57 ns for every full step, against R C ln(1000) = 16.58 ns, and stand-ins just past and just inside 47 ns read 47.49 ns and 46.49 ns.
 
-The cell is extracted by Magic with the resistance and the capacitance of its wiring (``parasitics = "rc"``): 191 resistors and 83.0 fF. These are the worst figures of each corner, from ``signoff run signoff/dac32.toml --only drawn,spec`` with wire resistance, run on 2026-12-21 at the commit that set ``parasitics = "rc"``, and from ``signoff sim signoff/dac32.toml unit`` on the same deck with the wiring capacitance only, run the same day at commit 1348211:
+The cell is extracted by Magic with the resistance and the capacitance of its wiring (``parasitics = "rc"``): 191 resistors and 82.9 fF. These are the worst figures of each corner from ``signoff run signoff/dac32.toml --only drawn,spec``, run on 2026-12-21 on the cell with the sizing tool's sizes:
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 20 20 19 19
+   :widths: 30 35 35
 
    * - Corner
-     - Worst ``settle_ns``, R and C
-     - Worst ``settle_ns``, C only
-     - Worst ``level_mv``, R and C
-     - Worst ``level_mv``, C only
+     - Worst ``settle_ns``
+     - Worst ``level_mv``
    * - ``tt``
-     - 16.58
-     - 16.49
-     - 4.1e-5
-     - 1.0e-6
+     - 14.79
+     - 5.2e-5
    * - ``ss_hot``
-     - 27.73
-     - 27.63
-     - 7.1e-5
+     - 24.42
      - 7.1e-5
    * - ``ff_cold``
-     - 9.92
-     - 9.85
-     - 8.5e-5
-     - 2.6e-6
+     - 8.92
+     - 6.8e-5
 
-Wire resistance adds at most 0.1 ns to the settling time. Every level error is below 0.1 uV, far under the tolerance of ngspice's transient, so those figures show only that every plate reaches its target.
+Every level error is below 0.1 uV, far under the tolerance of ngspice's transient, so those figures show only that every plate reaches its target. On the earlier cell (8.9 um units and 0.3 um gates), wire resistance added at most 0.1 ns to the settling time: 16.58, 27.73 and 9.92 ns with resistance and capacitance at commit c94c6cb, against 16.49, 27.63 and 9.85 ns with capacitance only at commit 1348211 with the same deck (``signoff sim signoff/dac32.toml unit``), both run on 2026-12-21.
 
-The deck turns phase 1 on for the first half nanosecond, so the bottom plates start on their inputs. With both phases off at time zero the plates floated, and with wire resistance the operating point at ``tt`` converged only through ngspice's transient fallback. That start left level errors of up to 3.7e-4 mV, and signoff read that figure as one printed without its unit's prefix. The earlier version of this table, run on 2026-12-20 with that start and capacitance only, gave 28.16 ns at ``ss_hot``.
+The deck turns phase 1 on for the first half nanosecond, so the bottom plates start on their inputs. With both phases off at time zero the plates floated, and with wire resistance the operating point at ``tt`` converged only through ngspice's transient fallback. That start left level errors of up to 3.7e-4 mV, and signoff read that figure as one printed without its unit's prefix. A run on 2026-12-20 of the 8.9 um cell with that start and capacitance only gave 28.16 ns at ``ss_hot``.
 
-The slowest transitions end near the upper reference, where only the PMOS of a gate conducts. The same run gives the cell's area as 404.35 um2.
+The slowest transitions end near the upper reference, where only the PMOS of a gate conducts. The same run gives the cell's area as 404.1 um2.
+
+Settling
+--------
+
+The settle testbench (``benches/settle.sp``) runs the 32-element array with ``inp`` and ``inn`` on ``vcm``, as in the DAC-only use. Each side's top plates go to ``vcm`` in phase 1 and to the summing node of an ideal integrator in phase 2 (a voltage-controlled source with a gain of 1e6 and a ``cap_cmim`` feedback capacitor of one side's total area, reset in phase 1). The top-plate switches open 1 ns before the bottom-plate phase ends, and the phases have 2 ns of non-overlap. After a phase 2 at code 0 and a normal phase 1, phase 2 is held for 500 ns at code 32, and after another phase 1 it is held for 500 ns at code 0. The time runs from the 50 % point of ``phi2`` at the block's pin to the last exit from a 2 mV band around the differential output at the end of the hold. The later of the two steps is printed as ``settle_ns``. An output that never leaves the band, or is still outside it at the end of the hold, reads the hold length, so a switch that is open or far too slow fails the row. The post script ``python -m tamdac.settle`` prints ``settle_error_pct``, the difference from the sizing tool's prediction at the same corner in percent of the measured time.
+
+These figures come from ``signoff sim signoff/dac32.toml settle --schematic``, run on 2026-12-21 on the schematic of the array, beside the predictions of ``tamdac size`` (see Sizing):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Measured ``settle_ns``
+     - Predicted
+     - ``settle_error_pct``
+     - Sizing bound
+   * - ``tt``
+     - 11.82
+     - 12.52
+     - 6.0
+     - 16.55
+   * - ``ss_hot``
+     - 19.41
+     - 21.21
+     - 9.3
+     - 31.49
+   * - ``ff_cold``
+     - 7.06
+     - 7.12
+     - 0.9
+     - 8.92
+
+The rows allow 97 ns and 20 %. The prediction includes the 12.2 fF of bottom-plate wiring of the extracted unit cell, which the schematic lacks, and that is most of the difference at ``tt`` and ``ss_hot``. Until the array is drawn, signoff holds both rows on the schematic only. A run of the deck takes 80 to 90 s per corner on one core. The deck keeps its time steps near 0.13 ns only in the first 100 ns of each held phase 2, where a reading could meet the row, and its readings lie within 0.07 % of a run whose steps are all limited to 0.05 ns.
+
+``tests/test_settle_bench.py`` runs the deck on a stand-in array of ideal switches and capacitors. With 20 kOhm switches it reads 16.33 ns against R C ln(2 V / 2 mV) = 16.30 ns. Stand-ins aimed just past and just inside 97 ns read 97.54 ns and 96.54 ns, and an open switch reads the hold length. A clocked run of the same deck, with phase 2 no longer held, shows what the hold is for (design review R1). A stand-in with a 25 ns time constant reads 173 ns held, but its clocked output is still 47 mV short when the top-plate switch opens. On the schematic at ``ss_hot``, the clocked output at that instant lies within 1 uV of the held output for both codes.

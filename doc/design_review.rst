@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, a review of the plan listed nine failing cases (Design review of the architecture). Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. The unit cell, the encoder, the behavioural loop and the array's placement and schematic are built today. Every other test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
+Before any design work, a review of the plan listed nine failing cases (Design review of the architecture). Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. The unit cell, the encoder, the behavioural loop, the sizing tool, the settle testbench and the array's placement and schematic are built today. Every other test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -17,10 +17,10 @@ Before any design work, a review of the plan listed nine failing cases (Design r
    * - R1
      - The integrator is reset in phase 1, so the output exists for only 94.7 ns. A slow switch freezes there and still reads within the window.
      - high
-     - Phase 2 held for 2 us, timed from the 50 % point of ``phi2`` to the last exit from the 2 mV band. The hold length is printed when the band is never entered. Sizing budgets against 94.7 ns.
-     - Settle testbench, a clocked run checked at the sampling instant, ``tenth_switch`` fault run
+     - Phase 2 held (2 us in the review, 500 ns in the testbench, five times the row), timed from the 50 % point of ``phi2`` to the last exit from the 2 mV band. The hold length is printed when the band is never entered. Sizing budgets against 94.7 ns.
+     - Settle testbench with phase 2 held for 500 ns (``benches/settle.sp``). ``tests/test_settle_bench.py`` runs it on stand-ins: a 25 ns time constant reads 173 ns held while its clocked output is 47 mV short at the sampling instant, and on the schematic at ``ss_hot`` the clocked output at that instant lies within 1 uV of the held one. These tests pass. The ``tenth_switch`` fault run is still open.
      - Sizing and schematic testbenches, extracted array
-     - ``dac32:spec:settling``, ``tamdac:settle_bench``
+     - ``dac32:spec:settling``, ``tamdac:fault:tenth_switch``
    * - R2
      - A tenth of the minimum gate (0.03 um) cannot be drawn, and a drawable switch of one finger in ten still settles in about 19 ns.
      - high
@@ -52,10 +52,10 @@ Before any design work, a review of the plan listed nine failing cases (Design r
    * - R6
      - An 8.2 um unit is 92 fF at ``bcs`` and gives -105.4 dBFS, short of the -106 dBFS allocation.
      - medium
-     - Unit of about 120 fF (8.9 um square), with area and time constant recomputed.
-     - Sizing test against 107 fF at ``bcs``
+     - Unit from the allocation, computed by the sizing tool: 8.86 um square, 107.43 fF at ``bcs`` and 125 C, 119.17 fF typical.
+     - ``tests/test_sizing.py``, which holds the allocation of -106.02 dBFS to a hand calculation (107.36 fF needed), the unit to at least 107 fF at ``bcs`` and the 8.2 um unit to 92.1 fF and -105.4 dBFS. The tests pass.
      - Sizing and schematic testbenches
-     - ``tamdac:sizing``
+     - None
    * - R7
      - Normalising at codes 0 and 32 hides a swapped reference or a negative side left at the common mode, and LVS passes both.
      - medium

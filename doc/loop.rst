@@ -53,7 +53,7 @@ The bench stops with a message and a non-zero exit when a capacitor is missing o
 
 Until the array is drawn, ``$SIGNOFF_NETLIST`` is the schematic ``cells/dac32.spice``, which ``make netlist`` writes from the placement ``cells/dac32.placement``. signoff therefore reports the rows as met on the schematic and keeps them open until the layout exists.
 
-With the kit's typical capacitance of 1.5 fF/um2 and 40 aF/um of edge, one 8.9 um square unit is 1.5 fF x 79.21 + 0.04 fF x 35.6 = 120.24 fF. ngspice gives 120.239 fF for the same unit at ``cap_typ`` without mismatch (``tests/test_weights.py``). The kit's mismatch model gives each unit a spread of 1 % over the square root of its area in um2, 0.112 %, so an element of two units has 0.079 %.
+With the kit's typical capacitance of 1.5 fF/um2 and 40 aF/um of edge, one 8.86 um square unit is 1.5 fF x 78.4996 + 0.04 fF x 35.44 = 119.167 fF. ngspice gives 119.167 fF for the same unit at ``cap_typ`` without mismatch (``tests/test_weights.py``). The kit's mismatch model gives each unit a spread of 1 % over the square root of its area in um2, 0.113 %, so an element of two units has 0.080 %.
 
 Results
 -------

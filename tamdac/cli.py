@@ -37,6 +37,16 @@ def encode(arguments):
     sys.stdout.write(text + "\n")
 
 
+def characterise(arguments):
+    from tamdac import characterise
+    return characterise.main(arguments)
+
+
+def size(arguments):
+    from tamdac import sizing
+    return sizing.main(arguments)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tamdac", description="Feedback DAC compiler for a 33-level delta-sigma modulator")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -51,13 +61,38 @@ def main(argv=None):
                          help="sequence generator of every block (default second)")
     encoder.set_defaults(run=encode)
 
+    sweeps = commands.add_parser(
+        "characterise", help="sweep the kit's transmission gate and time the unit cell's driver at every corner",
+        description="Run the ngspice sweeps that the sizing tool reads: the on-resistance of one transmission gate "
+                    "against the plate voltage at several widths, and the local driver's delay, at every corner "
+                    "of the specification.")
+    sweeps.add_argument("--out", default="build/sizing/sweeps", help="folder of the tables (default %(default)s)")
+    sweeps.add_argument("--spec", default="signoff/dac32.limits.toml", help="specification with the corners")
+    sweeps.add_argument("--cell", default="cells/dac_unit.spice", help="unit cell schematic for the driver delay")
+    sweeps.add_argument("--corner", action="append", help="sweep only this corner (repeatable)")
+    sweeps.add_argument("--kit", default="ihp-sg13g2", help="kit under PDK_ROOT (default %(default)s)")
+    sweeps.add_argument("--jobs", type=int, help="ngspice runs at once (default: every core)")
+    sweeps.set_defaults(run=characterise)
+
+    sizing = commands.add_parser(
+        "size", help="size the unit capacitor and the switches, and predict settling and noise",
+        description="Size the unit capacitor from the sampled noise and the switches from the settling time, "
+                    "and write the sizes and the predictions of every corner as JSON.")
+    sizing.add_argument("--elements", default="32", help="elements of the array: 8, 16 or 32 (default 32)")
+    sizing.add_argument("--budget", help="sampled-noise budget in dBFS (default: a quarter of the noise row's power)")
+    sizing.add_argument("--sweeps", default="build/sizing/sweeps", help="folder of the characterise tables")
+    sizing.add_argument("--spec", default="signoff/dac32.limits.toml", help="specification with the corners")
+    sizing.add_argument("--corner", action="append", help="print only this corner (repeatable)")
+    sizing.add_argument("--kit", default="ihp-sg13g2", help="kit under PDK_ROOT (default %(default)s)")
+    sizing.add_argument("--out", help="JSON file (default build/sizing/dacN.json)")
+    sizing.set_defaults(run=size)
+
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        return arguments.run(arguments) or 0
     except EncoderError as error:
         print(f"tamdac {arguments.command}: {error}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":

@@ -9,8 +9,8 @@ from pathlib import Path
 from tamdac.encoder import TreeEncoder
 
 UNIT = "dac_unit"
-UNIT_WIDTH = 21.4
-UNIT_HEIGHT = 18.895
+UNIT_WIDTH = 21.33
+UNIT_HEIGHT = 18.945
 SHARED_PORTS = ("phi1", "phi2", "inp", "inn", "vrefp", "vrefn", "topp", "topn", "vdrv", "vss")
 GRIDS = {8: (2, 4), 16: (4, 4), 32: (4, 8)}
 COLUMNS = ("row", "column", "element", "role")

@@ -7,22 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
+from tamdac.bench import BenchError, environment
 from tamdac.loop import LoopError, compare
 from tamdac.weights import WeightError, element_weights, measure_capacitance, read_capacitors
 
 LOOP_FIGURES = ("inband_gain_db", "shaping_slope_db_dec", "first_order_gain_db", "first_order_slope_db_dec",
                 "below_first_order_db", "u1_peak", "u2_peak", "u3_peak")
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; the bench runs under signoff, which sets it")
-    return value
 
 
 def loop_bench(cell):

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from tamdac.encoder import ELEMENT_COUNTS
+from tamdac.kit import KitError, cmim_model, kit_root
 
 # The model's 55 mOhm series resistor gives omega R C of about 4e-14 at 1 MHz, far below the digits read.
 FREQUENCY = 1e6
@@ -289,34 +290,8 @@ def element_weights(capacitors, capacitance):
 
 def hand_capacitance(w, l):
     """Area and edge capacitance of one cap_cmim at the typical corner, w and l in metres."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise WeightError("PDK_ROOT is not set")
-    models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     try:
-        capacitors = (models / "capacitors_mod.lib").read_text()
-        corners = (models / "cornerCAP.lib").read_text()
-    except OSError as error:
-        raise WeightError(f"cannot read the kit's capacitor models ({error})") from None
-
-    # find the model card and the typical corner
-    core = re.search(r"^\s*\.model\s+cmim_core\s+c\s*\((.*?)\)", capacitors, re.IGNORECASE | re.MULTILINE)
-    scale = re.search(r"^\s*\.subckt\s+cap_cmim\b.*?^\s*\.param\s+sf\s*=\s*(\S+)", capacitors,
-                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    typical = re.search(r"^\s*\.lib\s+cap_typ\s*$(.*?)^\s*\.endl", corners,
-                        re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not (core and scale and typical):
-        raise WeightError("cmim_core, the scale of cap_cmim or the corner cap_typ is missing from the kit")
-    card = dict(re.findall(r"(\w+)\s*=\s*(\S+)", core.group(1)))
-    card = {key.lower(): value for key, value in card.items()}
-    parameters = dict(re.findall(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)", typical.group(1), re.MULTILINE))
-    if "cj" not in card or "cjsw" not in card:
-        raise WeightError("cmim_core has no CJ or CJSW")
-    area = parameters.get(card["cj"], card["cj"])
-    edge = parameters.get(card["cjsw"], card["cjsw"])
-
-    # convert lengths to the model's unit, sf
-    unit = spice_number(scale.group(1), "cap_cmim sf")
-    carea = spice_number(area, "cmim_core CJ")
-    cjsw = spice_number(edge, "cmim_core CJSW")
-    return carea * (w / unit) * (l / unit) + cjsw * 2 * (w + l) / unit
+        model = cmim_model(kit_root(), "typ")
+    except KitError as error:
+        raise WeightError(str(error)) from None
+    return model.capacitance(w, l, model.tnom)

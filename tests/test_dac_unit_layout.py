@@ -9,6 +9,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from tamdac.compiler import UNIT_HEIGHT, UNIT_WIDTH
+
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "cells" / "dac_unit.py"
 PORTS = {
@@ -49,8 +51,8 @@ def test_default_cell_size(default_cell):
     assert top.name == "dac_unit"
     box = top.dbbox()
     print(f"dac_unit is {box.width():.3f} um by {box.height():.3f} um")
-    assert box.width() == pytest.approx(21.4, abs=0.01)
-    assert box.height() == pytest.approx(18.895, abs=0.01)
+    assert box.width() == pytest.approx(UNIT_WIDTH, abs=0.001)
+    assert box.height() == pytest.approx(UNIT_HEIGHT, abs=0.001)
 
 
 def test_every_port_labelled_on_metal_in_top_cell(default_cell):
@@ -76,8 +78,8 @@ def test_two_capacitors_side_by_side(default_cell):
     boxes = sorted((polygon.bbox() for polygon in mim.each()), key=lambda box: box.left)
     assert len(boxes) == 2
     for box in boxes:
-        assert box.width() * default_cell.dbu == pytest.approx(8.9)
-        assert box.height() * default_cell.dbu == pytest.approx(8.9)
+        assert box.width() * default_cell.dbu == pytest.approx(8.86)
+        assert box.height() * default_cell.dbu == pytest.approx(8.86)
     assert boxes[0].bottom == boxes[1].bottom
 
 

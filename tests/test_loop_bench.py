@@ -1,6 +1,7 @@
 # Loop bench and its Monte Carlo report
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -57,12 +58,15 @@ def test_bench_without_its_environment_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("XCN topn botn cap_cmim", "XCN topn botn cap_cmim_x", "not defined"),
-    ("XCN topn botn cap_cmim w=8.9u l=8.9u\n", "", "capacitors on side n"),
+    (r"XCN topn botn cap_cmim\b", "XCN topn botn cap_cmim_x", "not defined"),
+    (r"^XCN topn botn cap_cmim .*\n", "", "capacitors on side n"),
 ])
 def test_bench_on_a_bad_netlist_fails(tmp_path, old, new, message):
     path = tmp_path / "cells.spice"
-    path.write_text(netlist(tmp_path).read_text().replace(old, new))
+    text = netlist(tmp_path).read_text()
+    changed = re.sub(old, new, text, flags=re.MULTILINE)
+    assert changed != text, f"{old!r} is not in the netlist"
+    path.write_text(changed)
     result = bench(tmp_path, path, header(tmp_path))
     print(result.stderr)
     assert result.returncode != 0 and message in result.stderr

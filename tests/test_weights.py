@@ -12,8 +12,9 @@ from tamdac.weights import (Capacitor, WeightError, element_weights, hand_capaci
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-UNIT = 8.9e-6
-UNIT_SIGMA = 0.01 / 8.9
+UNIT = 8.86e-6
+CASE_UNIT = 8.9e-6
+UNIT_SIGMA = 0.01 / 8.86
 
 
 def array_netlist(count, unit_first=False):
@@ -57,7 +58,7 @@ def test_reader_takes_keywords_continuations_and_dummies():
     assert [item.path for item in capacitors[:2]] == ["xe3.xcp", "xe3.xcn"]
     expected = [(element, side) for element in range(8) for side in "np"]
     assert sorted((item.element, item.side) for item in capacitors) == expected
-    assert capacitors[3].w == UNIT and capacitors[3].l == UNIT and capacitors[3].m == 1.0
+    assert capacitors[3].w == CASE_UNIT and capacitors[3].l == CASE_UNIT and capacitors[3].m == 1.0
     wide = capacitors[-1]
     assert (wide.element, wide.side, wide.w, wide.l, wide.m) == (7, "n", 10e-6, 9e-6, 2.0)
 
@@ -132,7 +133,7 @@ def test_capacitance_matches_hand_calculation(tmp_path):
     capacitor = Capacitor(0, "p", "xe0.xcp", UNIT, UNIT)
     (measured,) = measure_capacitance([capacitor], CASES / "weights_header_typ.spice", tmp_path)
     hand = hand_capacitance(UNIT, UNIT)
-    print(f"8.9 um cap_cmim at cap_typ: ngspice {measured * 1e15:.4f} fF, hand {hand * 1e15:.4f} fF")
+    print(f"8.86 um cap_cmim at cap_typ: ngspice {measured * 1e15:.4f} fF, hand {hand * 1e15:.4f} fF")
     assert abs(measured / hand - 1) < 1e-3
 
 
@@ -141,7 +142,7 @@ def test_measurement_keeps_size_and_multiplier(tmp_path):
     capacitance = measure_capacitance(capacitors, CASES / "weights_header_typ.spice", tmp_path)
     unit, wide = capacitance[0], capacitance[-1]
     print(f"8.9 um unit {unit * 1e15:.4f} fF, two 10 um by 9 um in parallel {wide * 1e15:.4f} fF")
-    assert math.isclose(unit, hand_capacitance(UNIT, UNIT), rel_tol=1e-3)
+    assert math.isclose(unit, hand_capacitance(CASE_UNIT, CASE_UNIT), rel_tol=1e-3)
     assert math.isclose(wide, 2 * hand_capacitance(10e-6, 9e-6), rel_tol=1e-3)
 
 
@@ -239,7 +240,7 @@ def test_weights_sum_both_sides_in_element_order():
 
 def test_hand_capacitance():
     hand = hand_capacitance(UNIT, UNIT)
-    expected = 1.5e-15 * 8.9 * 8.9 + 40e-18 * 2 * (8.9 + 8.9)
+    expected = 1.5e-15 * 8.86 * 8.86 + 40e-18 * 2 * (8.86 + 8.86)
     print(f"hand {hand * 1e15:.4f} fF against {expected * 1e15:.4f} fF from the kit's numbers as read today")
     assert math.isclose(hand, expected, rel_tol=1e-12)
 
@@ -248,7 +249,7 @@ def test_hand_capacitance_needs_the_kit(tmp_path, monkeypatch):
     models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     print("empty kit folder")
-    with pytest.raises(WeightError, match="cannot read"):
+    with pytest.raises(WeightError, match="is not installed"):
         hand_capacitance(UNIT, UNIT)
 
     # drop the edge capacitance from a stand-in kit
