@@ -57,4 +57,4 @@ Everything that `make` and signoff generate is written to `build/` and `spec/`, 
 
 ## Continuous integration
 
-CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 15 min 45 s on 2026-12-20 at commit 0f80819. The tests took 256 s, and signoff took about 11 min, of which 267 s went to the specification's benches (40 mismatch samples of the loop bench among them) and 363 s to the four planted faults.
+CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 25 min 20 s on 2026-12-21 at commit 2bc7815. The kit sweeps take 23 s on two cores, the tests took 448 s, and signoff about 18 min. Of that, 690 s went to the specification's benches and 298 s to the four planted faults. The settle bench alone takes 2 min 40 s for its three corners on two cores, and the loop bench runs 40 mismatch samples.
