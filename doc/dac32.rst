@@ -112,7 +112,7 @@ Metal4 is kept free from x = 7.3 um to 11.7 um. The ``d`` input is a Metal3 stub
 
 The thick-oxide and n-well regions run to the left and right edges of the cell and merge with those of a neighbour in the same row. Every other layer keeps half its spacing rule from the cell edges, so the cell can be placed next to a copy of itself, either unrotated or rotated by 180 degrees. In a common-centroid array the rotated elements fill whole columns, so the Metal4 stripes of a column line up and the array joins the columns at its top and bottom edges. The thick oxide keeps 0.83 um from the bottom edge, so its band never meets the corner of a rotated neighbour (rule TGO.e).
 
-``make tile-drc`` places a tile of 4 by 3 cells, the right two columns turned by 180 degrees, and runs the PDK's DRC deck on it (``run_drc.py`` with its extra rules, density rules off). It is run outside CI. Its run on 2026-12-20 found no violation. An earlier version of the cell, whose oxide reached the bottom edge, failed TGO.e and TGO.f at the corners where an unrotated and a rotated column meet.
+``make tile-drc`` places a tile of 4 by 3 cells, the right two columns turned by 180 degrees, and runs the PDK's DRC deck on it (``run_drc.py`` with its extra rules, density rules off). It is run outside CI. Its run on 2026-12-21, on the cell with the sizing tool's sizes, found no violation. An earlier version of the cell, whose oxide reached the bottom edge, failed TGO.e and TGO.f at the corners where an unrotated and a rotated column meet.
 
 ``cells/dac_unit.py`` reads its bounds from the kit's technology parameters (``techParams`` of ``sg13g2_tech.json`` in the kit's KLayout Python library) and refuses any size past one of them, naming the rule or the PCell and the parameter: a capacitor side below rule MIM.a (``Mim_a``, 1.14 um), a capacitor area below rule MIM.f (``Mim_f``, 1.3 um2) or above rule MIM.g (``Mim_g``, 5625 um2), a gate width outside the thick-oxide PCells' range (``nmosHV_minW`` and ``pmosHV_minW``, 0.3 um, to ``nmosHV_maxW`` and ``pmosHV_maxW``, 10 um), a gate length below rule Gat.a3 (``nmosHV_minL``, 0.45 um) or Gat.a4 (``pmosHV_minL``, 0.4 um) or above the PCells' 10 um (``nmosHV_maxL``, ``pmosHV_maxL``), and any size that is not a number. A missing or unreadable technology file, or one without a number for any of these parameters, is refused too; the generator holds no values of its own. It then exits with status 2 and leaves no GDS file. ``tests/test_dac_unit_layout.py`` runs a case just past each bound, and one cell with every maximum just inside, which it draws. Only the default sizes are run through DRC and LVS.
 
