@@ -97,4 +97,4 @@ Refusals
 Checks
 ------
 
-``tests/test_sizing.py`` holds the allocation to a hand calculation and the unit to at least 107 fF at ``cap_bcs`` (design review R6). It checks the bound at ``ss_hot`` by hand and requires every corner to keep its margin. The prediction must give R C ln(1000) for a constant resistance, and it must follow the slower plate when the two plates settle through 30 kOhm and 3 kOhm, in either direction. Two sets of scaled sweep tables leave the minimum gate just inside and just past the margin, and the tool keeps or widens it. One sweep point (1.65 V at ``tt``, 0.3 um) must agree within 2 % with the inverse of the sum of the two devices' drain conductances at the operating point, and it agrees within 0.4 % (10,150 ohm swept, 10,115 ohm from the conductances). The test also fails when the sizes in ``cells/dac_unit.spice``, in the layout generator or in the settle testbench's feedback capacitor differ from the tool's result.
+``tests/test_sizing.py`` holds the allocation to a hand calculation and the unit to at least 107 fF at ``cap_bcs`` (design review R6). It compares the bound at ``ss_hot`` with the closed-form expression and requires every corner to keep its margin. The prediction must give R C ln(1000) for a constant resistance, and it must follow the slower plate when the two plates settle through 30 kOhm and 3 kOhm, in either direction. Two sets of scaled sweep tables leave the minimum gate just inside and just past the margin, and the tool keeps or widens it. One sweep point (1.65 V at ``tt``, 0.3 um) must agree within 2 % with the inverse of the sum of the two devices' drain conductances at the operating point, and it agrees within 0.4 % (10,150 ohm swept, 10,115 ohm from the conductances). The test also fails when the sizes in ``cells/dac_unit.spice``, in the layout generator or in the settle testbench's feedback capacitor differ from the tool's result.

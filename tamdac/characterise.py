@@ -25,9 +25,8 @@ class SweepError(Exception):
 
 
 def sweep_widths(limits):
-    low, high = limits["nmosHV_minW"], limits["nmosHV_maxW"]
-    if limits["pmosHV_minW"] > low or limits["pmosHV_maxW"] < high:
-        low, high = max(low, limits["pmosHV_minW"]), min(high, limits["pmosHV_maxW"])
+    low = max(limits["nmosHV_minW"], limits["pmosHV_minW"])
+    high = min(limits["nmosHV_maxW"], limits["pmosHV_maxW"])
     return [low] + [width for width in WIDTH_POINTS if low < width < high] + [high]
 
 
@@ -215,11 +214,9 @@ def characterise(out, spec=SPEC, cell=UNIT_CELL, kit=KIT, jobs=None, names=None,
 def main(arguments):
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    command = " ".join(["tamdac characterise"] + sys.argv[2:]) if sys.argv[1:2] == ["characterise"] \
-        else "tamdac characterise"
     try:
         characterise(out, spec=arguments.spec, cell=arguments.cell, kit=arguments.kit, jobs=arguments.jobs,
-                     names=arguments.corner, command=command)
+                     names=arguments.corner, command=arguments.command_line)
     except (KitError, SweepError) as error:
         print(f"tamdac characterise: {error}", file=sys.stderr)
         return 2

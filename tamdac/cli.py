@@ -87,7 +87,9 @@ def main(argv=None):
     sizing.add_argument("--out", help="JSON file (default build/sizing/dacN.json)")
     sizing.set_defaults(run=size)
 
-    arguments = parser.parse_args(argv)
+    words = sys.argv[1:] if argv is None else list(argv)
+    arguments = parser.parse_args(words)
+    arguments.command_line = " ".join(["tamdac"] + words)
     try:
         return arguments.run(arguments) or 0
     except EncoderError as error:

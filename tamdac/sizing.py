@@ -211,7 +211,7 @@ def size(elements=32, budget=None, sweeps=SWEEPS, spec=SPEC, kit=KIT, wiring=PLA
                 "noise_v2": noise, "noise_dbfs": 10 * math.log10(noise / (fullscale ** 2 / 2))}
 
     # widen from the kit's minimum on its grid until every corner keeps the margin
-    steps = math.ceil(round(minimum / grid, 6))
+    first_steps = steps = math.ceil(round(minimum / grid, 6))
     while True:
         width = round(steps * grid, 6)
         if width > maximum:
@@ -227,7 +227,7 @@ def size(elements=32, budget=None, sweeps=SWEEPS, spec=SPEC, kit=KIT, wiring=PLA
         "kit": kit,
         "unit": unit,
         "switch": {"wn_um": width, "wp_um": width, "ln_um": limits["nmosHV_minL"], "lp_um": limits["pmosHV_minL"],
-                   "at_minimum": width == round(math.ceil(round(minimum / grid, 6)) * grid, 6)},
+                   "at_minimum": steps == first_steps},
         "settle": {"window_ns": transfer, "margin": SETTLE_MARGIN, "step_v": STEP, "band_v": BAND,
                    "plate_wiring_ff": wiring * 1e15},
         "corners": figures,

@@ -45,7 +45,7 @@ def test_allocation_against_hand_calculation(result):
     # -106.02 dBFS of (2 V)^2 / 2, in-band share 1/128, 32 elements, 398.15 K
     allowed = 2.0 ** 2 / 2 * 10 ** (-106.0206 / 10)
     hand = 4 * 1.380649e-23 * 398.15 / 128 / (32 * allowed)
-    print(f"needed {hand * 1e15:.2f} fF by hand, {result['unit']['needed_ff']:.2f} fF from the tool")
+    print(f"needed {hand * 1e15:.2f} fF from the formula, {result['unit']['needed_ff']:.2f} fF from the tool")
     assert result["unit"]["needed_ff"] == pytest.approx(hand * 1e15, rel=1e-4)
     assert result["unit"]["budget_dbfs"] == pytest.approx(-106.02, abs=0.01)
 
@@ -55,7 +55,7 @@ def test_unit_is_at_least_107_ff_at_bcs(result):
     # 0.9 * 1.5 fF/um2 and 0.04 fF/um, with the model's TC1 = 3.6e-6 and TC2 = 2e-9 at 125 C
     side = unit["side_um"]
     hand = (1.35 * side ** 2 + 0.04 * 4 * side) * (1 + 3.6e-6 * 98 + 2e-9 * 98 ** 2)
-    print(f"unit {side} um: {unit['bcs_hot_ff']:.3f} fF at bcs and 125 C, {hand:.3f} fF by hand")
+    print(f"unit {side} um: {unit['bcs_hot_ff']:.3f} fF at bcs and 125 C, {hand:.3f} fF from the formula")
     assert unit["bcs_hot_ff"] == pytest.approx(hand, rel=1e-6)
     assert unit["bcs_hot_ff"] >= 107.0
     assert unit["bcs_hot_ff"] >= unit["needed_ff"]
