@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CELLS := dac_unit
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all install sizing sweeps gds test signoff check clean tile-drc rtl-params synth netlist mc500
+.PHONY: all install sizing sweeps gds test signoff check clean tile-drc rtl-params synth netlist mc500 study
 .DELETE_ON_ERROR:
 
 all: install sizing gds
@@ -81,6 +81,10 @@ mc500: install
 	$(PYTHON) -m tamdac.report $(MC_RUN) --samples 500 --command "make mc500" --run "$$run" \
 		> doc/loop_mc500.md.new || { rm -f doc/loop_mc500.md.new; exit 1; }
 	mv doc/loop_mc500.md.new doc/loop_mc500.md
+
+# Encoder study on the weights of the mc500 run, outside CI
+study: install
+	$(PYTHON) -m tamdac.study --weights $(MC_RUN)
 
 # Tests and sign-off
 test: install

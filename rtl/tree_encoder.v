@@ -4,45 +4,52 @@
 
 `default_nettype none
 
-module switching_block #(
-    parameter integer LAYER = 5
-) (
-    input  wire             clk,
-    input  wire             rst,
-    input  wire [LAYER:0]   x,
-    output wire [LAYER-1:0] upper,
-    output wire [LAYER-1:0] lower
-);
+module switching_block (clk, rst, x, upper_need, lower_need, upper, lower, need);
+
+    parameter integer LAYER = 5;
 
 `include "tree_encoder_params.vh"
 
+    // Declare the ports after the widths, which come from the included parameters
+    input  wire                         clk;
+    input  wire                         rst;
+    input  wire [LAYER:0]               x;
+    input  wire signed [NEED_WIDTH-1:0] upper_need;
+    input  wire signed [NEED_WIDTH-1:0] lower_need;
+    output wire [LAYER-1:0]             upper;
+    output wire [LAYER-1:0]             lower;
+    output wire signed [NEED_WIDTH-1:0] need;
+
     reg signed [U1_WIDTH-1:0]    u1;
     reg signed [U2_WIDTH-1:0]    u2;
-    wire signed [U3_WIDTH-1:0]   u3;
     reg                          tie;
 
+    reg signed [NEED_WIDTH:0]    share;
     reg signed [DRIVE_WIDTH-1:0] drive;
     reg                          up;
     reg                          tied;
-    reg                          reverse;
     reg [LAYER-1:0]              half;
     reg signed [U1_WIDTH-1:0]    u1_next;
     reg signed [SUM_WIDTH-1:0]   u2_sum;
     reg signed [U2_WIDTH-1:0]    u2_next;
-    reg signed [SUM3_WIDTH-1:0]  u3_sum;
-    reg signed [U3_WIDTH-1:0]    u3_next;
     reg [LAYER-1:0]              upper_value;
     reg [LAYER-1:0]              lower_value;
 
     assign upper = upper_value;
     assign lower = lower_value;
 
+    // Offer the parent u1 * u2, or at rest half the larger positive need of the children
+    wire signed [NEED_WIDTH-1:0] larger = (upper_need > lower_need) ? upper_need : lower_need;
+
+    assign need = (u1 > 0) ? u2 : (u1 < 0) ? -u2 : (larger > 0) ? larger >>> 1 : 0;
+
     always @* begin
-        // Steer u3 + U2_WEIGHT * u2 in layer 1 and u2 above it
-        if (LAYER == 1)
-            drive = u3 + U2_WEIGHT * u2;
+        // Weigh the children's needs against u2, where s = +1 sends the odd share up when x[1] is 0
+        if (x[1])
+            share = lower_need - upper_need;
         else
-            drive = u2;
+            share = upper_need - lower_need;
+        drive = U2_WEIGHT * u2 - NEED_WEIGHT * share;
 
         // Step u1 back to zero, or drive toward zero, alternating on a tie
         tied = (u1 == 0) && (drive == 0);
@@ -51,21 +58,11 @@ module switching_block #(
         else
             up = (drive < 0) || (tied && !tie);
 
-        // Reverse u1 on an even input that leaves room for a step of two
-        reverse = !x[0] && (x >= 2) && (x <= (1 << LAYER) - 2)
-                  && ((u1 > 0 && u2 >= REVERSAL_THRESHOLD) || (u1 < 0 && u2 <= -REVERSAL_THRESHOLD));
-
         // Split the input
         half = x[LAYER:1];
         if (x[0]) begin
             upper_value = half + up;
             lower_value = half + !up;
-        end else if (reverse && u1 < 0) begin
-            upper_value = half + 1'b1;
-            lower_value = half - 1'b1;
-        end else if (reverse) begin
-            upper_value = half - 1'b1;
-            lower_value = half + 1'b1;
         end else begin
             upper_value = half;
             lower_value = half;
@@ -76,8 +73,6 @@ module switching_block #(
             u1_next = 0;
         else if (x[0])
             u1_next = up ? 1 : -1;
-        else if (reverse)
-            u1_next = -u1;
         else
             u1_next = u1;
         u2_sum = u2 + u1_next;
@@ -87,15 +82,6 @@ module switching_block #(
             u2_next = -U2_LIMIT;
         else
             u2_next = u2_sum;
-
-        // Integrate the new u2 and saturate u3
-        u3_sum = u3 + u2_next;
-        if (u3_sum > U3_LIMIT)
-            u3_next = U3_LIMIT;
-        else if (u3_sum < -U3_LIMIT)
-            u3_next = -U3_LIMIT;
-        else
-            u3_next = u3_sum;
     end
 
     always @(posedge clk) begin
@@ -111,24 +97,6 @@ module switching_block #(
         end
     end
 
-    // Keep u3 in layer 1 only
-    generate
-        if (LAYER == 1) begin : third
-            reg signed [U3_WIDTH-1:0] u3_state;
-
-            assign u3 = u3_state;
-
-            always @(posedge clk) begin
-                if (rst)
-                    u3_state <= 0;
-                else
-                    u3_state <= u3_next;
-            end
-        end else begin : no_third
-            assign u3 = 0;
-        end
-    endgenerate
-
 endmodule
 
 module tree_encoder #(
@@ -140,14 +108,24 @@ module tree_encoder #(
     output wire [(1 << LAYERS)-1:0] d
 );
 
+`include "tree_encoder_params.vh"
+
+    localparam integer BLOCKS = (1 << LAYERS) - 1;
+
+    // Needs of every block in heap order, block b at bits b * NEED_WIDTH upward
+    wire [BLOCKS*NEED_WIDTH-1:0] needs;
+
     genvar level, position;
     generate
         for (level = 0; level < LAYERS; level = level + 1) begin : layer
             for (position = 0; position < (1 << level); position = position + 1) begin : block
                 localparam integer BITS = LAYERS - level;
-                wire [BITS:0]   x;
-                wire [BITS-1:0] upper;
-                wire [BITS-1:0] lower;
+                localparam integer HEAP = (1 << level) - 1 + position;
+                wire [BITS:0]                 x;
+                wire [BITS-1:0]               upper;
+                wire [BITS-1:0]               lower;
+                wire signed [NEED_WIDTH-1:0]  upper_need;
+                wire signed [NEED_WIDTH-1:0]  lower_need;
 
                 if (level == 0) begin : from_code
                     assign x = code;
@@ -157,12 +135,23 @@ module tree_encoder #(
                     assign x = layer[level - 1].block[position / 2].lower;
                 end
 
+                if (level == LAYERS - 1) begin : no_children
+                    assign upper_need = 0;
+                    assign lower_need = 0;
+                end else begin : children
+                    assign upper_need = needs[(2 * HEAP + 1) * NEED_WIDTH +: NEED_WIDTH];
+                    assign lower_need = needs[(2 * HEAP + 2) * NEED_WIDTH +: NEED_WIDTH];
+                end
+
                 switching_block #(.LAYER(BITS)) sb (
                     .clk(clk),
                     .rst(rst),
                     .x(x),
+                    .upper_need(upper_need),
+                    .lower_need(lower_need),
                     .upper(upper),
-                    .lower(lower)
+                    .lower(lower),
+                    .need(needs[HEAP * NEED_WIDTH +: NEED_WIDTH])
                 );
 
                 if (level == LAYERS - 1) begin : lines

@@ -16,16 +16,28 @@ DOUBLE_STEP = 5
 DITHER = 6
 REVERSAL_DITHER = 7
 REVERSAL = 8
+THIRD = 9
+HANDOFF = 10
+REVERSAL_THIRD = 11
+
+# Generators that keep the parity restriction, which tamdac encode offers
 GENERATORS = {
-    "fixed": FIXED,
-    "first": FIRST,
     "second": SECOND,
+    "first": FIRST,
+    "fixed": FIXED,
     "step_back": STEP_BACK,
-    "weighted": WEIGHTED,
-    "double_step": DOUBLE_STEP,
     "dither": DITHER,
+    "weighted": WEIGHTED,
+    "third": THIRD,
+    "handoff": HANDOFF,
+}
+
+# Generators that take s = +2 or -2 on some even inputs, which only the encoder study runs
+RELAXED_GENERATORS = {
     "reversal": REVERSAL,
     "reversal_dither": REVERSAL_DITHER,
+    "double_step": DOUBLE_STEP,
+    "reversal_third": REVERSAL_THIRD,
 }
 ELEMENT_COUNTS = (8, 16, 32)
 
@@ -39,25 +51,29 @@ LAYER_SHIFT = 4
 GENERATOR_MASK = (1 << LAYER_SHIFT) - 1
 
 # Product rule (second)
-# u1 stays within -1 to +1. An even input reverses u1 when u1 * u2 reaches
-# REVERSAL_THRESHOLD, and u2 saturates at U2_LIMIT. The layer-1 blocks also keep u3, the sum
-# of u2, which saturates at U3_LIMIT, and steer u3 + U2_WEIGHT * u2 toward zero instead of u2.
-# The Verilog takes these numbers and its register widths from rtl/tree_encoder_params.vh,
-# which is written from this file.
-REVERSAL_THRESHOLD = 2
+# u1 stays within -1 to +1 and u2 saturates at U2_LIMIT. A block at u1 = 0 with an odd input
+# chooses s against U2_WEIGHT * u2 - NEED_WEIGHT * (need of the child that would take the odd
+# share less that of the other). A block's need is u1 * u2, or at u1 = 0 half the larger
+# positive need of its children. The Verilog takes these numbers and its register widths
+# from rtl/tree_encoder_params.vh, which is written from this file.
 U1_LIMIT = 1
-U2_LIMIT = 31
-U2_WEIGHT = 7
-U3_LIMIT = 63
+U2_LIMIT = 63
+NEED_WEIGHT = 3
+U2_WEIGHT = 2
 
 # Study rules
 STEP_BACK_U2_LIMIT = 63
 WEIGHTED_U1_LIMIT = 2
 WEIGHTED_U2_LIMIT = 63
+THIRD_U2_WEIGHT = 7
+THIRD_U3_LIMIT = 63
+HANDOFF_LIMIT = 6
 DOUBLE_STEP_WEIGHT = 3
 DOUBLE_STEP_THRESHOLD = 6
 DOUBLE_STEP_U1_LIMIT = 2
 DOUBLE_STEP_U2_LIMIT = 15
+REVERSAL_THRESHOLD = 2
+REVERSAL_U2_LIMIT = 31
 LFSR_BITS = 7
 
 
@@ -129,11 +145,24 @@ def interior(x, layer):
     return 2 <= x <= (1 << layer) - 2
 
 
+@register_jitable
+def odd_share_need(x, upper_need, lower_need):
+    """Need of the child that takes the odd share when s = +1, less that of the other child.
+
+    An odd x gives (x + 1)/2 to the upper output and (x - 1)/2 to the lower one when s = +1,
+    and exactly one of the two is odd.
+    """
+    if ((x + 1) // 2) % 2 == 1:
+        return upper_need - lower_need
+    return lower_need - upper_need
+
+
 @register_jitable(inline="always")
-def block_sign(kind, x, u1, u2, u3, tie):
+def block_sign(kind, x, u1, u2, u3, tie, upper_need, lower_need):
     """Switching sequence of one block for input x, and the block's next u1, u2, u3 and tie.
 
-    `kind` holds the generator in its low bits and the block's layer above LAYER_SHIFT.
+    `kind` holds the generator in its low bits and the block's layer above LAYER_SHIFT. The
+    needs are those of the children at the start of the period, zero in layer 1.
     """
     generator = kind & GENERATOR_MASK
     layer = kind >> LAYER_SHIFT
@@ -170,32 +199,41 @@ def block_sign(kind, x, u1, u2, u3, tie):
         u1 += sign
         return sign, u1, saturate(u2 + u1, DOUBLE_STEP_U2_LIMIT), u3, tie
 
-    # step_back, dither, second, reversal and reversal_dither share the odd step
-    third = generator == SECOND and layer == 1
+    # The other generators step u1 back to zero on an odd input and otherwise differ in the sign they
+    # choose at u1 = 0
+    third = (generator == THIRD or generator == REVERSAL_THIRD) and layer == 1
     if odd and u1 != 0:
         sign = -u1
+    elif odd and generator == SECOND:
+        sign, tie = drive_sign(U2_WEIGHT * u2 - NEED_WEIGHT * odd_share_need(x, upper_need, lower_need), tie)
+    elif odd and generator == HANDOFF and abs(u2) <= HANDOFF_LIMIT and upper_need != lower_need:
+        sign = 1 if odd_share_need(x, upper_need, lower_need) > 0 else -1
     elif odd and (generator == DITHER or generator == REVERSAL_DITHER):
         sign, tie = dithered_sign(u2, tie)
     elif odd and third:
-        sign, tie = drive_sign(u3 + U2_WEIGHT * u2, tie)
+        sign, tie = drive_sign(u3 + THIRD_U2_WEIGHT * u2, tie)
     elif odd:
         sign, tie = drive_sign(u2, tie)
-    if generator == STEP_BACK or generator == DITHER:
-        u1 += sign
-        return sign, u1, saturate(u2 + u1, STEP_BACK_U2_LIMIT), u3, tie
 
     # Reverse a u1 that drives u2 away from zero, while the even input leaves room
-    if not odd and u1 * u2 >= REVERSAL_THRESHOLD and interior(x, layer):
+    relaxed = generator == REVERSAL or generator == REVERSAL_DITHER or generator == REVERSAL_THIRD
+    if relaxed and not odd and u1 * u2 >= REVERSAL_THRESHOLD and interior(x, layer):
         sign = -2 * u1
     u1 += sign
-    u2 = saturate(u2 + u1, U2_LIMIT)
+    if generator == SECOND:
+        limit = U2_LIMIT
+    elif relaxed:
+        limit = REVERSAL_U2_LIMIT
+    else:
+        limit = STEP_BACK_U2_LIMIT
+    u2 = saturate(u2 + u1, limit)
     if third:
-        u3 = saturate(u3 + u2, U3_LIMIT)
+        u3 = saturate(u3 + u2, THIRD_U3_LIMIT)
     return sign, u1, u2, u3, tie
 
 
 @register_jitable(inline="always")
-def tree_step(code, layers, kind, u1, u2, u3, tie, peaks, nodes, lines, signs):
+def tree_step(code, layers, kind, u1, u2, u3, tie, peaks, nodes, needs, lines, signs):
     """One clock period of the tree: `lines` and `signs` are this period's rows.
 
     Blocks are numbered in heap order. Block 0 is the input block, and the upper and lower
@@ -205,6 +243,16 @@ def tree_step(code, layers, kind, u1, u2, u3, tie, peaks, nodes, lines, signs):
     blocks = (1 << layers) - 1
     nodes[0] = code
     block_kind = kind | (layers << LAYER_SHIFT)
+
+    # Collect the needs from the layer-1 blocks up, before any block steps
+    for block in range(blocks - 1, -1, -1):
+        if u1[block] != 0:
+            needs[block] = u1[block] * u2[block]
+        elif 2 * block + 2 < blocks:
+            needs[block] = max(0, needs[2 * block + 1], needs[2 * block + 2]) // 2
+        else:
+            needs[block] = 0
+
     level_start = 1
     for block in range(blocks):
         # Step one layer down at the first block of every level
@@ -212,9 +260,19 @@ def tree_step(code, layers, kind, u1, u2, u3, tie, peaks, nodes, lines, signs):
             block_kind -= 1 << LAYER_SHIFT
             level_start = 2 * level_start + 1
         x = nodes[block]
+
+        # Read the children's needs, which handoff takes without their own children's share
+        upper_need = lower_need = 0
+        if 2 * block + 2 < blocks and kind == HANDOFF:
+            upper_need = u1[2 * block + 1] * u2[2 * block + 1]
+            lower_need = u1[2 * block + 2] * u2[2 * block + 2]
+        elif 2 * block + 2 < blocks:
+            upper_need, lower_need = needs[2 * block + 1], needs[2 * block + 2]
+
         # Pass the states by value, because array arguments make every call count references
         sign, u1[block], u2[block], u3[block], tie[block] = block_sign(block_kind, x, u1[block], u2[block],
-                                                                       u3[block], tie[block])
+                                                                       u3[block], tie[block], upper_need,
+                                                                       lower_need)
         peaks[0] = max(peaks[0], abs(u1[block]))
         peaks[1] = max(peaks[1], abs(u2[block]))
         peaks[2] = max(peaks[2], abs(u3[block]))
@@ -227,8 +285,9 @@ def tree_step(code, layers, kind, u1, u2, u3, tie, peaks, nodes, lines, signs):
 def run_tree(codes, layers, kind, u1, u2, u3, tie, peaks, lines, signs):
     """Encode `codes`, updating the states of every block and the largest |u1|, |u2| and |u3|."""
     nodes = np.zeros(2 * ((1 << layers) - 1) + 1, np.int64)
+    needs = np.zeros((1 << layers) - 1, np.int64)
     for n in range(codes.shape[0]):
-        tree_step(codes[n], layers, kind, u1, u2, u3, tie, peaks, nodes, lines[n], signs[n])
+        tree_step(codes[n], layers, kind, u1, u2, u3, tie, peaks, nodes, needs, lines[n], signs[n])
 
 
 run_tree_compiled = njit(cache=True)(run_tree)
@@ -246,6 +305,7 @@ def run_loop(stimulus, weights, layers, kind, u1, u2, u3, tie, peaks, codes, err
     nodes = np.zeros(2 * elements - 1, np.int64)
     lines = np.zeros(elements, np.int64)
     signs = np.zeros(elements - 1, np.int64)
+    needs = np.zeros(elements - 1, np.int64)
     total = 0.0
     for k in range(elements):
         total += weights[k]
@@ -263,7 +323,7 @@ def run_loop(stimulus, weights, layers, kind, u1, u2, u3, tie, peaks, codes, err
             for k in range(elements):
                 lines[k] = 1 if k < code else 0
         else:
-            tree_step(code, layers, kind, u1, u2, u3, tie, peaks, nodes, lines, signs)
+            tree_step(code, layers, kind, u1, u2, u3, tie, peaks, nodes, needs, lines, signs)
         selected = 0.0
         deviation = 0.0
         for k in range(elements):
@@ -319,16 +379,20 @@ def check_codes(codes, elements):
 class TreeEncoder:
     """Tree-structured mismatch-shaping encoder with one sequence generator for each block."""
 
-    def __init__(self, elements=32, generator="second"):
+    def __init__(self, elements=32, generator="second", relaxed=False):
         if isinstance(elements, bool) or not isinstance(elements, numbers.Integral) \
                 or elements not in ELEMENT_COUNTS:
             raise EncoderError(f"the tree drives 8, 16 or 32 element lines, not {elements!r}")
-        if generator not in GENERATORS:
+        if generator in RELAXED_GENERATORS and not relaxed:
+            raise EncoderError(f"generator {generator!r} breaks the parity restriction and only runs in the "
+                               "encoder study")
+        if generator not in GENERATORS and generator not in RELAXED_GENERATORS:
             raise EncoderError(f"unknown generator {generator!r}; choose one of {', '.join(GENERATORS)}")
         self.elements = int(elements)
         self.layers = self.elements.bit_length() - 1
         self.blocks = self.elements - 1
         self.generator = generator
+        self.kind = GENERATORS.get(generator, RELAXED_GENERATORS.get(generator))
         self.reset()
 
     def reset(self):
@@ -360,7 +424,7 @@ class TreeEncoder:
         lines = np.zeros((codes.size, self.elements), np.uint8)
         signs = np.zeros((codes.size, self.blocks), np.int8)
         run = run_tree_compiled if compiled else run_tree
-        run(codes, self.layers, GENERATORS[self.generator], self.u1, self.u2, self.u3, self.tie, self.peaks,
+        run(codes, self.layers, self.kind, self.u1, self.u2, self.u3, self.tie, self.peaks,
             lines, signs)
         return lines, signs
 
@@ -373,20 +437,19 @@ def thermometer(codes, elements=32):
 
 def verilog_parameters():
     """Text of rtl/tree_encoder_params.vh."""
+    drive_limit = U2_WEIGHT * U2_LIMIT + 2 * NEED_WEIGHT * U2_LIMIT
     return "\n".join((
         "// Product rule constants and register widths",
         "// Generated by `python -m tamdac.encoder` from tamdac/encoder.py; edit that file, not this one.",
-        f"localparam integer REVERSAL_THRESHOLD = {REVERSAL_THRESHOLD};",
         f"localparam integer U1_LIMIT = {U1_LIMIT};",
         f"localparam integer U2_LIMIT = {U2_LIMIT};",
+        f"localparam integer NEED_WEIGHT = {NEED_WEIGHT};",
         f"localparam integer U2_WEIGHT = {U2_WEIGHT};",
-        f"localparam integer U3_LIMIT = {U3_LIMIT};",
         f"localparam integer U1_WIDTH = {signed_width(U1_LIMIT)};",
         f"localparam integer U2_WIDTH = {signed_width(U2_LIMIT)};",
-        f"localparam integer U3_WIDTH = {signed_width(U3_LIMIT)};",
         f"localparam integer SUM_WIDTH = {signed_width(U2_LIMIT + U1_LIMIT)};",
-        f"localparam integer SUM3_WIDTH = {signed_width(U3_LIMIT + U2_LIMIT)};",
-        f"localparam integer DRIVE_WIDTH = {signed_width(U3_LIMIT + U2_WEIGHT * U2_LIMIT)};",
+        f"localparam integer NEED_WIDTH = {signed_width(U1_LIMIT * U2_LIMIT)};",
+        f"localparam integer DRIVE_WIDTH = {signed_width(drive_limit)};",
         "",
     ))
 

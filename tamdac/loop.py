@@ -9,7 +9,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.signal import welch
 
-from tamdac.encoder import ELEMENT_COUNTS, GENERATORS, THERMOMETER, TreeEncoder, run_loop, run_loop_compiled
+from tamdac.encoder import (ELEMENT_COUNTS, GENERATORS, RELAXED_GENERATORS, THERMOMETER, TreeEncoder, run_loop,
+                            run_loop_compiled)
 
 FCLK = 5.12e6
 FBAND = 20e3
@@ -19,7 +20,6 @@ SINE_BIN = 25
 AMPLITUDE = 0.5
 SEGMENT = 2**14
 SLOPE_BAND = (2e3, 20e3)
-
 
 
 class LoopError(ValueError):
@@ -107,18 +107,24 @@ def shaping_slope(frequency, density):
     return float(np.polyfit(np.log10(frequency[band]), 10 * np.log10(values), 1)[0])
 
 
-def run(weights, generator, stimulus=None, compiled=True):
-    """One loop run with the given weights, through the tree or in thermometer order."""
+def run(weights, generator, stimulus=None, compiled=True, relaxed=False):
+    """One loop run with the given weights, through the tree or in thermometer order.
+
+    relaxed=True also accepts the study's generators that break the parity restriction.
+    """
     normal = check_weights(weights)
     if stimulus is None:
         stimulus = sine(RECORD)
     stimulus = np.ascontiguousarray(stimulus, dtype=float)
     if generator == "thermometer":
         kind, encoder = THERMOMETER, TreeEncoder(normal.size, "fixed")
-    elif generator not in GENERATORS:
-        raise LoopError(f"unknown generator {generator!r}; choose thermometer or one of {', '.join(GENERATORS)}")
+    elif generator in GENERATORS or (relaxed and generator in RELAXED_GENERATORS):
+        encoder = TreeEncoder(normal.size, generator, relaxed=relaxed)
+        kind = encoder.kind
+    elif generator in RELAXED_GENERATORS:
+        raise LoopError(f"generator {generator!r} breaks the parity restriction and only runs in the encoder study")
     else:
-        kind, encoder = GENERATORS[generator], TreeEncoder(normal.size, generator)
+        raise LoopError(f"unknown generator {generator!r}; choose thermometer or one of {', '.join(GENERATORS)}")
     codes = np.zeros(stimulus.size, np.int64)
     error = np.zeros(stimulus.size)
     loop = run_loop_compiled if compiled else run_loop

@@ -5,6 +5,7 @@ import datetime
 import math
 import os
 import platform
+import re
 import subprocess
 import sys
 import time
@@ -14,67 +15,101 @@ from pathlib import Path
 import numpy as np
 
 from tamdac import loop
+from tamdac.encoder import RELAXED_GENERATORS
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "doc" / "encoder_study.md"
-COMMAND = "python -m tamdac.study"
+RUN_FOLDER = ROOT / "build" / "signoff" / "dac32.sim.loop" / "spec" / "loop"
+COMMAND = "make study"
 
-# Mismatch samples
-# Every element is two unit capacitors of 8.9 um by 8.9 um, each with the kit's 1 % / sqrt(area in um2).
-SEEDS = tuple(range(1, 41))
-ELEMENTS = 32
-UNIT_SIDE = 8.9
-UNIT_SIGMA = 0.01 / math.sqrt(UNIT_SIDE * UNIT_SIDE)
-GOAL_DB = 20.0
 SLOPE_FLOOR = 30.0
+SLOPE_AIM = 33.0
+BLOCK = 40
+MIN_SAMPLES = 40
 
 # Rules and references
-RULES = ("step_back", "weighted", "double_step", "dither", "reversal", "reversal_dither", "second")
+RULES = ("second", "handoff", "third", "step_back", "dither", "weighted")
+RELAXED = ("reversal", "reversal_dither", "double_step", "reversal_third")
 REFERENCES = ("first", "thermometer")
 RULE_TEXT = {
-    "step_back": "Former product rule. On an odd input a block with u1 not zero steps back to zero, "
-                 "otherwise s drives u2 toward zero and ties alternate. u2 saturates at 63.",
-    "weighted": "On an odd input s drives u2 + 2 u1 toward zero, u1 stays within -2 to +2 and ties "
-                "alternate. u2 saturates at 63.",
-    "double_step": "On an odd input s drives u2 + 3 u1 toward zero within u1 of -2 to +2. An even input "
-                   "from 2 to 2^k - 2 takes s = -2 or +2 when u2 + 3 u1 is beyond 6. u2 saturates at 15.",
+    "second": "Product rule. An odd input steps u1 back to zero. At u1 = 0 a block of layer 2 or above weighs the "
+              "need of the child that would take the odd share, less that of the other, against its own u2: "
+              "s drives 2 u2 - 3 (need difference) toward zero, and ties alternate. A child's need is its u1 u2, or "
+              "at u1 = 0 half the larger positive need of its own children. u2 saturates at 63.",
+    "handoff": "step_back, except that a block at u1 = 0 with u2 within -6 to +6 gives the odd share to the child "
+               "with the larger u1 u2 when the two differ.",
+    "third": "step_back, and a layer-1 block also keeps u3, the sum of u2 (saturated at 63), and at u1 = 0 drives "
+             "u3 + 7 u2 toward zero.",
+    "step_back": "Former product rule. An odd input steps u1 back to zero, and at u1 = 0 s drives u2 toward zero; "
+                 "ties alternate. u2 saturates at 63.",
     "dither": "step_back with ties taken from a 7-bit LFSR in each block.",
-    "reversal": "step_back on odd inputs. An even input from 2 to 2^k - 2 reverses u1 (s = -2 u1) when "
-                "u1 u2 is 2 or more. u2 saturates at 31.",
+    "weighted": "On an odd input s drives u2 + 2 u1 toward zero, u1 stays within -2 to +2 and ties alternate. "
+                "u2 saturates at 63.",
+    "reversal": "step_back on odd inputs. An even input from 2 to 2^k - 2 reverses u1 (s = -2 u1) when u1 u2 is 2 "
+                "or more. u2 saturates at 31.",
     "reversal_dither": "reversal with ties taken from a 7-bit LFSR in each block.",
-    "second": "Product rule. reversal in layers 2 to 5. A layer-1 block also keeps u3, the sum of u2 "
-              "(saturated at 63), and on an odd input with u1 at zero it drives u3 + 7 u2 toward zero.",
+    "double_step": "On an odd input s drives u2 + 3 u1 toward zero within u1 of -2 to +2. An even input from 2 to "
+                   "2^k - 2 takes s = -2 or +2 when u2 + 3 u1 is beyond 6. u2 saturates at 15.",
+    "reversal_third": "Product rule before the parity restriction was enforced: reversal in layers 2 to 5, and the "
+                      "layer-1 blocks of third.",
 }
 
-# Stimuli: the loop's own sine first, then two checks at -1 dBFS
+# Stimuli: amplitude and cycles in 2^17 periods, the product's figures first
 STIMULI = (
     ("-6 dBFS, 976.6 Hz", 0.5, 25),
     ("-1 dBFS, 976.6 Hz", 0.89, 25),
     ("-1 dBFS, 15 kHz", 0.89, 384),
+    ("-20 dBFS, 976.6 Hz", 0.1, 25),
+    ("-60 dBFS, 976.6 Hz", 0.001, 25),
 )
 
 # Tone search
 TONE_HALF_WIDTH = 8
 TONE_FIRST_BIN = 2
 
-
-def element_weights(seed):
-    """Weights of the 32 elements of one mismatch sample, as sums of two unit capacitors."""
-    units = 1 + UNIT_SIGMA * np.random.default_rng(seed).standard_normal((2, ELEMENTS))
-    return units.sum(axis=0)
+SAMPLE_FOLDER = re.compile(r"tt_sample_(\d+)")
 
 
-def sample(seed):
+class StudyError(ValueError):
+    pass
+
+
+def read_weights(folder):
+    """Element weights of every sample of a loop bench run, by seed.
+
+    Each sample's folder holds the weights.txt that the loop bench writes.
+    """
+    weights = {}
+    for path in sorted(Path(folder).glob("tt_sample_*/weights.txt")):
+        match = SAMPLE_FOLDER.fullmatch(path.parent.name)
+        if not match:
+            raise StudyError(f"{path.parent}: not a sample folder of the loop bench")
+        try:
+            values = np.loadtxt(path, ndmin=1)
+        except ValueError as error:
+            raise StudyError(f"{path}: cannot read the weights ({error})") from None
+        if values.shape != (32,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise StudyError(f"{path}: expected 32 finite positive weights, got {values.size}")
+        weights[int(match.group(1))] = values
+    if len(weights) < MIN_SAMPLES:
+        raise StudyError(f"{folder}: {len(weights)} samples with weights, at least {MIN_SAMPLES} needed; "
+                         "run make mc500 first")
+    seeds = sorted(weights)
+    if seeds != list(range(1, len(seeds) + 1)):
+        raise StudyError(f"{folder}: the seeds are not 1 to {len(seeds)}")
+    return weights
+
+
+def sample(seed, weights):
     """Figures of every rule and reference on one mismatch sample, for every stimulus."""
-    weights = element_weights(seed)
     figures = {}
     for index, (_, amplitude, cycles) in enumerate(STIMULI):
         stimulus = loop.sine(loop.RECORD, amplitude, cycles=cycles)
-        for name in REFERENCES + RULES:
-            run = loop.run(weights, name, stimulus)
+        for name in REFERENCES + RULES + RELAXED:
+            run = loop.run(weights, name, stimulus, relaxed=name in RELAXED_GENERATORS)
             entry = {"inband": run.inband, "slope": run.slope, "peaks": run.peaks}
             if index == 0:
-                frequency, density = loop.error_spectrum(run.error)
+                frequency, density = run.spectrum
                 band = (frequency > 0) & (frequency <= loop.FBAND)
                 entry["spectrum"] = density[band]
                 entry["frequency"] = frequency[band]
@@ -86,8 +121,17 @@ def spread(values):
     """Minimum, median and maximum."""
     values = np.asarray(values, dtype=float)
     if values.size == 0 or not np.all(np.isfinite(values)):
-        raise ValueError(f"cannot summarise {values}")
+        raise StudyError(f"cannot summarise {values}")
     return float(values.min()), float(np.median(values)), float(values.max())
+
+
+def block_least(values, length=BLOCK):
+    """Least and greatest of the minima over every run of `length` consecutive samples."""
+    values = np.asarray(values, dtype=float)
+    if values.size < length:
+        raise StudyError(f"{values.size} samples are fewer than one block of {length}")
+    minima = [values[start:start + length].min() for start in range(values.size - length + 1)]
+    return float(min(minima)), float(max(minima))
 
 
 def largest_tone(frequency, spectrum):
@@ -98,7 +142,7 @@ def largest_tone(frequency, spectrum):
     """
     spectrum = np.asarray(spectrum, dtype=float)
     if spectrum.size <= TONE_FIRST_BIN or not np.all(spectrum > 0):
-        raise ValueError("the in-band spectrum is too short or has an empty bin")
+        raise StudyError("the in-band spectrum is too short or has an empty bin")
     best, where = -math.inf, None
     for index in range(TONE_FIRST_BIN - 1, spectrum.size):
         low, high = max(0, index - TONE_HALF_WIDTH), min(spectrum.size, index + TONE_HALF_WIDTH + 1)
@@ -110,42 +154,35 @@ def largest_tone(frequency, spectrum):
 
 
 def summarise(results):
-    """Table rows of every rule from the per-sample figures."""
+    """Table rows of every rule and stimulus from the per-sample figures."""
     seeds = sorted(results)
     rows = {}
-    for name in ("first",) + RULES:
-        row = {}
-        first = [results[seed][0, "first"]["inband"] for seed in seeds]
-        fixed = [results[seed][0, "thermometer"]["inband"] for seed in seeds]
-        own = [results[seed][0, name]["inband"] for seed in seeds]
-        row["below_first"] = spread([loop.decibels(a / b) for a, b in zip(first, own)])
-        row["below_fixed"] = spread([loop.decibels(a / b) for a, b in zip(fixed, own)])
-        row["slope"] = spread([results[seed][0, name]["slope"] for seed in seeds])
-        row["u1"] = max(results[seed][0, name]["peaks"][0] for seed in seeds)
-        row["u2"] = max(results[seed][0, name]["peaks"][1] for seed in seeds)
-        row["u3"] = max(results[seed][0, name]["peaks"][2] for seed in seeds)
+    for name in ("first",) + RULES + RELAXED:
+        row = {"stimuli": []}
+        for index in range(len(STIMULI)):
+            first = [results[seed][index, "first"]["inband"] for seed in seeds]
+            fixed = [results[seed][index, "thermometer"]["inband"] for seed in seeds]
+            own = [results[seed][index, name]["inband"] for seed in seeds]
+            slopes = [results[seed][index, name]["slope"] for seed in seeds]
+            row["stimuli"].append({
+                "below_first": spread([loop.decibels(a / b) for a, b in zip(first, own)]),
+                "below_fixed": spread([loop.decibels(a / b) for a, b in zip(fixed, own)]),
+                "slope": spread(slopes),
+                "blocks": block_least(slopes),
+                "under_aim": sum(slope < SLOPE_AIM for slope in slopes),
+            })
+        for position, state in enumerate(("u1", "u2", "u3")):
+            row[state] = max(results[seed][0, name]["peaks"][position] for seed in seeds)
         mean = np.mean([results[seed][0, name]["spectrum"] for seed in seeds], axis=0)
         row["tone"] = largest_tone(results[seeds[0]][0, name]["frequency"], mean)
-        row["checks"] = []
-        for index in range(1, len(STIMULI)):
-            first = [results[seed][index, "first"]["inband"] for seed in seeds]
-            own = [results[seed][index, name]["inband"] for seed in seeds]
-            row["checks"].append((spread([loop.decibels(a / b) for a, b in zip(first, own)]),
-                                  min(results[seed][index, name]["slope"] for seed in seeds)))
-        row["smallest_slope"] = min([row["slope"][0]] + [slope for _, slope in row["checks"]])
         rows[name] = row
     return rows
 
 
 def best_rule(rows):
-    """Rule with the largest minimum below first order at -6 dBFS among those that keep the slope floor.
-
-    The floor applies to every sample at every stimulus of the study.
-    """
-    eligible = [name for name in RULES if rows[name]["smallest_slope"] >= SLOPE_FLOOR]
-    if not eligible:
-        return None
-    return max(eligible, key=lambda name: rows[name]["below_first"][0])
+    """Parity-keeping rule with the greatest least slope at -6 dBFS, the larger least in-band gain on a tie."""
+    return max(RULES, key=lambda name: (rows[name]["stimuli"][0]["slope"][0],
+                                        rows[name]["stimuli"][0]["below_first"][0]))
 
 
 def run_name(jobs):
@@ -167,153 +204,167 @@ def triple(values):
     return " / ".join(f"{value:.1f}" for value in values)
 
 
-def markdown(rows, seeds, jobs, seconds):
+def table(rows, names, index):
+    lines = [
+        "| Generator | Below first order (dB) | Below fixed order (dB) | Slope (dB/dec) | Least slope of a block of 40 "
+        f"(dB/dec) | Samples under {SLOPE_AIM:.0f} dB/dec |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name in names:
+        figures = rows[name]["stimuli"][index]
+        below_first = "0 (reference)" if name == "first" else triple(figures["below_first"])
+        lines.append(f"| `{name}` | {below_first} | {triple(figures['below_fixed'])} | {triple(figures['slope'])} | "
+                     f"{figures['blocks'][0]:.1f} to {figures['blocks'][1]:.1f} | {figures['under_aim']} |")
+    return lines
+
+
+def markdown(rows, seeds, folder, jobs, seconds):
     date, source, machine = run_name(jobs)
     best = best_rule(rows)
-    second = rows["second"]
+    product = rows["second"]["stimuli"][0]
+    chosen = rows[best]["stimuli"][0]
     lines = [
         "# Encoder study",
         "",
-        f"This file is generated by `{COMMAND}`. The run of {date} used the {source} on {machine} "
-        f"and took {seconds:.0f} s.",
+        f"This file is generated by `{COMMAND}` (`python -m tamdac.study`). The run of {date} used the {source} "
+        f"on {machine} and took {seconds:.0f} s.",
         "",
-        f"Every rule runs in the behavioural loop of `tamdac/loop.py` on the same {len(seeds)} mismatch samples "
-        f"(seeds {seeds[0]} to {seeds[-1]}). Each element weight is the sum of two unit capacitors of "
-        f"{UNIT_SIDE} um by {UNIT_SIDE} um, and each unit has the kit's mismatch of 1 % / sqrt(area in um2), "
-        f"{100 * UNIT_SIGMA:.3f} %, so an element has {100 * UNIT_SIGMA / math.sqrt(2):.3f} %. "
-        "The stimulus is the loop's coherent sine at -6 dBFS and 976.6 Hz over 2^17 periods. "
-        "The in-band error is the loop's figure (Welch, Hann, segments of 2^14, power up to 20 kHz of the DAC "
-        "error against the line through the sample's own levels). It is compared with the first-order "
-        "generator (`first`) and with fixed thermometer order on the same weights.",
+        f"Every rule runs in the behavioural loop of `tamdac/loop.py` on the same {len(seeds)} mismatch samples, "
+        f"the element weights that the loop bench measured in ngspice for seeds {seeds[0]} to {seeds[-1]} of "
+        f"`make mc500` (read from `{folder}`). The in-band error is the loop's figure (Welch, Hann, segments of "
+        "2^14, power up to 20 kHz of the DAC error against the line through the sample's own levels), and the slope "
+        "is the loop's fit from 2 to 20 kHz. Each rule is compared with the first-order generator (`first`) and "
+        "with fixed thermometer order on the same weights.",
+        "",
+        "The block description requires the parity restriction in every switching block: an even input is split "
+        "equally and an odd input unequally by one. The rules are chosen among those that keep it, first by the "
+        f"least slope at -6 dBFS over the samples and over every block of {BLOCK} consecutive seeds (the signoff "
+        f"run uses seeds 1 to {BLOCK}), then by the in-band error below first order. The relaxed rules take "
+        "s = +2 or -2 on some even inputs and so break the restriction. They are findings of the study, and "
+        "neither `tamdac encode` nor the loop bench runs them.",
         "",
         "## Rules",
         "",
-        "Every rule below is a generator of `tamdac/encoder.py`, so `TreeEncoder(generator=...)` and "
-        "`tamdac encode --generator` can run it. A block of layer k takes inputs from 0 to 2^k.",
+        "A block of layer k takes inputs from 0 to 2^k. Every rule keeps u1 (the running sum of s) and u2 (the "
+        "running sum of u1), starts from reset and alternates ties with +1 first unless it says otherwise.",
         "",
-        "| Generator | Rule |",
-        "|---|---|",
+        "| Generator | Parity restriction | Rule |",
+        "|---|---|---|",
     ]
-    lines += [f"| `{name}` | {RULE_TEXT[name]} |" for name in RULES]
+    lines += [f"| `{name}` | kept | {RULE_TEXT[name]} |" for name in RULES]
+    lines += [f"| `{name}` | broken | {RULE_TEXT[name]} |" for name in RELAXED]
     lines += [
         "",
         "## Results at -6 dBFS",
         "",
-        "The in-band error is given in dB below the first-order generator and below fixed thermometer order "
-        "as minimum / median / maximum over the samples, so larger is better. The slope is the loop's fit from "
-        "2 to 20 kHz. The tone is the largest bin of the mean spectrum over the samples above the median of "
-        f"the {TONE_HALF_WIDTH} in-band bins on either side, searched from 625 Hz to 20 kHz.",
+        "The in-band error is given in dB below the first-order generator and below fixed thermometer order, and "
+        "the slope in dB/dec, each as least / median / greatest over the samples, so larger is better. The least "
+        f"slope of a block of {BLOCK} is the range of the least slopes of every run of {BLOCK} consecutive seeds.",
         "",
-        "| Generator | Below first order (dB) | Below fixed order (dB) | Slope (dB/dec) | Largest abs(u1), abs(u2), abs(u3) "
-        "| Largest tone (dB, kHz) |",
-        "|---|---|---|---|---|---|",
     ]
-    for name in ("first",) + RULES:
+    lines += table(rows, ("first",) + RULES, 0)
+    lines += ["", "Rules that break the parity restriction, on the same samples:", ""]
+    lines += table(rows, RELAXED, 0)
+    lines += [
+        "",
+        f"The largest states and the largest tone of the mean spectrum over the samples (the largest bin above "
+        f"the median of the {TONE_HALF_WIDTH} in-band bins on either side, searched from 625 Hz to 20 kHz):",
+        "",
+        "| Generator | Largest abs(u1), abs(u2), abs(u3) | Largest tone (dB, kHz) |",
+        "|---|---|---|",
+    ]
+    for name in ("first",) + RULES + RELAXED:
         row = rows[name]
-        below_first = "0 (reference)" if name == "first" else triple(row["below_first"])
-        lines.append(f"| `{name}` | {below_first} | {triple(row['below_fixed'])} | "
-                     f"{triple(row['slope'])} | {row['u1']}, {row['u2']}, {row['u3']} | "
+        lines.append(f"| `{name}` | {row['u1']}, {row['u2']}, {row['u3']} | "
                      f"{row['tone'][0]:.1f} at {row['tone'][1] / 1e3:.2f} |")
 
-    lines += ["", "## Choice", ""]
-    top = max(RULES, key=lambda name: rows[name]["below_first"][0])
-    reached = [name for name in RULES if rows[name]["below_first"][0] >= GOAL_DB]
-    if reached:
-        lines.append(f"The goal of {GOAL_DB:.0f} dB below first order on every sample is reached by "
-                     + ", ".join(f"`{name}`" for name in reached) + ".")
-    else:
-        lines.append(f"No rule reaches the goal of {GOAL_DB:.0f} dB below first order on every sample. "
-                     f"The best minimum is {rows[top]['below_first'][0]:.1f} dB (`{top}`, median "
-                     f"{rows[top]['below_first'][1]:.1f} dB).")
-    if best is None:
-        lines.append(f"No rule keeps its slope at {SLOPE_FLOOR:.0f} dB/dec or more on every sample.")
-    else:
-        if top != best:
-            lines.append(f"`{top}` is left out because its slope falls to {rows[top]['smallest_slope']:.1f} "
-                         "dB/dec on some samples of the checks at -1 dBFS below.")
-        lines.append(f"Among the rules whose slope stays at {SLOPE_FLOOR:.0f} dB/dec or more on every sample of "
-                     f"every stimulus, `{best}` has the largest minimum below first order at -6 dBFS "
-                     f"({rows[best]['below_first'][0]:.1f} dB).")
-        if best == "second":
-            lines.append("It is the product rule `second`, which the Verilog implements.")
-        else:
-            lines.append(f"The product rule `second` is not that rule, so `tamdac/encoder.py` and the Verilog "
-                         f"must follow `{best}`.")
-
     lines += [
         "",
-        "## Checks at -1 dBFS",
+        "## Choice",
         "",
-        "Near full scale the blocks see full and empty inputs more often, and no rule gains much on first "
-        "order. A rule for the product must not fall clearly behind first order there. The figures are dB "
-        "below first order on the same samples (minimum / median / maximum) and the smallest slope.",
-        "",
-        "| Generator | " + " | ".join(f"{label}, below first order (dB) | {label}, smallest slope (dB/dec)"
-                                      for label, _, _ in STIMULI[1:]) + " |",
-        "|---|" + "---|---|" * (len(STIMULI) - 1),
+        f"Among the rules that keep the parity restriction, `{best}` has the greatest least slope at -6 dBFS, "
+        f"{chosen['slope'][0]:.1f} dB/dec over the {len(seeds)} samples, {chosen['slope'][0] - SLOPE_FLOOR:.1f} "
+        f"dB/dec above the {SLOPE_FLOOR:.0f} dB/dec of the row `shaping_order`. The least slope of a block of "
+        f"{BLOCK} consecutive seeds lies from {chosen['blocks'][0]:.1f} to {chosen['blocks'][1]:.1f} dB/dec, and "
+        f"{chosen['under_aim']} samples lie under {SLOPE_AIM:.0f} dB/dec. Its in-band error lies "
+        f"{chosen['below_first'][0]:.1f} dB below first order at the least sample and {chosen['below_first'][1]:.1f} "
+        "dB at the median.",
     ]
-    for name in RULES:
-        cells = []
-        for below, slope in rows[name]["checks"]:
-            cells += [triple(below), f"{slope:.1f}"]
-        lines.append(f"| `{name}` | " + " | ".join(cells) + " |")
-
+    if best == "second":
+        lines.append("It is the product rule `second`, which the Verilog implements.")
+    else:
+        lines.append(f"The product rule `second` is not that rule (its least slope is {product['slope'][0]:.1f} "
+                     f"dB/dec), so `tamdac/encoder.py` and the Verilog must follow `{best}`.")
+    relaxed_best = max(RELAXED, key=lambda name: rows[name]["stimuli"][0]["below_first"][0])
+    relaxed = rows[relaxed_best]["stimuli"][0]
     lines += [
         "",
-        "## Work outside this script",
+        f"Breaking the restriction would gain in band. The best relaxed rule, `{relaxed_best}`, lies "
+        f"{relaxed['below_first'][0]:.1f} dB below first order at the least sample and "
+        f"{relaxed['below_first'][1]:.1f} dB at the median, "
+        f"{relaxed['below_first'][0] - product['below_first'][0]:.1f} dB and "
+        f"{relaxed['below_first'][1] - product['below_first'][1]:.1f} dB better than the product rule, with a least "
+        f"slope of {relaxed['slope'][0]:.1f} dB/dec. Only the Verilog of the product rule exists, and its size is "
+        "given in the encoder guide (Tree encoder, section Verilog).",
         "",
-        "Before this run, more variants were swept at -6 dBFS on the same samples with exploratory code that "
-        "is not in the repository, so this script does not repeat them. That code took the spectrum with each "
-        "segment's mean removed, which read the product rule 1.2 dB worse at its worst sample than the loop "
-        "does now. Their best minima below first order, on that older measure, were:",
+        "## Other inputs",
         "",
-        "- s chosen to minimise abs(u2 + c u1) after the step, with a cost for steps of two (c from 1 to 4): "
-        "15.1 dB",
-        "- the same with its own c for layer 1: 15.9 dB",
-        "- a third integrator in the layer-1 blocks, under a cost rule with steps of two in the upper layers: "
-        "16.5 dB (a third integrator in every layer was unstable). Rerun on the loop's present measure, it read "
-        "20.2 dB on these samples, which led to the product rule `second`: the same third integrator in layer 1 "
-        "under the reversal rule of the upper layers.",
-        "- parents that give odd inputs to children whose u1 is not zero: no gain on 15.9 dB",
-        "",
-        "A separate run of the rule `reversal` on the same samples split the DAC error into the switching "
-        "sequences of each layer, each weighted by its blocks' own mismatch. About 80 % of the in-band error "
-        "came from the 16 layer-1 blocks, whose even inputs (0 and 2) never allow a step of two, so the "
-        "product rule gives those blocks the third integrator.",
-        "",
+        "The same samples at other amplitudes and frequencies. Near full scale the blocks see full and empty "
+        "inputs more often, and at -60 dBFS the code stays within a few levels of mid-scale, where the DAC's "
+        "in-band error sets the dynamic range.",
     ]
+    for index, (label, _, _) in enumerate(STIMULI[1:], 1):
+        lines += ["", f"### {label}", ""]
+        lines += table(rows, ("first",) + RULES + RELAXED, index)
+    lines.append("")
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tamdac.study", description="Run the encoder study")
-    parser.add_argument("--jobs", type=int, default=4, help="worker processes (default 4)")
-    parser.add_argument("--samples", type=int, default=len(SEEDS), help="mismatch samples, from seed 1 (default 40)")
+    parser.add_argument("--weights", type=Path, default=RUN_FOLDER,
+                        help="loop bench run folder with tt_sample_N/weights.txt (default: that of make mc500)")
+    parser.add_argument("--samples", type=int, help="use only seeds 1 to N (default: every sample of the run)")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="worker processes (default: every core)")
     parser.add_argument("--output", type=Path, default=OUTPUT, help="markdown file (default doc/encoder_study.md)")
     arguments = parser.parse_args(argv)
-    if not 1 <= arguments.samples <= len(SEEDS) or arguments.jobs < 1:
-        parser.error("--samples must be 1 to 40 and --jobs at least 1")
-    seeds = SEEDS[:arguments.samples]
+    if arguments.jobs < 1 or (arguments.samples is not None and arguments.samples < MIN_SAMPLES):
+        parser.error(f"--jobs must be at least 1 and --samples at least {MIN_SAMPLES}")
+    try:
+        weights = read_weights(arguments.weights)
+    except StudyError as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    seeds = sorted(weights)[:arguments.samples]
+    if arguments.samples is not None and len(seeds) < arguments.samples:
+        print(f"study: {arguments.weights} holds {len(seeds)} samples, not {arguments.samples}", file=sys.stderr)
+        return 1
 
     # Run the samples side by side
     start = time.monotonic()
     results = {}
-    print(f"study: {len(seeds)} samples, {len(RULES)} rules, {len(STIMULI)} stimuli, {arguments.jobs} workers",
-          flush=True)
+    print(f"study: {len(seeds)} samples, {len(RULES) + len(RELAXED)} rules, {len(STIMULI)} stimuli, "
+          f"{arguments.jobs} workers", flush=True)
     with ProcessPoolExecutor(arguments.jobs) as pool:
-        futures = [pool.submit(sample, seed) for seed in seeds]
+        futures = [pool.submit(sample, seed, weights[seed]) for seed in seeds]
         for future in as_completed(futures):
             seed, figures = future.result()
             results[seed] = figures
-            print(f"study: seed {seed} done ({len(results)} of {len(seeds)}, "
-                  f"{time.monotonic() - start:.0f} s)", flush=True)
+            if len(results) % 20 == 0 or len(results) == len(seeds):
+                print(f"study: {len(results)} of {len(seeds)} samples done ({time.monotonic() - start:.0f} s)",
+                      flush=True)
 
     # Write the tables
     rows = summarise(results)
-    for name in ("first",) + RULES:
-        print(f"study: {name:14s} below first {triple(rows[name]['below_first'])} dB, "
-              f"slope {triple(rows[name]['slope'])} dB/dec, peaks {rows[name]['u1']}, {rows[name]['u2']}")
-    text = markdown(rows, seeds, arguments.jobs, time.monotonic() - start)
+    for name in ("first",) + RULES + RELAXED:
+        figures = rows[name]["stimuli"][0]
+        print(f"study: {name:15s} below first {triple(figures['below_first'])} dB, "
+              f"slope {triple(figures['slope'])} dB/dec")
+    try:
+        folder = arguments.weights.resolve().relative_to(ROOT)
+    except ValueError:
+        folder = arguments.weights
+    text = markdown(rows, seeds, folder, arguments.jobs, time.monotonic() - start)
     temporary = arguments.output.with_name(arguments.output.name + ".new")
     temporary.write_text(text)
     temporary.replace(arguments.output)

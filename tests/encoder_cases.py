@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tamdac.encoder import U2_LIMIT, U2_WEIGHT, U3_LIMIT  # noqa: E402
+from tamdac.encoder import U2_LIMIT  # noqa: E402
 from tamdac.loop import modulator_codes, sine  # noqa: E402
 
 FOLDER = ROOT / "tests" / "cases"
@@ -36,28 +36,14 @@ SATURATION_GAPS = range(U2_LIMIT - 23, U2_LIMIT + 27)
 
 
 def saturation_codes():
-    # Drive u2 of one branch into saturation, then turn it back over gaps on both sides of the limit
+    # Drive u2 into saturation, then turn it back over gaps on both sides of the limit
     codes = []
     for gap in SATURATION_GAPS:
+        # Saturate one branch from the input block down
         codes += [1] + [0] * 100 + [1, 1] + [0] * gap + [1, 1]
-    return np.array(codes)
 
-
-# The last odd code of a round finds u3 + U2_WEIGHT * u2 at zero after U3_BALANCE full codes
-U3_BALANCE = U3_LIMIT - U2_WEIGHT - 2
-U3_WAITS = range(U3_BALANCE - 10, U3_BALANCE + 10)
-
-
-def u3_saturation_codes():
-    # Codes 0, 16 and 32 leave every block above layer 1 at rest, so each layer-1 block sees 0, 1 and 2
-    codes = [16]
-    for wait in U3_WAITS:
-        for _ in range(2):
-            # Saturate u2 and u3, then turn u1 round and stop u2 one step past zero
-            codes += [0] * (2 * U2_LIMIT) + [16, 16] + [32] * U2_LIMIT + [16]
-
-            # Let u3 run down for the wait, then choose s from u3 + U2_WEIGHT * u2
-            codes += [32] * wait + [16]
+        # Saturate every layer-1 block, whose sign then follows u2 alone because it has no children
+        codes += [16] + [0] * 100 + [16, 16] + [0] * gap + [16, 16]
     return np.array(codes)
 
 
@@ -77,11 +63,8 @@ CASES = {
     "idle": (32, idle_codes, "code 17 once, then code 16 for 100,000 cycles"),
     "sparse": (32, sparse_codes, "code 16 with one code 17 every 1,000 cycles, 100,000 cycles"),
     "saturation": (32, saturation_codes,
-                   f"one odd code, 100 even ones, two odd ones and a gap of {SATURATION_GAPS[0]} to "
-                   f"{SATURATION_GAPS[-1]} even ones, repeated"),
-    "u3_saturation": (32, u3_saturation_codes,
-                      f"codes 0, 16 and 32 that saturate u3 of every layer-1 block on either side and bring "
-                      f"it back, with waits of {U3_WAITS[0]} to {U3_WAITS[-1]} cycles before an odd code"),
+                   f"one odd code (1 for the input block, then 16 for the layer-1 blocks), 100 even ones, two "
+                   f"odd ones and a gap of {SATURATION_GAPS[0]} to {SATURATION_GAPS[-1]} even ones, repeated"),
     "idle_sine": (32, idle_sine_codes,
                   "code 16 for 10,000 cycles, then the modulator's codes of a -6 dBFS sine at 976.6 Hz"),
     "loop": (32, loop_codes, "the modulator's codes of a -1 dBFS sine at 15 kHz"),

@@ -9,9 +9,11 @@ import pytest
 from scipy.signal import welch
 
 from tamdac import study
+from tamdac.loop import modulator_codes, sine
 from tamdac.encoder import (
-    GENERATORS, LFSR_BITS, REVERSAL_THRESHOLD, U1_LIMIT, U2_LIMIT, U2_WEIGHT, U3_LIMIT, EncoderError, TreeEncoder,
-    dithered_sign, signed_width, split, thermometer, verilog_parameters,
+    GENERATORS, LFSR_BITS, NEED_WEIGHT, RELAXED_GENERATORS, REVERSAL_THRESHOLD, STEP_BACK_U2_LIMIT, THIRD_U2_WEIGHT,
+    THIRD_U3_LIMIT, U1_LIMIT, U2_LIMIT, U2_WEIGHT, EncoderError, TreeEncoder, dithered_sign, signed_width, split, thermometer,
+    verilog_parameters,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,8 +22,8 @@ sys.path.insert(0, str(ROOT / "tests"))
 import encoder_cases  # noqa: E402
 
 GENERATOR_NAMES = tuple(GENERATORS)
-STEPS_OF_TWO = ("second", "reversal", "reversal_dither", "double_step")
-REVERSING = ("second", "reversal")
+RELAXED_NAMES = tuple(RELAXED_GENERATORS)
+REVERSING = ("reversal", "reversal_third")
 
 
 def block_values(encoder, lines):
@@ -39,8 +41,9 @@ def block_values(encoder, lines):
 def check_tree_rules(encoder, codes, lines, signs):
     """Number conservation, bounds and parity for every block on every cycle.
 
-    Generators with steps of two may take s = -2 or +2 on an even input, which the bounds
-    limit to inputs from 2 to 2^k - 2. The others keep s = 0 on every even input.
+    Every generator that tamdac encode offers keeps s = 0 on every even input. The study's
+    relaxed generators may take s = -2 or +2 there, which the bounds limit to inputs from 2
+    to 2^k - 2.
     """
     assert np.array_equal(lines.sum(axis=1), codes), "the lines do not add up to the code"
     inputs, upper, lower = block_values(encoder, lines)
@@ -50,11 +53,11 @@ def check_tree_rules(encoder, codes, lines, signs):
         assert np.all((upper[:, block] >= 0) & (upper[:, block] <= half)), f"block {block} upper out of range"
         assert np.all((lower[:, block] >= 0) & (lower[:, block] <= half)), f"block {block} lower out of range"
     assert np.array_equal(upper - lower, signs), "s is not the difference of the outputs"
-    if encoder.generator in STEPS_OF_TWO:
+    if encoder.generator in RELAXED_GENERATORS:
         assert np.array_equal(np.abs(signs) % 2, inputs % 2), "s breaks the parity rule"
         assert np.abs(signs).max(initial=0) <= 2, "s is larger than two"
     else:
-        assert np.array_equal(np.abs(signs), inputs % 2), "s breaks the parity rule"
+        assert np.array_equal(np.abs(signs), inputs % 2), "s breaks the parity restriction"
 
 
 # Worked branch of the reference paper
@@ -82,21 +85,21 @@ def test_second_order_generator_gives_the_worked_branch():
 
 # Tree rules
 
-@pytest.mark.parametrize("generator", GENERATOR_NAMES)
+@pytest.mark.parametrize("generator", GENERATOR_NAMES + RELAXED_NAMES)
 def test_every_code_from_reset_and_after_use(generator):
     codes = np.arange(33)
     for start in (None, np.random.default_rng(5).integers(0, 33, 101)):
-        encoder = TreeEncoder(generator=generator)
+        encoder = TreeEncoder(generator=generator, relaxed=True)
         if start is not None:
             encoder.encode(start)
         lines, signs = encoder.encode(codes)
         check_tree_rules(encoder, codes, lines, signs)
 
 
-@pytest.mark.parametrize("generator", GENERATOR_NAMES)
+@pytest.mark.parametrize("generator", GENERATOR_NAMES + RELAXED_NAMES)
 def test_tree_rules_on_random_codes(generator):
     codes = np.random.default_rng(11).integers(0, 33, 100_000)
-    encoder = TreeEncoder(generator=generator)
+    encoder = TreeEncoder(generator=generator, relaxed=True)
     lines, signs = encoder.encode(codes)
     print(f"{generator}: {len(codes)} codes, largest |u1|, |u2|, |u3| {encoder.peaks.tolist()}")
     check_tree_rules(encoder, codes, lines, signs)
@@ -119,14 +122,15 @@ def test_tree_shape():
     assert [list(half) for half in encoder.children(30)] == [[30], [31]]
 
 
-def test_rule_check_catches_a_step_of_two_from_a_parity_generator():
-    # The product rule reverses the input block on the third code, which step_back never may
+def test_rule_check_catches_a_step_of_two():
+    # The relaxed rule reverses the input block on the third code, which no offered generator may
     codes = np.array([3, 2, 2])
-    lines, signs = TreeEncoder().encode(codes)
+    relaxed = TreeEncoder(generator="reversal", relaxed=True)
+    lines, signs = relaxed.encode(codes)
     assert signs[2, 0] == -2
-    check_tree_rules(TreeEncoder(), codes, lines, signs)
-    with pytest.raises(AssertionError, match="parity"):
-        check_tree_rules(TreeEncoder(generator="step_back"), codes, lines, signs)
+    check_tree_rules(relaxed, codes, lines, signs)
+    with pytest.raises(AssertionError, match="parity restriction"):
+        check_tree_rules(TreeEncoder(), codes, lines, signs)
 
 
 def test_rule_check_catches_a_broken_encoding():
@@ -144,10 +148,11 @@ def test_rule_check_catches_a_broken_encoding():
 
 # Compiled and plain loops
 
-@pytest.mark.parametrize("generator", GENERATOR_NAMES)
+@pytest.mark.parametrize("generator", GENERATOR_NAMES + RELAXED_NAMES)
 def test_compiled_loop_equals_plain_python(generator):
     codes = encoder_cases.read_case(encoder_cases.case_path("loop"))[:3_000]
-    compiled, plain = TreeEncoder(generator=generator), TreeEncoder(generator=generator)
+    compiled = TreeEncoder(generator=generator, relaxed=True)
+    plain = TreeEncoder(generator=generator, relaxed=True)
     lines, signs = compiled.encode(codes)
     plain_lines, plain_signs = plain.encode(codes, compiled=False)
     assert np.array_equal(lines, plain_lines) and np.array_equal(signs, plain_signs)
@@ -155,23 +160,111 @@ def test_compiled_loop_equals_plain_python(generator):
         assert np.array_equal(getattr(compiled, name), getattr(plain, name)), name
 
 
-# Second-order rule, cycle by cycle
+# Product rule, cycle by cycle
 
-def test_second_order_steps_of_one_block():
-    # Code 1 gives the input block an odd input and code 0 an even one
+def test_product_steps_of_one_block():
+    # Code 1 gives the input block an odd input and code 0 an even one. On the seventh code the
+    # upper child is still ramping away (need 6) and the lower one has just left zero (need 1), so
+    # the input block sends the odd share up with s = +1 against its own u2 of 5.
     codes = [1] + [0] * 4 + [1, 1] + [0] * 11
-    expected = [1, 0, 0, 0, 0, -1, -1] + [0] * 11
     encoder = TreeEncoder()
     _, signs = encoder.encode(codes)
-    assert list(signs[:, 0]) == expected
-    assert (encoder.u1[0], encoder.u2[0]) == (-1, 5 - 1 - 11)
+    assert list(signs[:, 0]) == [1, 0, 0, 0, 0, -1, 1] + [0] * 11
+    assert list(signs[:, 1]) == [1] + [0] * 5 + [-1] + [0] * 11
+    assert (encoder.u1[0], encoder.u2[0]) == (1, 6 + 11)
 
+
+def input_block_sign(code, u2=0, children=((0, 0), (0, 0)), grandchildren=(), tie=0, u1=0):
+    """Sign of the input block for one code, from the given states of it and of blocks below it."""
+    encoder = TreeEncoder()
+    encoder.u1[0], encoder.u2[0], encoder.tie[0] = u1, u2, tie
+    for block, (child_u1, child_u2) in zip((1, 2), children):
+        encoder.u1[block], encoder.u2[block] = child_u1, child_u2
+    for block, (child_u1, child_u2) in grandchildren:
+        encoder.u1[block], encoder.u2[block] = child_u1, child_u2
+    _, signs = encoder.encode([code])
+    return int(signs[0, 0]), int(encoder.tie[0])
+
+
+@pytest.mark.parametrize("code, u2, children, sign", [
+    # a ramping upper child (need 4) takes the odd share, by s = +1 for code 1 and s = -1 for code 3
+    (1, 0, ((1, 4), (0, 0)), 1), (3, 0, ((1, 4), (0, 0)), -1),
+    # the same need on the lower child
+    (1, 0, ((0, 0), (-1, -4)), -1), (3, 0, ((0, 0), (-1, -4)), 1),
+    # a child whose u1 brings u2 back (need -5) keeps its ramp, so the other child takes the odd share
+    (1, 0, ((1, -5), (0, 0)), -1), (3, 0, ((1, -5), (0, 0)), 1),
+    # 2 u2 against 3 times a need difference of 4: one step short of the balance and one step past it
+    (1, 5, ((1, 4), (0, 0)), 1), (1, 7, ((1, 4), (0, 0)), -1),
+    (1, -7, ((0, 0), (1, 4)), 1), (1, -5, ((0, 0), (1, 4)), -1),
+    # unequal needs in both orders: upper 4 and lower 2, then upper 2 and lower 4
+    (1, 2, ((1, 4), (-1, -2)), 1), (1, 4, ((1, 4), (-1, -2)), -1),
+    (1, -2, ((-1, -2), (1, 4)), -1), (1, -4, ((-1, -2), (1, 4)), 1),
+    # children at rest leave u2 alone to decide
+    (1, 3, ((0, 0), (0, 0)), -1), (3, -3, ((0, 0), (0, 0)), 1),
+])
+def test_product_weighs_the_needs_of_the_children_against_u2(code, u2, children, sign):
+    chosen, _ = input_block_sign(code, u2, children)
+    needs = [child_u1 * child_u2 for child_u1, child_u2 in children]
+    share = needs[0] - needs[1] if ((code + 1) // 2) % 2 else needs[1] - needs[0]
+    drive = U2_WEIGHT * u2 - NEED_WEIGHT * share
+    print(f"code {code}, u2 {u2}, needs {needs}: drive {drive}, s {chosen}")
+    assert (NEED_WEIGHT, U2_WEIGHT) == (3, 2)
+    assert chosen == sign == -np.sign(drive)
+
+
+@pytest.mark.parametrize("tie, sign", [(0, 1), (1, -1)])
+@pytest.mark.parametrize("u2, children", [(0, ((0, 0), (0, 0))), (6, ((1, 4), (0, 0))), (-3, ((1, 2), (1, 4)))])
+def test_product_alternates_on_a_balanced_drive(u2, children, tie, sign):
+    chosen, tie_next = input_block_sign(1, u2, children, tie=tie)
+    assert chosen == sign and tie_next == 1 - tie
+
+
+@pytest.mark.parametrize("grandchildren, sign", [
+    # block 1 at rest passes up half of the larger positive need below it (6 // 2 = 3), in both orders,
+    # which outweighs 2 u2 = 8 only when the larger one counts
+    (((3, (1, 6)), (4, (-1, -2))), 1),
+    (((3, (-1, -2)), (4, (1, 6))), 1),
+    # a need of 7 halves to 3, the same
+    (((3, (1, 7)), (4, (0, 0))), 1),
+    # half of the smaller need alone is 1, which loses to u2
+    (((3, (1, 2)), (4, (0, 0))), -1),
+    # negative needs below pass nothing up
+    (((3, (1, -6)), (4, (-1, 7))), -1),
+])
+def test_product_reads_the_need_of_a_child_at_rest_from_its_children(grandchildren, sign):
+    chosen, _ = input_block_sign(1, 4, ((0, 0), (0, 0)), grandchildren)
+    print(f"grandchildren {grandchildren}: s {chosen}")
+    assert chosen == sign
+
+
+def test_product_steps_back_whatever_the_needs():
+    for u1 in (1, -1):
+        chosen, _ = input_block_sign(1, 9 * u1, ((1, -60), (1, 60)), u1=u1)
+        assert chosen == -u1
+
+
+def test_product_holds_u1_on_even_inputs():
+    encoder = TreeEncoder()
+    encoder.u1[0], encoder.u2[0] = 1, 5
+    encoder.u1[1], encoder.u2[1] = 1, 60
+    _, signs = encoder.encode([2, 4, 30, 16])
+    assert not signs[:, 0].any()
+    assert (encoder.u1[0], encoder.u2[0]) == (1, 9)
+
+
+def test_tie_alternates_from_reset():
+    # Code 16 gives every layer-1 block an odd input, and a layer-1 block has no children
+    _, signs = TreeEncoder().encode([16] * 9)
+    assert list(signs[:, 15]) == [1, -1, -1, 1, -1, 1, 1, -1, 1]
+
+
+# Reversal of the relaxed study rules
 
 @pytest.mark.parametrize("generator", REVERSING)
 def test_even_input_reverses_u1_at_the_threshold(generator):
     # Code 3 leaves the input block with u1 = +1, and code 2 then lets u2 climb to the threshold
     codes = [3] + [2] * 8
-    encoder = TreeEncoder(generator=generator)
+    encoder = TreeEncoder(generator=generator, relaxed=True)
     _, signs = encoder.encode(codes)
     assert REVERSAL_THRESHOLD == 2
     assert list(signs[:, 0]) == [1, 0, -2, 0, 0, 0, 2, 0, 0]
@@ -190,7 +283,7 @@ def test_even_input_reverses_u1_at_the_threshold(generator):
 ])
 @pytest.mark.parametrize("generator", REVERSING)
 def test_reversal_of_the_input_block(generator, code, u1, u2, sign):
-    encoder = TreeEncoder(generator=generator)
+    encoder = TreeEncoder(generator=generator, relaxed=True)
     encoder.u1[0], encoder.u2[0] = u1, u2
     _, signs = encoder.encode([code])
     assert signs[0, 0] == sign
@@ -202,7 +295,7 @@ def test_reversal_of_the_input_block(generator, code, u1, u2, sign):
 @pytest.mark.parametrize("generator", REVERSING)
 def test_layer_one_blocks_never_reverse(generator, elements):
     # A layer-1 block sees 0, 1 or 2, so an even input never leaves room for a step of two
-    encoder = TreeEncoder(elements, generator)
+    encoder = TreeEncoder(elements, generator, relaxed=True)
     last = encoder.blocks - 1
     encoder.u1[last], encoder.u2[last] = 1, 9
     _, signs = encoder.encode([elements])
@@ -239,7 +332,7 @@ def test_peak_is_the_larger_magnitude_in_either_order(drifts):
 ])
 def test_u3_peak_is_the_larger_magnitude_in_either_order(stages):
     # Code 0 holds u1 at zero, so u3 of a layer-1 block adds its u2 each cycle until u2 is cleared
-    encoder = TreeEncoder()
+    encoder = TreeEncoder(generator="third")
     for block, u2 in stages:
         encoder.u2[block] = u2
         encoder.encode([0] * 3)
@@ -249,21 +342,15 @@ def test_u3_peak_is_the_larger_magnitude_in_either_order(stages):
     assert encoder.peaks.tolist() == [0, 5, 15]
 
 
-def test_tie_alternates_from_reset():
-    # The input block sees u1 = u2 = 0 on cycles 0 and 4
-    _, signs = TreeEncoder().encode([1, 1, 1, 1, 1, 1])
-    assert list(signs[:, 0]) == [1, -1, -1, 1, -1, 1]
+# Layer-1 third integrator of the study rule third
 
-
-# Layer-1 rule of the product
-
-def layer_one_step(u2, u3, tie=0, generator="second", u1=0, code=16):
+def layer_one_step(u2, u3, tie=0, generator="third", u1=0, code=16):
     """Sign and next state of layer-1 block 20 for one code, from the given state.
 
     The blocks above layer 1 are at rest, so code 16 gives every layer-1 block an odd input
     and codes 0 and 32 an even one.
     """
-    encoder = TreeEncoder(generator=generator)
+    encoder = TreeEncoder(generator=generator, relaxed=True)
     encoder.u1[20], encoder.u2[20], encoder.u3[20], encoder.tie[20] = u1, u2, u3, tie
     _, signs = encoder.encode([code])
     assert not signs[0, :15].any(), "a block above layer 1 moved"
@@ -274,16 +361,16 @@ def layer_one_step(u2, u3, tie=0, generator="second", u1=0, code=16):
     # u3 + 7 u2 at +1 and -1, for both signs of u2
     (1, -6, -1), (1, -8, 1), (-1, 8, -1), (-1, 6, 1),
     # u3 alone, and u2 at its limit against u3 at its own
-    (0, 5, -1), (0, -5, 1), (U2_LIMIT, -U3_LIMIT, -1), (-U2_LIMIT, U3_LIMIT, 1),
+    (0, 5, -1), (0, -5, 1), (STEP_BACK_U2_LIMIT, -THIRD_U3_LIMIT, -1), (-STEP_BACK_U2_LIMIT, THIRD_U3_LIMIT, 1),
 ])
 def test_layer_one_sign_drives_u3_plus_weighted_u2_toward_zero(u2, u3, sign):
-    drive = u3 + U2_WEIGHT * u2
+    drive = u3 + THIRD_U2_WEIGHT * u2
     chosen, (u1_next, u2_next, u3_next, tie) = layer_one_step(u2, u3)
     print(f"u2 {u2}, u3 {u3}: drive {drive}, s {chosen}")
-    assert U2_WEIGHT == 7
+    assert THIRD_U2_WEIGHT == 7
     assert chosen == sign == -np.sign(drive)
-    assert u1_next == sign and u2_next == max(-U2_LIMIT, min(U2_LIMIT, u2 + sign))
-    assert u3_next == max(-U3_LIMIT, min(U3_LIMIT, u3 + u2_next))
+    assert u1_next == sign and u2_next == max(-STEP_BACK_U2_LIMIT, min(STEP_BACK_U2_LIMIT, u2 + sign))
+    assert u3_next == max(-THIRD_U3_LIMIT, min(THIRD_U3_LIMIT, u3 + u2_next))
     assert tie == 0, "the tie bit moved without a tie"
 
 
@@ -295,21 +382,15 @@ def test_layer_one_tie_alternates_at_zero_drive(u2, u3, tie, sign):
     assert tie_next == 1 - tie
 
 
-def test_layer_one_steps_back_whatever_the_drive():
-    # u1 not at zero takes s = -u1, and even codes hold u1 at both ends of the range
-    assert layer_one_step(5, -60, u1=1)[0] == -1
-    assert layer_one_step(-5, 60, u1=-1)[0] == 1
-    for code in (0, 32):
-        sign, state = layer_one_step(3, 10, u1=1, code=code)
-        assert sign == 0 and state[:3] == (1, 4, 14)
-
-
 @pytest.mark.parametrize("u2, u3, expected", [
     # one step short of the limit, on it and just past it, on both sides
-    (1, U3_LIMIT - 2, U3_LIMIT - 1), (1, U3_LIMIT - 1, U3_LIMIT), (2, U3_LIMIT - 1, U3_LIMIT),
-    (-1, 2 - U3_LIMIT, 1 - U3_LIMIT), (-1, 1 - U3_LIMIT, -U3_LIMIT), (-2, 1 - U3_LIMIT, -U3_LIMIT),
+    (1, THIRD_U3_LIMIT - 2, THIRD_U3_LIMIT - 1), (1, THIRD_U3_LIMIT - 1, THIRD_U3_LIMIT),
+    (2, THIRD_U3_LIMIT - 1, THIRD_U3_LIMIT),
+    (-1, 2 - THIRD_U3_LIMIT, 1 - THIRD_U3_LIMIT), (-1, 1 - THIRD_U3_LIMIT, -THIRD_U3_LIMIT),
+    (-2, 1 - THIRD_U3_LIMIT, -THIRD_U3_LIMIT),
     # held at the limit, and leaving it as soon as u2 turns
-    (U2_LIMIT, U3_LIMIT, U3_LIMIT), (-1, U3_LIMIT, U3_LIMIT - 1), (1, -U3_LIMIT, 1 - U3_LIMIT),
+    (STEP_BACK_U2_LIMIT, THIRD_U3_LIMIT, THIRD_U3_LIMIT), (-1, THIRD_U3_LIMIT, THIRD_U3_LIMIT - 1),
+    (1, -THIRD_U3_LIMIT, 1 - THIRD_U3_LIMIT),
 ])
 def test_layer_one_u3_saturates_at_its_limit(u2, u3, expected):
     # Code 0 holds u1 at zero, so u3 adds u2 once
@@ -318,42 +399,33 @@ def test_layer_one_u3_saturates_at_its_limit(u2, u3, expected):
     assert u3_next == expected
 
 
-def test_layer_one_u3_stops_at_the_limit_over_a_long_ramp():
-    # u1 = +1 and -1 in turn over 1,000 even codes each, which would take an unlimited u3 to 500,000
-    encoder = TreeEncoder()
-    for u1 in (1, -1):
-        encoder.u1[15:] = u1
-        encoder.encode([0] * 1_000)
-        print(f"u1 {u1:+d}: u2 {encoder.u2[15]}, u3 {encoder.u3[15]}, peaks {encoder.peaks.tolist()}")
-        assert np.all(encoder.u3[15:] == u1 * U3_LIMIT)
-    assert encoder.peaks[2] == U3_LIMIT
-
-
-@pytest.mark.parametrize("generator", GENERATOR_NAMES)
-def test_u3_stays_zero_outside_the_layer_one_blocks_of_the_product(generator):
+@pytest.mark.parametrize("generator", GENERATOR_NAMES + RELAXED_NAMES)
+def test_u3_stays_zero_outside_the_layer_one_blocks_of_the_third_integrator(generator):
     # Step one code at a time, because peaks mix the layers
     codes = np.random.default_rng(13).integers(0, 33, 3_000)
-    encoder = TreeEncoder(generator=generator)
-    without_u3 = encoder.blocks // 2 if generator == "second" else encoder.blocks
+    encoder = TreeEncoder(generator=generator, relaxed=True)
+    third = generator in ("third", "reversal_third")
+    without_u3 = encoder.blocks // 2 if third else encoder.blocks
     for code in codes:
         encoder.encode([code])
         assert not encoder.u3[:without_u3].any()
     print(f"{generator}: largest |u3| {encoder.peaks[2]}")
-    assert (encoder.peaks[2] > 0) == (generator == "second")
+    assert (encoder.peaks[2] > 0) == third
 
 
-def test_second_differs_from_reversal_only_in_a_layer_one_block():
+def test_reversal_third_differs_from_reversal_only_in_a_layer_one_block():
     # Codes 0 and 16 keep the upper blocks at rest and leave every layer-1 block at u2 = -1, u3 = 18,
     # and code 1 then gives block 15 alone an odd input
     codes = [16, 0, 0, 0, 16, 16, 0, 0, 0, 0, 16, 1]
-    product, former = TreeEncoder(), TreeEncoder(generator="reversal")
-    product_lines, product_signs = product.encode(codes)
+    third = TreeEncoder(generator="reversal_third", relaxed=True)
+    former = TreeEncoder(generator="reversal", relaxed=True)
+    third_lines, third_signs = third.encode(codes)
     former_lines, former_signs = former.encode(codes)
-    differ = np.argwhere(product_signs != former_signs).tolist()
-    print(f"second and reversal differ at (cycle, block) {differ}")
+    differ = np.argwhere(third_signs != former_signs).tolist()
+    print(f"reversal_third and reversal differ at (cycle, block) {differ}")
     assert differ == [[11, 15]]
-    assert (product_signs[11, 15], former_signs[11, 15]) == (-1, 1)
-    assert np.argwhere(product_lines != former_lines).tolist() == [[11, 0], [11, 1]]
+    assert (third_signs[11, 15], former_signs[11, 15]) == (-1, 1)
+    assert np.argwhere(third_lines != former_lines).tolist() == [[11, 0], [11, 1]]
 
 
 # Saturation (design review R8)
@@ -364,29 +436,29 @@ def largest_states(codes):
     return encoder.peaks
 
 
-@pytest.mark.parametrize("name", ["idle", "sparse", "saturation", "u3_saturation", "idle_sine", "loop"])
+@pytest.mark.parametrize("name", ["idle", "sparse", "saturation", "idle_sine", "loop"])
 def test_states_stay_inside_the_limits_and_the_registers(name):
     peaks = largest_states(encoder_cases.read_case(encoder_cases.case_path(name)))
     print(f"{name}: largest |u1|, |u2|, |u3| {peaks.tolist()}")
-    assert len(peaks) == 3
-    for peak, limit in zip(peaks, (U1_LIMIT, U2_LIMIT, U3_LIMIT)):
+    assert peaks[2] == 0, "the product keeps no u3"
+    for peak, limit in zip(peaks, (U1_LIMIT, U2_LIMIT)):
         assert peak <= limit
         width = signed_width(limit)
         assert -(1 << (width - 1)) <= -peak and peak <= (1 << (width - 1)) - 1
 
 
-def test_idle_input_reverses_instead_of_saturating():
-    # Code 16 leaves the input block room to reverse, so u2 turns round before the limit
+def test_idle_input_saturates_u2():
+    # Code 16 is even for every block above layer 1, so the input block holds the u1 that code 17 left
     encoder = TreeEncoder()
     _, signs = encoder.encode(encoder_cases.idle_codes())
-    double_sum = np.cumsum(np.cumsum(signs.astype(np.int64), axis=0), axis=0)
-    print(f"idle: largest |double sum of s| {np.abs(double_sum).max()}, peaks {encoder.peaks}")
-    assert np.abs(double_sum).max() == encoder.peaks[1] < U2_LIMIT
-    assert np.array_equal(double_sum[-1], encoder.u2)
+    double_sum = np.cumsum(signs[:, 0].astype(np.int64)).cumsum()
+    print(f"idle: double sum of s {double_sum[-1]}, u2 {encoder.u2[0]}, peaks {encoder.peaks.tolist()}")
+    assert abs(double_sum[-1]) == 100_001
+    assert abs(encoder.u2[0]) == U2_LIMIT
 
 
 def test_empty_input_saturates_u2():
-    # Code 0 leaves no room to reverse, and without saturation u2 of the input block would reach 100,001
+    # Code 0 leaves u1 alone, and without saturation u2 of the input block would reach 100,001
     encoder = TreeEncoder()
     _, signs = encoder.encode(np.concatenate(([1], np.zeros(100_000, np.int64))))
     double_sum = np.cumsum(np.cumsum(signs[:, 0].astype(np.int64)))
@@ -466,9 +538,17 @@ def test_second_order_double_sum_stays_bounded(name):
     assert np.array_equal(double[-1], encoder.u2)
 
 
-def test_second_order_double_sum_stays_bounded_on_the_slow_sine():
-    # The former rule saturated here, because long stretches of even inputs let u2 drift
-    encoder, double = double_sums("idle_sine", 8)
+def slow_sine_codes():
+    # The modulator's codes of the idle_sine case without its idle start, which saturates u2 in every rule
+    return np.concatenate([modulator_codes(sine(2**15, 0.5, phase=0.7))] * 8)
+
+
+def test_product_double_sum_stays_bounded_on_the_slow_sine():
+    # The sine holds some block inputs even for long stretches, and the needs of the children turn u2 in time
+    encoder = TreeEncoder()
+    _, signs = encoder.encode(slow_sine_codes())
+    double = np.cumsum(np.cumsum(signs.astype(np.int64), axis=0), axis=0)
+    print(f"slow sine x 8: largest |double sum of s| {np.abs(double).max()}, peaks {encoder.peaks.tolist()}")
     assert encoder.peaks[1] < U2_LIMIT
     assert np.abs(double).max() <= encoder.peaks[1]
     assert np.array_equal(double[-1], encoder.u2)
@@ -478,10 +558,9 @@ def test_second_order_double_sum_stays_bounded_on_the_slow_sine():
                                        "holds some block inputs even for long stretches, u2 saturates and the "
                                        "double sum of s drifts")
 def test_former_rule_double_sum_stays_bounded_on_the_slow_sine():
-    codes = np.concatenate([encoder_cases.read_case(encoder_cases.case_path("idle_sine"))] * 8)
-    _, signs = TreeEncoder(generator="step_back").encode(codes)
+    _, signs = TreeEncoder(generator="step_back").encode(slow_sine_codes())
     double = np.cumsum(np.cumsum(signs.astype(np.int64), axis=0), axis=0)
-    assert np.abs(double).max() <= 63
+    assert np.abs(double).max() <= STEP_BACK_U2_LIMIT
 
 
 # Dithered ties
@@ -551,9 +630,15 @@ def test_wrong_number_of_lines_is_refused(elements):
         TreeEncoder(elements)
 
 
-@pytest.mark.parametrize("name", ["third", "second_dither"])
+@pytest.mark.parametrize("name", ["fourth", "second_dither"])
 def test_unknown_generator_is_refused(name):
     with pytest.raises(EncoderError, match=f"unknown generator '{name}'"):
+        TreeEncoder(generator=name)
+
+
+@pytest.mark.parametrize("name", RELAXED_NAMES)
+def test_relaxed_generator_is_refused_outside_the_study(name):
+    with pytest.raises(EncoderError, match="breaks the parity restriction"):
         TreeEncoder(generator=name)
 
 
@@ -583,7 +668,7 @@ def test_encode_from_standard_input_and_file(tmp_path):
     assert tamdac("encode", str(path)).stdout == result.stdout
 
 
-@pytest.mark.parametrize("generator", ["first", "step_back", "reversal", "reversal_dither"])
+@pytest.mark.parametrize("generator", ["first", "step_back", "third", "handoff"])
 def test_encode_smaller_tree_and_other_generators(generator):
     result = tamdac("encode", "--elements", "8", "--generator", generator, text="3 3 4 4 4 4\n")
     assert result.returncode == 0, result.stderr
@@ -592,6 +677,8 @@ def test_encode_smaller_tree_and_other_generators(generator):
 
 
 @pytest.mark.parametrize("arguments, text, message", [
+    (("--generator", "reversal"), "3 2 2\n", "invalid choice: 'reversal'"),
+    (("--generator", "reversal_third"), "3 2 2\n", "invalid choice: 'reversal_third'"),
     ((), "1 2 x7\n", "standard input, line 1: 'x7' is not an integer code"),
     ((), "1\n2.5\n", "line 2: '2.5' is not an integer code"),
     ((), "4 33\n", "code 1 is 33, outside 0 to 32"),
@@ -609,12 +696,41 @@ def test_encode_refuses_bad_input(arguments, text, message):
 
 # Study helpers
 
-def test_study_weights_have_the_unit_mismatch():
-    weights = np.concatenate([study.element_weights(seed) for seed in range(1, 201)])
-    sigma = np.std(weights / 2 - 1)
-    print(f"element sigma {100 * sigma:.4f} %, expected {100 * study.UNIT_SIGMA / np.sqrt(2):.4f} %")
-    assert sigma == pytest.approx(study.UNIT_SIGMA / np.sqrt(2), rel=0.05)
-    assert np.array_equal(study.element_weights(3), study.element_weights(3))
+def write_weights(folder, seeds, text=None):
+    for seed in seeds:
+        sample = folder / f"tt_sample_{seed}"
+        sample.mkdir(parents=True)
+        weights = 1 + 0.001 * np.random.default_rng(seed).standard_normal(32)
+        (sample / "weights.txt").write_text(text or "# element weights\n" + "".join(f"{w:.17e}\n" for w in weights))
+
+
+def test_study_reads_the_weights_of_every_sample(tmp_path):
+    write_weights(tmp_path, range(1, 42))
+    weights = study.read_weights(tmp_path)
+    assert sorted(weights) == list(range(1, 42))
+    assert weights[7].shape == (32,)
+    assert weights[7][3] == 1 + 0.001 * np.random.default_rng(7).standard_normal(32)[3]
+
+
+@pytest.mark.parametrize("seeds, text, message", [
+    (range(1, 40), None, "39 samples with weights, at least 40"),
+    (list(range(1, 40)) + [41], None, "not 1 to 40"),
+    (range(1, 41), "1e-13\n" * 31, "expected 32 finite positive weights, got 31"),
+    (range(1, 41), "1e-13\n" * 31 + "nan\n", "finite positive"),
+    (range(1, 41), "1e-13\n" * 31 + "-1e-13\n", "finite positive"),
+    (range(1, 41), "1e-13\n" * 31 + "1e-13 x\n", "cannot read"),
+])
+def test_study_refuses_bad_weights(tmp_path, seeds, text, message):
+    write_weights(tmp_path, seeds, text)
+    with pytest.raises(study.StudyError, match=message):
+        study.read_weights(tmp_path)
+
+
+def test_study_refuses_a_missing_run(tmp_path):
+    with pytest.raises(study.StudyError, match="0 samples with weights"):
+        study.read_weights(tmp_path / "missing")
+    assert study.main(["--weights", str(tmp_path / "missing"), "--output", str(tmp_path / "out.md")]) == 1
+    assert not (tmp_path / "out.md").exists()
 
 
 @pytest.mark.parametrize("first, second", [(10, 40), (40, 10)])
@@ -647,24 +763,45 @@ def test_study_spread_and_refusals():
         study.spread([1.0, float("nan")])
 
 
-def test_study_best_rule_keeps_the_slope_floor_in_either_order():
-    def row(minimum, slope):
-        return {"below_first": (minimum, 0.0, 0.0), "smallest_slope": slope}
+@pytest.mark.parametrize("low, high", [(31.0, 34.0), (34.0, 31.0)])
+def test_study_block_least_covers_every_run_of_consecutive_seeds(low, high):
+    # One dip at sample 50 falls in the blocks starting at 11 to 50, and a smaller one in the last block
+    slopes = np.full(100, 40.0)
+    slopes[49], slopes[99] = low, high
+    assert study.block_least(slopes, 40) == (min(low, high), 40.0)
+    slopes[20:49] = slopes[50:80] = 36.0
+    assert study.block_least(slopes, 40) == (min(low, high), 36.0)
 
-    rows = {name: row(-5.0, 35.0) for name in study.RULES}
-    rows["double_step"], rows["second"] = row(16.0, 19.0), row(15.0, 38.0)
+
+def test_study_block_least_refuses_too_few_samples():
+    with pytest.raises(study.StudyError, match="fewer than one block"):
+        study.block_least(np.ones(39), 40)
+
+
+def test_study_best_rule_takes_the_greatest_least_slope_in_either_order():
+    def row(slope, below):
+        return {"stimuli": [{"slope": (slope, 0.0, 0.0), "below_first": (below, 0.0, 0.0)}]}
+
+    rows = {name: row(30.0, 0.0) for name in study.RULES + study.RELAXED}
+    rows["second"], rows["handoff"] = row(35.1, -1.0), row(33.6, 2.0)
     assert study.best_rule(rows) == "second"
-    rows["double_step"], rows["second"] = row(15.0, 38.0), row(16.0, 19.0)
-    assert study.best_rule(rows) == "double_step"
-    rows["double_step"]["smallest_slope"] = study.SLOPE_FLOOR - 0.1
-    assert study.best_rule(rows) not in ("double_step", "second")
-    for name in study.RULES:
-        rows[name]["smallest_slope"] = study.SLOPE_FLOOR - 0.1
-    assert study.best_rule(rows) is None
+    rows["second"], rows["handoff"] = row(33.6, 2.0), row(35.1, -1.0)
+    assert study.best_rule(rows) == "handoff"
+
+    # a tie goes to the larger least in-band gain, and a relaxed rule is never chosen
+    rows["second"] = row(35.1, -0.5)
+    assert study.best_rule(rows) == "second"
+    rows["reversal_third"] = row(45.0, 24.0)
+    assert study.best_rule(rows) == "second"
 
 
-def test_study_refuses_a_bad_sample_count():
-    with pytest.raises(SystemExit):
-        study.main(["--samples", "41"])
-    with pytest.raises(SystemExit):
-        study.main(["--samples", "0"])
+def test_study_refuses_bad_arguments(tmp_path):
+    for arguments in (["--samples", "39"], ["--jobs", "0"]):
+        with pytest.raises(SystemExit):
+            study.main(arguments + ["--weights", str(tmp_path)])
+
+
+def test_study_refuses_more_samples_than_the_run(tmp_path):
+    write_weights(tmp_path, range(1, 41))
+    assert study.main(["--weights", str(tmp_path), "--samples", "41", "--output", str(tmp_path / "out.md")]) == 1
+    assert not (tmp_path / "out.md").exists()

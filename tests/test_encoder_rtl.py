@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tamdac.encoder import U1_LIMIT, U2_LIMIT, U3_LIMIT, TreeEncoder, signed_width
+from tamdac.encoder import U1_LIMIT, U2_LIMIT, TreeEncoder, signed_width
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -26,7 +26,7 @@ import encoder_cases  # noqa: E402
 ENCODER_FAULTS = {
     "swapped_block": ("random", 2_000),
     "u2_limit": ("saturation", None),
-    "u3_limit": ("u3_saturation", None),
+    "wrong_share": ("random", 2_000),
 }
 
 
@@ -140,25 +140,6 @@ def test_case_file_is_current(name):
     assert path.read_text() == encoder_cases.case_text(name), f"{path} is stale; run tests/encoder_cases.py"
 
 
-def test_u3_case_saturates_and_returns_on_both_sides():
-    # Step the model one code at a time and follow u3 of the layer-1 blocks
-    encoder = TreeEncoder()
-    codes = encoder_cases.read_case(encoder_cases.case_path("u3_saturation"))
-    first = encoder.blocks // 2
-    history = np.zeros((codes.size, encoder.blocks - first), np.int64)
-    for cycle, code in enumerate(codes):
-        encoder.encode([code])
-        history[cycle] = encoder.u3[first:]
-
-    # Count the cycles that leave each limit
-    for limit in (U3_LIMIT, -U3_LIMIT):
-        held = history == limit
-        leaves = int((held[:-1] & ~held[1:]).sum())
-        print(f"u3_saturation: u3 leaves {limit:+d} {leaves} times over the layer-1 blocks")
-        assert leaves > 0
-    assert np.abs(history).max() == U3_LIMIT
-
-
 # Cycle-by-cycle comparison
 
 @pytest.mark.parametrize("name", list(encoder_cases.CASES))
@@ -256,8 +237,8 @@ def test_synthesis_keeps_the_derived_register_widths(tmp_path):
     assert counts and area, f"cannot read {stat}"
     flops = sum(count for name, count in counts.items() if name.startswith(("sg13g2_dfrbp", "sg13g2_sdf")))
     latches = sum(count for name, count in counts.items() if name.startswith("sg13g2_dl"))
-    # Every block keeps u1, u2 and tie, and only the 16 layer-1 blocks keep u3
-    expected = 31 * (signed_width(U1_LIMIT) + signed_width(U2_LIMIT) + 1) + 16 * signed_width(U3_LIMIT)
+    # Every block keeps u1, u2 and tie
+    expected = 31 * (signed_width(U1_LIMIT) + signed_width(U2_LIMIT) + 1)
     print(f"yosys: {sum(counts.values())} cells, {float(area.group(1)):.0f} um2, {flops} flip-flops, {latches} latches")
     assert flops == expected
     assert latches == 0

@@ -194,7 +194,14 @@ def test_power_ratio_without_a_value_in_db_fails(ratio):
 
 def test_unknown_generator_fails():
     with pytest.raises(loop.LoopError, match="unknown generator"):
-        loop.run(np.ones(32), "third", loop.sine(loop.SEGMENT))
+        loop.run(np.ones(32), "fourth", loop.sine(loop.SEGMENT))
+
+
+def test_relaxed_generator_runs_only_in_the_study():
+    with pytest.raises(loop.LoopError, match="breaks the parity restriction"):
+        loop.run(np.ones(32), "reversal", loop.sine(loop.SEGMENT))
+    result = loop.run(sample_weights(6), "reversal", loop.sine(loop.SEGMENT), relaxed=True)
+    assert result.codes.size == loop.SEGMENT
 
 
 def test_weights_without_mismatch_fail():
