@@ -121,7 +121,7 @@ Timing of the selection lines
 
 The quantizer's code is captured at the rising edge of ``phi1``. The encoder's 32 outputs are combinational in that code and in the encoder's state registers, and the state registers take their next value at the following rising edge of ``phi1``. Every ``d[k]`` may change only while ``phi2`` is low and must be stable before ``phi2`` rises. The DAC therefore feeds back code ``n`` in phase 2 of the same clock period ``n``.
 
-No register may be placed between the encoder and the array. One added cycle of delay turns the characteristic polynomial of the loop into z^3 - 2z^2 + 3z - 1, which has a pair of roots of magnitude 1.52, and the modulator is then unstable. The closed-loop test that runs the Verilog encoder in the loop is part of the encoder work and is still open.
+No register may be placed between the encoder and the array. One added cycle of delay turns the characteristic polynomial of the loop into z^3 - 2z^2 + 3z - 1, which has a pair of roots of magnitude 1.52, and the modulator is then unstable. ``tests/test_encoder_loop.py`` runs the Verilog encoder in the loop under this rule and holds its codes to those of the Python loop, and a copy with one register between the encoder and ``d`` fails it (Tree encoder, section Verification).
 
 Transfer prediction
 -------------------

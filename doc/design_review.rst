@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, a review of the plan listed nine failing cases (Design review of the architecture). Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. The unit cell, the encoder, the behavioural loop, the sizing tool, the settle testbench and the array's placement and schematic are built today. Every other test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
+Before any design work, a review of the plan listed nine failing cases (Design review of the architecture), and a review of the changed plan after the first build steps added R10 and R11. Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. The unit cell, the encoder with its closed-loop test, the behavioural loop, the sizing tool, the settle testbench and the array's placement and schematic are built today. Every other test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +38,8 @@ Before any design work, a review of the plan listed nine failing cases (Design r
    * - R4
      - A first-order encoder is 51 to 65 dB below fixed order and passes the 30 dB in-band row. The first second-order rule is no better in band than first order.
      - high
-     - Faults ``first_order_order`` on ``shaping_order`` and ``first_order_inband`` on ``inband``, the second listed as a miss until caught. The loop testbench prints first-order figures, and the encoder study chooses a rule 20 dB below first order.
-     - Loop testbench and both fault runs in ``signoff run``, encoder study (``doc/encoder_study.md``). The study's product rule is at least 23.9 dB below first order on each of its 40 samples. ``first_order_order`` is caught, and ``first_order_inband`` is not, as expected.
+     - Faults ``first_order_order`` on ``shaping_order`` and ``first_order_inband`` on ``inband``, the second listed as a miss until caught. The loop testbench prints first-order figures, and the encoder study compares every rule with first order.
+     - Loop testbench and both fault runs in ``signoff run``, encoder study (``doc/encoder_study.md``). ``first_order_order`` is caught. ``first_order_inband`` is not: over the 500 samples of ``make mc500`` first order reaches 67.1 dB below fixed order and the parity-keeping product rule falls to 52.8 dB, so no tighter row lies between them (R11).
      - Encoder and loop
      - ``dac32:faults:first_order_inband``
    * - R5
@@ -66,7 +66,7 @@ Before any design work, a review of the plan listed nine failing cases (Design r
    * - R8
      - An even input forces ``s`` to 0, so ``u2`` grows by ``u1`` every cycle and overflows a 16-bit register when odd codes are sparse.
      - medium
-     - One saturation rule shared by the Python model and the Verilog, with register widths derived from it. ``u2`` saturates at plus or minus 31 (6 bits), the third state ``u3`` of the layer-1 blocks at plus or minus 63 (7 bits), and the rule keeps ``u1`` within plus or minus 1 (2 bits). The product rule also reverses ``u1`` on an even input, so an idle input no longer drives ``u2`` to its limit.
+     - One saturation rule shared by the Python model and the Verilog, with register widths derived from it. ``u2`` saturates at plus or minus 63 (7 bits), and the rule keeps ``u1`` within plus or minus 1 (2 bits). Under the parity restriction an idle input still drives ``u2`` to its limit, and the product rule brings it back by steering the next odd input to the drifting child.
      - Idle, sparse-odd, saturation and idle-then-sine cases in ``tests/test_encoder.py`` and in the Icarus comparison of ``tests/test_encoder_rtl.py``, and the loop tests in ``tests/test_loop.py``, which pass
      - Encoder and loop
      - None
@@ -77,6 +77,20 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - Placement test in ``tests/test_compiler.py``, which passes: every group's centroid lies exactly at the centre for the 8-, 16- and 32-element placements. The tiler that draws the placement is not built yet.
      - Array compiler
      - ``tamdac:cell:dac32``
+   * - R10
+     - The product rule of the first build took ``s = +2`` or ``-2`` on even inputs from 2 to 2^k - 2. On 65,536 codes of a -6 dBFS sine, ``tamdac encode`` split an even input unequally in 35,413 block-cycles, while number conservation held.
+     - high
+     - The parity restriction holds in every block of every product rule. The relaxed rules, the former product among them, stay only in the encoder study, which names them as breaking it, and ``tamdac encode`` and the loop bench refuse them.
+     - ``tests/test_encoder_split.py`` checks every block's split from the 32 output lines of ``tamdac encode`` on 81,920 modulator codes and finds no unequal even split, and the planted step of two in ``tests/faults/even_step.patch`` fails the same check. ``tests/test_encoder.py`` requires ``s = 0`` on every even input of every offered generator. The tests pass.
+     - Encoder and loop
+     - None
+   * - R11
+     - Under the parity restriction the best known rules had a least slope of 30.1 to 30.4 dB/dec over 500 samples, on the edge of the 30 dB/dec row that alone catches ``first_order_order``.
+     - high
+     - The encoder study searched rules of other kinds and chose ``second``, in which a block at ``u1 = 0`` steers the odd share toward the child whose ``u2`` is drifting away, weighed against its own ``u2``.
+     - ``make mc500`` at commit ``a0d268d``: least slope 35.1 dB/dec over the 500 samples and 35.1 to 37.0 dB/dec over every block of 40 consecutive seeds, none under 33 dB/dec. The encoder study (``doc/encoder_study.md``) gives every candidate's figures.
+     - Encoder and loop
+     - None
 
 Second review
 -------------
@@ -95,8 +109,8 @@ A second review of the plan found two more cases. Their fixes are rules in the b
    * - S1
      - The encoder's latency and update edge were undefined. One registered cycle between encoder and array makes the modulator unstable.
      - Timing rule for ``d``, with code ``n`` fed back in phase 2 of period ``n`` and no register added.
-     - Closed-loop test of the Verilog encoder (encoder and loop). Today a numpy check of the loop's roots and a short loop simulation in ``tests/test_review_cases.py``.
-     - ``tamdac:encoder_latency``
+     - ``tests/test_encoder_loop.py`` runs the Verilog encoder in the loop in Icarus, with unequal element weights, and its codes equal the Python loop's over 16,384 periods. A copy with one register before ``d`` (``tests/faults/registered_lines.patch``) departs at period 1 and runs to the end codes. The test passes.
+     - None
    * - S2
      - A systematic mismatch of single elements from the layout passes every row, because the transfer prediction uses the extracted capacitances.
      - Each output is predicted from the mean of the 32 extracted element weights.

@@ -38,7 +38,7 @@ Every loop run uses a coherent sine of 25 periods in 2^17 clock periods (976.6 H
 
 A first-order encoder clears the 30 dB row by more than 15 dB at this oversampling ratio of 128 (design review R4), so only the slope tells the two encoders apart in the specification.
 
-The inner loop is compiled with numba. The compiled loop and the same function run as plain Python give equal codes and errors, bit for bit, on a run of 2^14 periods (``tests/test_loop.py``). The compiled loop is kept in numba's cache (``NUMBA_CACHE_DIR``, which CI sets to ``build/cache/numba``). The loop's kernel is defined in ``tamdac/encoder.py`` beside the tree step it inlines, because numba renews a cached function only when the file that defines it changes. ``python -m tamdac.loop`` prints the time of one run of 2^17 periods for each encoder. On one core of this machine (Intel Xeon at 2.0 GHz) the best of five runs took 122 ms with the second-order encoder, 56 ms with the first-order encoder and 9 ms in thermometer order, without the spectrum. One sample of the loop bench took 2.8 to 3.0 s on one core with the compiled loop in the cache, and 11.4 s when it had to compile the loop first.
+The inner loop is compiled with numba. The compiled loop and the same function run as plain Python give equal codes and errors, bit for bit, on a run of 2^14 periods (``tests/test_loop.py``). The compiled loop is kept in numba's cache (``NUMBA_CACHE_DIR``, which CI sets to ``build/cache/numba``). The loop's kernel is defined in ``tamdac/encoder.py`` beside the tree step it inlines, because numba renews a cached function only when the file that defines it changes. ``python -m tamdac.loop`` prints the time of one run of 2^17 periods for each encoder. On one core of an Intel Xeon at 2.0 GHz on 2026-12-21 the best of five runs took 197 ms with the second-order encoder, 101 ms with the first-order encoder and 11 ms in thermometer order, without the spectrum.
 
 Loop bench
 ----------
@@ -58,7 +58,7 @@ With the kit's typical capacitance of 1.5 fF/um2 and 40 aF/um of edge, one 8.86 
 Results
 -------
 
-The figures below are those of the loop bench on the schematic at the typical corner. The 40 samples are the seeds 1 to 40 that ``signoff run`` uses, and they are the first 40 of the 500 samples of ``make mc500`` (``doc/loop_mc500.md``), which ran at commit ``0f80819``. An earlier run at commit ``bf00958``, before the loop's kernel moved beside the tree step, gave the same figures to the last digit printed.
+The figures below are those of the loop bench on the schematic at the typical corner with the product rule ``second``. The 40 samples are the seeds 1 to 40 that ``signoff run`` uses, and they are the first 40 of the 500 samples of ``make mc500`` (``doc/loop_mc500.md``), which ran on 2026-12-21 at commit ``a0d268d``. The 40-sample column is read from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -66,27 +66,29 @@ The figures below are those of the loop bench on the schematic at the typical co
 
    * - Figure
      - Limit
-     - 40 samples (least to greatest)
-     - 500 samples (least to greatest)
+     - 40 samples (least / median / greatest)
+     - 500 samples (least / median / greatest)
    * - ``inband_gain_db``
      - at least 30 dB
-     - 75.3 to 92.4 dB
-     - 73.6 to 93.4 dB
+     - 56.3 / 64.0 / 69.7 dB
+     - 52.8 / 63.7 / 72.4 dB
    * - ``shaping_slope_db_dec``
      - at least 30 dB/dec
-     - 40.3 to 46.2 dB/dec
-     - 39.6 to 46.2 dB/dec
+     - 35.6 / 38.5 / 40.8 dB/dec
+     - 35.1 / 38.5 / 41.9 dB/dec
    * - ``first_order_gain_db``
      -
-     - 51.1 to 64.3 dB
-     - 45.6 to 67.2 dB
+     - 51.0 / 57.4 / 64.3 dB
+     - 45.5 / 57.9 / 67.1 dB
    * - ``first_order_slope_db_dec``
      -
-     - 18.5 to 22.2 dB/dec
-     - 17.5 to 22.2 dB/dec
+     - 19.1 / 20.0 / 21.6 dB/dec
+     - 17.6 / 20.0 / 21.9 dB/dec
    * - ``below_first_order_db``
      -
-     - 23.2 to 30.6 dB
-     - 21.8 to 31.4 dB
+     - 3.1 / 6.3 / 8.8 dB
+     - -1.2 / 5.9 / 10.2 dB
 
-Both rows are met on every sample. The planted fault ``first_order_order`` (``tests/faults/first_order.patch``, which gives the product generator the first-order rule) fails ``shaping_order``, because a first-order encoder rises at about 20 dB/dec. The same patch as ``first_order_inband`` is not caught by ``inband``, because the first-order encoder is still more than 45 dB below thermometer order. It stays listed in ``signoff/pending``. Every first-order sample of the 500 lies below the least second-order sample, so a tighter in-band row between 67.2 dB and 73.6 dB would catch it.
+Both rows are met on every sample. Over every run of 40 consecutive seeds of the 500, the least slope lies from 35.1 to 37.0 dB/dec, so the row ``shaping_order`` has a margin of at least 5 dB/dec on any block of 40 samples, and no sample lies under 33 dB/dec.
+
+The planted fault ``first_order_order`` (``tests/faults/first_order.patch``, which gives the product generator the first-order rule) fails ``shaping_order``, because a first-order encoder rises at about 20 dB/dec. The same patch as ``first_order_inband`` is not caught by ``inband``, because the first-order encoder is still more than 45 dB below thermometer order. A tighter project row cannot catch it either: under the parity restriction the product rule's least sample (52.8 dB) lies below first order's greatest (67.1 dB), so no limit lies between the two. The fault stays listed in ``signoff/pending``.

@@ -244,8 +244,8 @@ def tree_step(code, layers, kind, u1, u2, u3, tie, peaks, nodes, needs, lines, s
     nodes[0] = code
     block_kind = kind | (layers << LAYER_SHIFT)
 
-    # Collect the needs from the layer-1 blocks up, before any block steps
-    for block in range(blocks - 1, -1, -1):
+    # Collect the needs of the product rule from the layer-1 blocks up, before any block steps
+    for block in range(blocks - 1 if kind == SECOND else -1, -1, -1):
         if u1[block] != 0:
             needs[block] = u1[block] * u2[block]
         elif 2 * block + 2 < blocks:

@@ -153,7 +153,6 @@ def compare(weights, stimulus=None):
         "below_first_order_db": decibels(runs["first"].inband / runs["second"].inband),
         "u1_peak": runs["second"].peaks[0],
         "u2_peak": runs["second"].peaks[1],
-        "u3_peak": runs["second"].peaks[2],
     }
     return figures, runs
 

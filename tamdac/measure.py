@@ -12,7 +12,7 @@ from tamdac.loop import LoopError, compare
 from tamdac.weights import WeightError, element_weights, measure_capacitance, read_capacitors
 
 LOOP_FIGURES = ("inband_gain_db", "shaping_slope_db_dec", "first_order_gain_db", "first_order_slope_db_dec",
-                "below_first_order_db", "u1_peak", "u2_peak", "u3_peak")
+                "below_first_order_db", "u1_peak", "u2_peak")
 
 
 def loop_bench(cell):

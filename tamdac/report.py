@@ -16,7 +16,6 @@ ABOUT = {
     "below_first_order_db": ("In-band DAC error of the second-order encoder below first order", "dB"),
     "u1_peak": ("Largest abs(u1) of any block", ""),
     "u2_peak": ("Largest abs(u2) of any block", ""),
-    "u3_peak": ("Largest abs(u3) of any layer-1 block", ""),
 }
 LINE = re.compile(r"(\w+) = (\S+)")
 SEED = re.compile(r"loop: corner (\S+), seed (\d+)")

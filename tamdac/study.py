@@ -63,6 +63,36 @@ STIMULI = (
     ("-60 dBFS, 976.6 Hz", 0.001, 25),
 )
 
+# Exploratory runs of 2026-12-21 on the same 500 weights, with a loop kernel outside the repository
+EXPLORATION = [
+    "Before this run, variants were swept at -6 dBFS with exploratory code that is not in the repository. That "
+    "code reproduced the loop of `tamdac/loop.py` with `step_back` exactly, codes and errors bit for bit, and "
+    "ran on the same 500 weights. Each figure is the least slope over the 500 samples in dB/dec.",
+    "",
+    "- `handoff` with other bounds on u2 (1, 2, 3, 4, 5, 7, 8, 10 and 12 in place of 6): 30.0, 32.8, 32.2, 31.5, "
+    "33.2, 33.0, 31.5, 31.7 and 32.2, and 32.6 with no bound. The figure moves by a dB/dec from one bound to the "
+    "next, so none of them was taken as a margin.",
+    "- The weighed choice of `second` with other weights, written as 8 u2 - k (need difference) with the needs "
+    "of the children alone: k = 2, 3, 4, 5, 6, 8, 10, 12, 16 and 32 gave 32.9, 34.4, 34.6, 34.4, 35.1, 34.5, "
+    "34.9, 35.1, 32.4 and 30.7. With the need passed up by a child at rest, as in the product rule, k = 6, 8 "
+    "and 12 gave 35.2, 34.5 and 35.1. k = 12 is the product's 2 u2 - 3 (need difference), and the need passed "
+    "up gained about 0.8 dB in band at the median.",
+    "- Needs that also count a child at rest by its abs(u2), so that the odd share goes to it: 22.8 to 25.6.",
+    "- The limit of u2 in `second` (with k = 6) at 31, 63 and 127: 29.4, 35.1 and 34.7. In `step_back`: 26.4, "
+    "29.8 and 27.4. At 31 u2 saturates during the sine's long stretches of even inputs.",
+    "- A sign chosen by looking ahead: u1 within -2 to +2, and s chosen so that u2 + u1 (g + 1) is smallest, "
+    "with g the block's last gap between odd inputs, capped at 8 or 16: 29.6 and 31.6, and 30.3 with a cost on "
+    "u1 = 2. The gaps are too irregular to predict.",
+    "- The third integrator of `third` in layers 1 and 2: 30.3, in every layer: 29.3, and in layer 1 with the "
+    "weight of u2 set to the block's last gap: 29.9.",
+    "",
+    "The product rule, `step_back` and the weights k = 6, 8 and 12 also ran on 500 draws of element weights "
+    "with numpy (each element the sum of two units with a spread of 1 % / sqrt(78.5 um2), seeds 10001 to "
+    "10500), a set that took part in the choice between those weights. The least slopes there were 35.1 for "
+    "the product rule, 29.8 for `step_back`, and 35.0, 34.8 and 34.8 for k = 6, 8 and 12 without the need "
+    "passed up.",
+]
+
 # Tone search
 TONE_HALF_WIDTH = 8
 TONE_FIRST_BIN = 2
@@ -200,6 +230,15 @@ def run_name(jobs):
     return date, source, machine
 
 
+def against_first(decibels):
+    """A level against first order in words, such as '5.9 dB below first order'."""
+    return f"{abs(decibels):.1f} dB {'below' if decibels >= 0 else 'above'} first order"
+
+
+def samples_under(count):
+    return "no sample lies" if count == 0 else "1 sample lies" if count == 1 else f"{count} samples lie"
+
+
 def triple(values):
     return " / ".join(f"{value:.1f}" for value in values)
 
@@ -286,9 +325,9 @@ def markdown(rows, seeds, folder, jobs, seconds):
         f"{chosen['slope'][0]:.1f} dB/dec over the {len(seeds)} samples, {chosen['slope'][0] - SLOPE_FLOOR:.1f} "
         f"dB/dec above the {SLOPE_FLOOR:.0f} dB/dec of the row `shaping_order`. The least slope of a block of "
         f"{BLOCK} consecutive seeds lies from {chosen['blocks'][0]:.1f} to {chosen['blocks'][1]:.1f} dB/dec, and "
-        f"{chosen['under_aim']} samples lie under {SLOPE_AIM:.0f} dB/dec. Its in-band error lies "
-        f"{chosen['below_first'][0]:.1f} dB below first order at the least sample and {chosen['below_first'][1]:.1f} "
-        "dB at the median.",
+        f"{samples_under(chosen['under_aim'])} under {SLOPE_AIM:.0f} dB/dec. Its in-band error is "
+        f"{against_first(chosen['below_first'][0])} at the least sample and "
+        f"{against_first(chosen['below_first'][1])} at the median.",
     ]
     if best == "second":
         lines.append("It is the product rule `second`, which the Verilog implements.")
@@ -316,6 +355,7 @@ def markdown(rows, seeds, folder, jobs, seconds):
     for index, (label, _, _) in enumerate(STIMULI[1:], 1):
         lines += ["", f"### {label}", ""]
         lines += table(rows, ("first",) + RULES + RELAXED, index)
+    lines += ["", "## Work outside this script", ""] + EXPLORATION
     lines.append("")
     return "\n".join(lines)
 

@@ -805,3 +805,9 @@ def test_study_refuses_more_samples_than_the_run(tmp_path):
     write_weights(tmp_path, range(1, 41))
     assert study.main(["--weights", str(tmp_path), "--samples", "41", "--output", str(tmp_path / "out.md")]) == 1
     assert not (tmp_path / "out.md").exists()
+
+
+@pytest.mark.parametrize("decibels, text", [(5.94, "5.9 dB below first order"), (-1.18, "1.2 dB above first order"),
+                                            (0.0, "0.0 dB below first order")])
+def test_study_words_a_level_against_first_order(decibels, text):
+    assert study.against_first(decibels) == text

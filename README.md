@@ -6,7 +6,7 @@ The block that is signed off is `dac32`, the 32-element differential DAC. Every 
 
 ## State of the work
 
-Today the project contains the unit cell `dac_unit`, its layout generator, its schematic and a bench that shows its function after extraction. The cell is 21.33 um by 18.945 um (404.1 um2, from `signoff run signoff/dac32.toml`). The sizing tool (`doc/sizing.rst`) chose its 8.86 um unit capacitors from the noise allocation and its 0.345 um transmission gates from the settling time, using its own ngspice sweeps of the PDK's devices, and it predicts the settling time and the sampled noise at every corner. The generator takes the bounds of every size from the kit's technology parameters and refuses a size past one of them. Signoff runs DRC, LVS and extraction of the wiring's resistance and capacitance on it, plants two layout faults in it (a shorted capacitor and a Metal2 spacing below its rule), and holds the bench to the project's rows `unit_level` and `unit_settling` at the three corners. The tree encoder exists as a Python model and as Verilog that agrees with the model on every line in every cycle of its test cases in Icarus Verilog (`doc/encoder.rst`). Its rule was chosen by the encoder study (`doc/encoder_study.md`) against a first-order encoder in the behavioural loop. The loop bench measures the element weights of the array's schematic in ngspice for each mismatch sample and holds the encoder to the rows `inband` and `shaping_order` (`doc/loop.rst`). The placement of the 8-, 16- and 32-element arrays and their schematics are written by the first part of the array compiler, but no array is drawn yet, so signoff holds those rows on the schematic only. The settle bench holds the array's schematic to the rows `settling` and `settling_prediction`. The noise, ripple and transfer benches and the array layouts are later steps of the work. Every row, cell and fault that is not built or not met yet is listed in `signoff/pending`, and `doc/design_review.rst` shows which step will close each finding of the design review.
+Today the project contains the unit cell `dac_unit`, its layout generator, its schematic and a bench that shows its function after extraction. The cell is 21.33 um by 18.945 um (404.1 um2, from `signoff run signoff/dac32.toml`). The sizing tool (`doc/sizing.rst`) chose its 8.86 um unit capacitors from the noise allocation and its 0.345 um transmission gates from the settling time, using its own ngspice sweeps of the PDK's devices, and it predicts the settling time and the sampled noise at every corner. The generator takes the bounds of every size from the kit's technology parameters and refuses a size past one of them. Signoff runs DRC, LVS and extraction of the wiring's resistance and capacitance on it, plants two layout faults in it (a shorted capacitor and a Metal2 spacing below its rule), and holds the bench to the project's rows `unit_level` and `unit_settling` at the three corners. The tree encoder exists as a Python model and as Verilog that agrees with the model on every line in every cycle of its test cases in Icarus Verilog (`doc/encoder.rst`), and the Verilog also runs inside the modulator loop under the block's timing rule. Every switching block keeps the parity restriction of the reference paper, and the encoder study (`doc/encoder_study.md`) chose the product rule among the rules that keep it, by the slope of the DAC error spectrum over 500 mismatch samples. The loop bench measures the element weights of the array's schematic in ngspice for each mismatch sample and holds the encoder to the rows `inband` and `shaping_order` (`doc/loop.rst`). The placement of the 8-, 16- and 32-element arrays and their schematics are written by the first part of the array compiler, but no array is drawn yet, so signoff holds those rows on the schematic only. The settle bench holds the array's schematic to the rows `settling` and `settling_prediction`. The noise, ripple and transfer benches and the array layouts are later steps of the work. Every row, cell and fault that is not built or not met yet is listed in `signoff/pending`, and `doc/design_review.rst` shows which step will close each finding of the design review.
 
 ## Getting started
 
@@ -17,7 +17,7 @@ make
 make check
 ```
 
-`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib and pytest) and the `tamdac` command, runs the sizing tool (`tamdac characterise` and `tamdac size`, into `build/sizing/`) and builds every layout from source (today the layout of `dac_unit`, in `build/gds/`). The array schematics are generated files kept in the repository, and a test fails when they differ from what `make netlist` writes. `make check` runs the tests and then `signoff run signoff/dac32.toml`, and it fails when either of them fails. The smaller targets are `make install`, `make sizing`, `make gds`, `make test`, `make signoff` and `make clean`. `make sweeps` rewrites the committed copies of the sizing tool's sweeps in `tests/cases/`, which the tests read. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`. `make netlist` rewrites the placements `cells/dac*.placement` and the array schematics `cells/dac*.spice` from `tamdac/compiler.py`. `make mc500` runs the loop bench on 500 mismatch samples and writes `doc/loop_mc500.md`. It took 4 min 13 s on eight cores at commit 0f80819.
+`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib and pytest) and the `tamdac` command, runs the sizing tool (`tamdac characterise` and `tamdac size`, into `build/sizing/`) and builds every layout from source (today the layout of `dac_unit`, in `build/gds/`). The array schematics are generated files kept in the repository, and a test fails when they differ from what `make netlist` writes. `make check` runs the tests and then `signoff run signoff/dac32.toml`, and it fails when either of them fails. The smaller targets are `make install`, `make sizing`, `make gds`, `make test`, `make signoff` and `make clean`. `make sweeps` rewrites the committed copies of the sizing tool's sweeps in `tests/cases/`, which the tests read. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`. `make netlist` rewrites the placements `cells/dac*.placement` and the array schematics `cells/dac*.spice` from `tamdac/compiler.py`. `make mc500` runs the loop bench on 500 mismatch samples and writes `doc/loop_mc500.md`. It took 5 min 13 s on eight cores at commit a0d268d. `make study` then runs the encoder study on the element weights of that run and writes `doc/encoder_study.md`.
 
 To see the selection lines of a few codes, run `.venv/bin/tamdac encode` and type the codes, or give it a file of codes.
 
