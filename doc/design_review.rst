@@ -88,7 +88,7 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - Under the parity restriction the best known rules had a least slope of 30.1 to 30.4 dB/dec over 500 samples, on the edge of the 30 dB/dec row that alone catches ``first_order_order``.
      - high
      - The encoder study searched rules of other kinds and chose ``second``, in which a block at ``u1 = 0`` steers the odd share toward the child whose ``u2`` is drifting away, weighed against its own ``u2``.
-     - ``make mc500`` at commit ``a0d268d``: least slope 35.1 dB/dec over the 500 samples and 35.1 to 37.0 dB/dec over every block of 40 consecutive seeds, none under 33 dB/dec. The encoder study (``doc/encoder_study.md``) gives every candidate's figures.
+     - ``make mc500`` at commit ``b842c03``: least slope 35.1 dB/dec over the 500 samples and 35.1 to 37.0 dB/dec over every block of 40 consecutive seeds, none under 33 dB/dec. The encoder study (``doc/encoder_study.md``) gives every candidate's figures.
      - Encoder and loop
      - None
 

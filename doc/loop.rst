@@ -58,7 +58,7 @@ With the kit's typical capacitance of 1.5 fF/um2 and 40 aF/um of edge, one 8.86 
 Results
 -------
 
-The figures below are those of the loop bench on the schematic at the typical corner with the product rule ``second``. The 40 samples are the seeds 1 to 40 that ``signoff run`` uses, and they are the first 40 of the 500 samples of ``make mc500`` (``doc/loop_mc500.md``), which ran on 2026-12-21 at commit ``a0d268d``. The 40-sample column is read from the same run.
+The figures below are those of the loop bench on the schematic at the typical corner with the product rule ``second``. The 40 samples are the seeds 1 to 40 that ``signoff run`` uses, and they are the first 40 of the 500 samples of ``make mc500`` (``doc/loop_mc500.md``), which ran on 2026-12-21 at commit ``b842c03``. The 40-sample column is read from the same run.
 
 .. list-table::
    :header-rows: 1
