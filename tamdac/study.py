@@ -78,11 +78,11 @@ EXPLORATION = [
     "and 12 gave 35.2, 34.5 and 35.1. k = 12 is the product's 2 u2 - 3 (need difference), and the need passed "
     "up gained about 0.8 dB in band at the median.",
     "- Needs that also count a child at rest by its abs(u2), so that the odd share goes to it: 22.8 to 25.6.",
-    "- The limit of u2 in `second` (with k = 6) at 31, 63 and 127: 29.4, 35.1 and 34.7. In `step_back`: 26.4, "
-    "29.8 and 27.4. At 31 u2 saturates during the sine's long stretches of even inputs.",
+    "- The limit of u2 under the weighed choice with k = 6 and the needs of the children alone, at 31, 63 and "
+    "127: 29.4, 35.1 and 34.7. In `step_back`: 26.4, 29.8 and 27.4.",
     "- A sign chosen by looking ahead: u1 within -2 to +2, and s chosen so that u2 + u1 (g + 1) is smallest, "
     "with g the block's last gap between odd inputs, capped at 8 or 16: 29.6 and 31.6, and 30.3 with a cost on "
-    "u1 = 2. The gaps are too irregular to predict.",
+    "u1 = 2.",
     "- The third integrator of `third` in layers 1 and 2: 30.3, in every layer: 29.3, and in layer 1 with the "
     "weight of u2 set to the block's last gap: 29.9.",
     "",
