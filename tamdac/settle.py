@@ -1,65 +1,26 @@
 # Settle bench post script
 
 import argparse
-import json
-import math
-import re
 import sys
 from pathlib import Path
 
-from tamdac.bench import BenchError, environment
-
-FIGURE = re.compile(r"^\s*settle_ns\s*=\s*(.*?)\s*$")
+from tamdac.bench import BenchError, environment, logged_figures, predicted_figure
 
 
 def measured_settle(log):
     """The single settle_ns figure of a bench log, in ns."""
-    try:
-        text = Path(log).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {log} ({error.strerror})") from None
-
-    # take exactly one figure line
-    values = [match.group(1) for line in text.splitlines() if (match := FIGURE.match(line))]
-    if len(values) != 1:
-        raise BenchError(f"{log} has {len(values)} settle_ns lines, expected exactly one")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise BenchError(f"{log}: settle_ns = {values[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{log}: settle_ns = {values[0]} is not a finite number")
+    value = logged_figures(log, ["settle_ns"])["settle_ns"]
     if value <= 0:
-        raise BenchError(f"{log}: settle_ns = {values[0]} is not positive")
+        raise BenchError(f"{log}: settle_ns = {value} is not positive")
     return value
 
 
 def predicted_settle(sizing, corner):
     """The sizing tool's settle_ns prediction for one corner, in ns."""
-    try:
-        data = json.loads(Path(sizing).read_text())
-    except OSError as error:
-        raise BenchError(f"cannot read {sizing} ({error.strerror})") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise BenchError(f"{sizing} is not valid JSON ({error})") from None
-
-    # look up the corner
-    corners = data.get("corners") if isinstance(data, dict) else None
-    if not isinstance(corners, dict):
-        raise BenchError(f"{sizing} has no table of corners")
-    if corner not in corners:
-        raise BenchError(f"{sizing} has no corner {corner} (it has {', '.join(sorted(corners)) or 'none'})")
-    entry = corners[corner]
-    if not isinstance(entry, dict) or "settle_ns" not in entry:
-        raise BenchError(f"{sizing} has no settle_ns prediction for {corner}")
-
-    # Booleans are ints in Python, so they are refused by name.
-    value = entry["settle_ns"]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise BenchError(f"{sizing}: settle_ns of {corner} is {value!r}, not a number")
+    value = predicted_figure(sizing, corner, "settle_ns")
     if value <= 0:
         raise BenchError(f"{sizing}: settle_ns of {corner} is {value}, not positive")
-    return float(value)
+    return value
 
 
 def error_pct(measured, predicted):
