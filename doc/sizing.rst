@@ -1,7 +1,7 @@
 Sizing
 ======
 
-The sizing tool derives the unit capacitor and the transmission-gate width of the DAC from two equations and from its own ngspice sweeps of the PDK's thick-oxide devices. It writes its sizes and its predictions for every corner of the specification to ``build/sizing/dac32.json``, and signoff compares the predictions with the testbenches. ``make`` runs it ahead of the layouts.
+The sizing tool derives the unit capacitor, the transmission-gate width and the width of the local driver of the DAC from its own ngspice sweeps of the PDK's thick-oxide devices, and it predicts the error that ripple on the driver supply ``vdrv`` leaves at the output. It writes its sizes and its predictions for every corner of the specification to ``build/sizing/dac32.json``, and signoff compares the predictions with the testbenches. ``make`` runs it ahead of the layouts.
 
 .. code-block:: sh
 
@@ -12,10 +12,12 @@ The sizing tool derives the unit capacitor and the transmission-gate width of th
 Kit sweeps
 ----------
 
-``tamdac characterise`` runs two kinds of ngspice decks at every corner of ``signoff/dac32.limits.toml``, each in its own folder under ``build/sizing/runs`` on one thread, as many at once as there are cores. The models load through the PDK's ``.spiceinit`` with ``cornerMOShv.lib`` and the corner's process, supply and temperature.
+``tamdac characterise`` runs three kinds of ngspice decks at every corner of ``signoff/dac32.limits.toml``, each in its own folder under ``build/sizing/runs`` on one thread, as many at once as there are cores. The models load through the PDK's ``.spiceinit`` with ``cornerMOShv.lib`` and the corner's process, supply and temperature.
 
-* The on-resistance of one transmission gate (``sg13_hv_nmos`` and ``sg13_hv_pmos`` in parallel at their minimum lengths, the n-well on the supply, both gates fully on) against the plate voltage from ``vrefn`` to ``vrefp`` in 25 mV steps, with 10 mV across the gate. The widths run from the PCell's minimum to its maximum (0.3, 0.4, 0.5, 0.7, 1, 2, 5 and 10 um), read from the PDK's technology parameters. The results go to ``gate_<corner>.txt``.
-* The delay of the local driver in ``cells/dac_unit.spice``, from the 50 % point of a phase at the cell's pin to the 50 % point of each gate signal that it turns on. The results go to ``driver_<corner>.txt``.
+* The on-resistance of one transmission gate (``sg13_hv_nmos`` and ``sg13_hv_pmos`` in parallel at their minimum lengths, both on) against the plate voltage from ``vrefn`` to ``vrefp`` in 25 mV steps, with 10 mV across the gate. The NMOS gate and the PMOS n-well are at the gate drive, which takes three values: the corner's supply and the supply moved up and down by the corner's ``ripple`` parameter (50 mV). The PMOS gate is at 0 V. The widths run from the PCell's minimum to its maximum (0.3, 0.4, 0.5, 0.7, 1, 2, 5 and 10 um), read from the PDK's technology parameters. The results go to ``gate_<corner>.txt``, one row for each gate drive and plate voltage.
+* In the same deck, an operating point of the gate with both gates at the supply (NMOS on, PMOS off) and the plate at ``vcm``. The overlap capacitance ``cgsol`` on the plate side of each device goes to ``overlap_<corner>.txt``.
+* The edges of the local driver in ``cells/dac_unit.spice``. Every MOS of the cell that does not touch a bottom plate (``botp``, ``botn``) is given one width, from the PCell's minimum upward (0.3, 0.5, 1 and 2 um), while the switches keep their drawn sizes. For each of the six gate signals and each of its two edges, the deck measures the edge finish, which is the time from the 50 % point of the phase at the cell's pin to the last crossing of 10 % (falling) or 90 % (rising) of ``vdrv`` within the following quarter period. The results go to ``edges_<corner>.txt``.
+* The delay of the driver as drawn, from the 50 % point of a phase at the pin to the 50 % point of each gate signal that it turns on. The results go to ``driver_<corner>.txt``, and the settling prediction adds the largest of them.
 
 The tables that the tests read are kept in ``tests/cases``, and ``make sweeps`` rewrites them. The first line of each table names the command that wrote it.
 
@@ -42,10 +44,28 @@ Settling prediction
 
 The bound is deliberately pessimistic, so the prediction that signoff compares with the settle testbench is computed separately. In the testbench, both plates of every element start at ``vcm`` after phase 1. In phase 2 one plate goes to ``vrefp`` and the other to ``vrefn``, and the differential output follows the sum of their charges. Each plate is modelled as dV/dt = (V_final - V) / (R_on(V) C), with R_on(V) taken from the sweep at the plate's own voltage. The two remaining errors are summed, and the predicted ``settle_ns`` is the driver delay plus the time at which the sum falls below 2 mV. The plate going to ``vrefp`` passes the slow region near 2 V and dominates. Its final approach runs through the on-resistance near ``vrefp`` (21.9 kOhm at ``ss_hot``) instead of the worst one, and the other plate has settled by then, so the sum needs ln(1 V / 2 mV) time constants instead of ln(1000).
 
+Driver
+------
+
+The driver must turn every switch fully on or off inside the 2 ns non-overlap, so that a phase-1 switch never conducts together with a phase-2 switch. The tool reads the edge finishes of every swept driver width at every corner and picks the least width at which every edge at every corner finishes inside 2 ns. It reports the latest edge of each corner, the margin that remains at the corner with the least margin, and whether the width is the PCell's minimum.
+
+At the PCell's minimum of 0.3 um, the latest edge is the rise of ``bb`` at ``ss_hot``, which finishes 0.406 ns after the 50 % point of ``phi2``. That leaves 1.595 ns of the non-overlap, so the driver stays at the minimum, as drawn in ``cells/dac_unit.spice`` and in the layout generator. Wider drivers gain little (0.348 ns at 2 um), because the load is mostly the switches' gates.
+
+Ripple prediction
+-----------------
+
+A slow ripple on ``vdrv`` changes the gate drive of the switches, so the plates settle through a slightly different on-resistance and the gates couple a slightly different overlap charge into the plates. The ``ripple`` row allows -60 dBFS for 50 mV at 1 kHz, and the tool keeps its prediction at least 10 dB below that, at -70 dBFS. At 1 kHz the ripple is quasi-static against the 5.12 MHz clock, so the tool evaluates the full-scale step (code 32) once with the gate drive at ``vdd + ripple`` and once at ``vdd - ripple``. ``ripple_v`` is half the difference of the two outputs, and ``ripple_dbfs`` is that amplitude against the 2 V full-scale peak.
+
+The output is read when the top-plate switch opens, 94.66 ns after the phase-2 switch closes. Each plate settles from ``vcm`` to its reference through the on-resistance swept at its own gate drive, as in the settling prediction. Below an error of 1 uV the plate is so close to its reference that the tool continues the residue analytically as exp(-t / (R_ref C)), with R_ref the on-resistance at the reference. Every residue is kept as a logarithm, so figures far below the smallest double still come out finite. The residues of both plates are shortfalls of the output at both gate drives, and ``ripple_signed_v`` holds the change of the full-scale output for a rise of ``vdrv`` with its sign.
+
+When the phase-2 switch closes, its NMOS gate rises to ``vdrv`` and its PMOS gate falls from it, so the plate starts from ``vcm`` plus (C_ov,n - C_ov,p) ``vdrv`` / (C_u + C_wiring). The overlap capacitances are the ``cgsol`` operating-point values of the PSP models at the switch width, with both gates at the supply and the plate at ``vcm``. These are the derivatives of the overlap charge with respect to ``vdrv`` at the end of the NMOS swing and the start of the PMOS swing, so they give the part of the charge that follows the ripple. The kick is 1.5 to 2.3 mV and moves both plates of an element the same way, so it cancels in the differential output except for the difference of their decay. ``ripple_settle_v`` is the prediction without the kick, and ``ripple_overlap_v`` is what the kick adds. Channel charge and the phase-1 switch, which opens after the top plate has been released, are not modelled.
+
+Near ``vrefp`` the gate conducts mostly through the PMOS, whose n-well is ``vdrv``. A higher ``vdrv`` raises its threshold, so at ``tt`` and ``ss_hot`` the on-resistance at ``vrefp`` rises with the supply (21.72 kOhm at 2.95 V and 22.11 kOhm at 3.05 V at ``ss_hot``) and the full-scale output falls. At ``ff_cold`` the NMOS still conducts at ``vrefp`` and the sign is reversed. In every case the plates have settled for about 30 time constants or more at the reading instant, so the prediction is far below the row.
+
 Results
 -------
 
-``tamdac size`` on the committed sweeps in ``tests/cases``, which were written on 2026-12-21 from the unit cell at its current sizes:
+``tamdac size --sweeps tests/cases``, run on 2026-12-21 on the working tree at commit 3a6bd9b, whose driver and ripple changes to the tool and the sweeps were not yet committed. The sweeps were written by ``make sweeps`` on the same day and tree from the unit cell at its current sizes.
 
 .. list-table::
    :header-rows: 1
@@ -59,6 +79,9 @@ Results
      - Margin on 94.66 ns
      - Predicted ``settle_ns``
      - Sampled noise (dBFS)
+     - Latest edge (ns)
+     - Ripple (V)
+     - Ripple (dBFS)
    * - ``tt``
      - 119.17
      - 18.07
@@ -68,6 +91,9 @@ Results
      - 5.72
      - 12.52
      - -107.70
+     - 0.294
+     - 4.0e-22
+     - -434.0
    * - ``ss_hot``
      - 130.99
      - 31.59
@@ -77,6 +103,9 @@ Results
      - 3.01
      - 21.21
      - -106.88
+     - 0.406
+     - 2.8e-14
+     - -277.1
    * - ``ff_cold``
      - 107.37
      - 10.67
@@ -86,15 +115,20 @@ Results
      - 10.61
      - 7.12
      - -108.34
+     - 0.240
+     - 1.4e-33
+     - -662.8
 
-The JSON holds the same figures for each corner, together with the sizes, the inputs of each equation and whether the width is the PDK's minimum.
+The latest edge is taken at the chosen driver width of 0.3 um. The JSON holds the same figures for each corner, together with the sizes, the inputs of each equation, the driver's margin and whether each width is the PDK's minimum.
 
 Refusals
 --------
 
-``tamdac size`` exits with status 2, prints one line and leaves no JSON file in the following cases: an element count other than 8, 16 or 32, an unknown corner given with ``--corner``, a budget that is not a negative number of dBFS, a missing or garbled sweep or driver table, a sweep that does not cover the plate's range, a unit that would exceed rule MIM.g, no width up to the PCell's maximum that settles in time, and a PDK that is not installed under ``PDK_ROOT``. ``tamdac characterise`` refuses an unknown corner, a missing unit-cell schematic and a missing PDK the same way.
+``tamdac size`` exits with status 2, prints one line and leaves no JSON file in the following cases: an element count other than 8, 16 or 32, an unknown corner given with ``--corner``, a budget that is not a negative number of dBFS, a missing or garbled sweep, overlap, edge or driver table, edge tables of different driver widths, a sweep that does not cover the plate's range or lacks a gate drive, a unit that would exceed rule MIM.g, no width up to the PCell's maximum that settles in time, no swept driver width whose edges finish inside the non-overlap, a predicted ripple above -70 dBFS, and a PDK that is not installed under ``PDK_ROOT``. ``tamdac characterise`` refuses an unknown corner, a missing unit-cell schematic, a gate signal that does not finish its edge and a missing PDK the same way.
 
 Checks
 ------
 
-``tests/test_sizing.py`` holds the allocation to a hand calculation and the unit to at least 107 fF at ``cap_bcs`` (design review R6). It compares the bound at ``ss_hot`` with the closed-form expression and requires every corner to keep its margin. The prediction must give R C ln(1000) for a constant resistance, and it must follow the slower plate when the two plates settle through 30 kOhm and 3 kOhm, in either direction. Two sets of scaled sweep tables leave the minimum gate just inside and just past the margin, and the tool keeps or widens it. One sweep point (1.65 V at ``tt``, 0.3 um) must agree within 2 % with the inverse of the sum of the two devices' drain conductances at the operating point, and it agrees within 0.4 % (10,150 ohm swept, 10,115 ohm from the conductances). The test also fails when the sizes in ``cells/dac_unit.spice``, in the layout generator or in the settle testbench's feedback capacitor differ from the tool's result.
+``tests/test_sizing.py`` holds the allocation to a hand calculation and the unit to at least 107 fF at ``cap_bcs`` (design review R6). It compares the bound at ``ss_hot`` with the closed-form expression and requires every corner to keep its margin. The prediction must give R C ln(1000) for a constant resistance, and it must follow the slower plate when the two plates settle through 30 kOhm and 3 kOhm, in either direction. Two sets of scaled sweep tables leave the minimum gate just inside and just past the margin, and the tool keeps or widens it. One sweep point (1.65 V at ``tt``, 0.3 um) must agree within 2 % with the inverse of the sum of the two devices' drain conductances at the operating point, and it agrees within 0.4 % (10,150 ohm swept, 10,115 ohm from the conductances). The test also fails when the sizes in ``cells/dac_unit.spice``, in the layout generator or in the settle testbench's feedback capacitor differ from the tool's result, and when a driver device of the schematic is not at the tool's driver width.
+
+For the driver, the tests hold the choice to the least passing width when the finishes fall with width and when they rise, and when a corner other than the slow one misses at the minimum. Scaled edge tables put the latest edge at ``ss_hot`` 1 ps inside and 1 ps past the non-overlap, and the tool keeps or widens the driver. The edge finish is compared with hand times on a synthetic waveform that rings back through 90 % once. For the ripple, tables of one resistance at each gate drive (20 kOhm raised and 22 kOhm lowered, and the reverse in the library call) must give exp(-t / R- C) - exp(-t / R+ C) with its sign within 0.1 %, in the library call and in a whole sizing run. A table with a step in resistance at ``vcm`` checks the overlap kick against its closed form, and a residue of 728 time constants must stay finite. Tables that put ``ff_cold`` 0.05 dB inside and past -70 dBFS must pass and be refused. The overlap of the 0.3 um PMOS at ``ss_hot`` must agree within 2 % with its gate-to-plate capacitance from an ngspice AC analysis, and it agrees to 0.01 % (53.60 aF).

@@ -10,9 +10,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from tamdac import sizing
+from tamdac import characterise, sizing
 from tamdac.kit import KitError, cmim_model, kit_root, read_corners, thermal_energy
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -140,7 +141,7 @@ def test_width_is_the_least_on_the_grid(result):
     if narrower < 0.3:
         assert result["switch"]["at_minimum"]
         return
-    widths, rows = sizing.read_gate_table(CASES / "gate_ss_hot.txt")
+    widths, rows = sizing.read_gate_table(CASES / "gate_ss_hot.txt", 3.0)
     corner = result["corners"]["ss_hot"]
     resistance = sizing.worst_resistance(widths, rows, narrower, 0.65, 2.65)
     settle = corner["driver_ns"] + math.log(1000) * resistance * corner["plate_ff"] * 1e-15 * 1e9
@@ -148,25 +149,28 @@ def test_width_is_the_least_on_the_grid(result):
     assert settle > TRANSFER_NS / 3
 
 
-def write_tables(folder, scale):
-    """Copies of the committed tables with every resistance multiplied by scale."""
+def write_tables(folder, scale, edge_scale=None):
+    """Copies of the committed tables with every resistance, and the edges of some corners, multiplied by a scale."""
     folder.mkdir(exist_ok=True)
+    edge_scale = edge_scale or {}
     for corner in CORNERS:
-        shutil.copy(CASES / f"driver_{corner}.txt", folder / f"driver_{corner}.txt")
-        lines = []
-        for line in (CASES / f"gate_{corner}.txt").read_text().splitlines():
-            words = line.split()
-            if line.startswith("#") or words[0] == "plate_v":
-                lines.append(line)
-            else:
-                lines.append(" ".join([words[0]] + [f"{float(word) * scale:.9g}" for word in words[1:]]))
-        (folder / f"gate_{corner}.txt").write_text("\n".join(lines) + "\n")
+        for kind in ("driver", "overlap"):
+            shutil.copy(CASES / f"{kind}_{corner}.txt", folder / f"{kind}_{corner}.txt")
+        for kind, skip, factor in (("gate", 2, scale), ("edges", 1, edge_scale.get(corner, 1.0))):
+            lines = []
+            for line in (CASES / f"{kind}_{corner}.txt").read_text().splitlines():
+                words = line.split()
+                if line.startswith("#") or words[0] in ("gate_v", "edge"):
+                    lines.append(line)
+                else:
+                    lines.append(" ".join(words[:skip] + [f"{float(word) * factor:.9g}" for word in words[skip:]]))
+            (folder / f"{kind}_{corner}.txt").write_text("\n".join(lines) + "\n")
     return folder
 
 
 def scale_for_minimum(result, margin):
     """The resistance scale at which the kit's minimum gate settles with the given margin at ss_hot."""
-    widths, rows = sizing.read_gate_table(CASES / "gate_ss_hot.txt")
+    widths, rows = sizing.read_gate_table(CASES / "gate_ss_hot.txt", 3.0)
     corner = result["corners"]["ss_hot"]
     resistance = sizing.worst_resistance(widths, rows, 0.3, 0.65, 2.65)
     allowed = (TRANSFER_NS / margin - corner["driver_ns"]) / (math.log(1000) * corner["plate_ff"] * 1e-6)
@@ -199,6 +203,279 @@ def test_worst_resistance_in_both_orders(tmp_path):
         sizing.worst_resistance([0.3, 1.0], rows, 1.2, 0.65, 2.65)
 
 
+# Driver width from the edge finish
+
+def edge_rows(finishes):
+    """Every edge at the given finish of each width, with p1_rise set apart to carry the latest edge."""
+    return {edge: [finish * 0.5 for finish in finishes] for edge in sizing.EDGES} | {"p1_rise": list(finishes)}
+
+
+@pytest.mark.parametrize("finishes, expected", [
+    ((2.5, 1.2, 0.9), 0.5), ((1.2, 2.5, 0.9), 0.3), ((2.5, 2.1, 0.9), 1.0), ((1.99, 1.5, 1.0), 0.3),
+], ids=["wider_is_faster", "least_is_faster", "third_width", "least_just_inside"])
+def test_driver_is_the_least_width_inside(finishes, expected):
+    edges = {name: ([0.3, 0.5, 1.0], edge_rows(finishes)) for name in CORNERS}
+    driver = sizing.pick_driver(edges, 0.3)
+    print(f"finishes {finishes} ns: {driver['width_um']} um, margin {driver['margin_ns']:.3f} ns")
+    assert driver["width_um"] == expected
+    assert driver["at_minimum"] is (expected == 0.3)
+    index = [0.3, 0.5, 1.0].index(expected)
+    assert driver["margin_ns"] == pytest.approx(2.0 - finishes[index])
+
+
+@pytest.mark.parametrize("slow", ["tt", "ff_cold"])
+def test_driver_checks_every_corner(slow):
+    # the slow corner passes at the kit's minimum while another corner misses there, in either corner
+    edges = {name: ([0.3, 0.5], edge_rows((1.5, 1.0))) for name in CORNERS}
+    edges[slow] = ([0.3, 0.5], edge_rows((2.3, 1.8)))
+    driver = sizing.pick_driver(edges, 0.3)
+    print(f"{slow} late: {driver['width_um']} um, bound by {driver['binding_corner']}")
+    assert driver["width_um"] == 0.5 and not driver["at_minimum"]
+    assert driver["binding_corner"] == slow
+    assert driver["corners"][slow]["edge"] == "p1_rise"
+    assert driver["corners"][slow]["finish_ns"] == pytest.approx(1.8)
+
+
+def scale_for_edges(margin_ns):
+    """The scale that puts the latest edge at ss_hot and the kit's minimum driver at the given margin."""
+    widths, rows = sizing.read_edge_table(CASES / "edges_ss_hot.txt")
+    return (2.0 - margin_ns) / max(values[0] for values in rows.values())
+
+
+@pytest.mark.parametrize("margin, minimum", [(0.001, True), (-0.001, False)], ids=["just_inside", "just_past"])
+def test_driver_at_the_non_overlap(tmp_path, margin, minimum):
+    folder = write_tables(tmp_path / "sweeps", 1.0, {"ss_hot": scale_for_edges(margin)})
+    sized = sizing.size(32, sweeps=folder, spec=SPEC)
+    driver = sized["driver"]
+    print(f"ss_hot edges {margin * 1e3:+.0f} ps inside: driver {driver['width_um']} um, "
+          f"margin {driver['margin_ns']:.4f} ns at {driver['binding_corner']}")
+    assert driver["at_minimum"] is minimum
+    assert (driver["width_um"] == 0.3) is minimum
+    assert driver["binding_corner"] == "ss_hot"
+    if minimum:
+        assert driver["margin_ns"] == pytest.approx(margin, abs=1e-6)
+
+
+def test_no_driver_width_is_refused(tmp_path):
+    # every swept width of ss_hot finishes past the non-overlap
+    widths, rows = sizing.read_edge_table(CASES / "edges_ss_hot.txt")
+    least = min(max(values[index] for values in rows.values()) for index in range(len(widths)))
+    folder = write_tables(tmp_path / "sweeps", 1.0, {"ss_hot": 2.01 / least})
+    result, out = run_size(tmp_path, sweeps=folder)
+    assert result.returncode == 2
+    assert "no swept driver width" in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1 and not result.stdout
+    assert not out.exists()
+
+
+def test_committed_driver(result):
+    driver = result["driver"]
+    widths, _ = sizing.read_edge_table(CASES / "edges_ss_hot.txt")
+    print(f"driver {driver['width_um']} um of {widths}, margin {driver['margin_ns']:.3f} ns at "
+          f"{driver['binding_corner']}")
+    assert widths[0] == 0.3 and driver["width_um"] == 0.3 and driver["at_minimum"]
+    assert driver["binding_corner"] == "ss_hot"
+    for name in CORNERS:
+        item = result["corners"][name]
+        assert 0 < item["edge_ns"] < 2.0 and item["edge_margin_ns"] == pytest.approx(2.0 - item["edge_ns"])
+
+    # the 50 % delays of the drawn cell stay the settle prediction's driver delay
+    assert result["corners"]["ss_hot"]["driver_ns"] == pytest.approx(0.2390)
+
+
+def test_edge_finish_against_hand_times(tmp_path):
+    # a p1 that rings back through 90 % once after its rise, and plain ramps elsewhere
+    half, vdd = 97.65625e-9, 3.0
+    times = np.linspace(0, 4.5 * half, 45001)
+
+    def pulse(start, width):
+        rise = np.clip((times - start) / 0.5e-9, 0, 1)
+        fall = np.clip((times - start - width) / 0.5e-9, 0, 1)
+        return vdd * (rise - fall)
+
+    phi1 = pulse(2e-9, half - 3e-9) + pulse(2 * half + 2e-9, half - 3e-9)
+    phi2 = pulse(half + 2e-9, half - 3e-9) + pulse(3 * half + 2e-9, half - 3e-9)
+    columns = [times, phi1, phi2]
+    for _, _, signal, follows in characterise.EDGE_SIGNALS:
+        source = phi1 if signal.startswith("p1") else phi2
+        delayed = np.interp(times - 0.3e-9, times, source)
+        columns.append(delayed if follows else vdd - delayed)
+    ringing = (times > 2 * half + 2.25e-9 + 0.8e-9) & (times < 2 * half + 2.25e-9 + 1.0e-9)
+    columns[3] = np.where(ringing, 0.85 * vdd, columns[3])
+    np.savetxt(tmp_path / "edges.txt", np.column_stack(columns))
+
+    finishes = characterise.edge_finishes(tmp_path / "edges.txt", vdd, half)
+    # 50 % of the phase at 0.25 ns into its edge; the copy is 0.3 ns late and reaches 90 % or 10 % 0.45 ns into it
+    plain = 0.3e-9 + 0.45e-9 - 0.25e-9
+    print({edge: round(value, 4) for edge, value in finishes.items()})
+    assert finishes["p1_rise"] == pytest.approx(1.0, abs=0.01)
+    for edge in sizing.EDGES:
+        if edge != "p1_rise":
+            assert finishes[edge] == pytest.approx(plain * 1e9, abs=1e-3), edge
+
+    # a signal that never finishes its edge is refused
+    columns[5] = np.full_like(times, 0.5 * vdd)
+    np.savetxt(tmp_path / "edges.txt", np.column_stack(columns))
+    with pytest.raises(characterise.SweepError, match="does not"):
+        characterise.edge_finishes(tmp_path / "edges.txt", vdd, half)
+
+
+def test_driver_cell_changes_only_the_driver(tmp_path):
+    copy = characterise.driver_cell(ROOT / "cells" / "dac_unit.spice", 0.7, tmp_path / "cell.spice")
+    sizes = schematic_sizes(copy)
+    for name, (model, width, _) in sizes.items():
+        on_plate = name in {f"X{kind}{number}" for kind in "NP" for number in range(1, 7)} or model == "cap_cmim"
+        assert width == (schematic_sizes()[name][1] if on_plate else 0.7), name
+
+
+# Ripple prediction
+
+def constant_curve(resistance):
+    return [(0.65, resistance), (1.65, resistance), (2.65, resistance)]
+
+
+@pytest.mark.parametrize("raised, lowered", [(20e3, 22e3), (22e3, 20e3)], ids=["raised_faster", "raised_slower"])
+def test_ripple_against_closed_form(raised, lowered):
+    # both plates step 1 V through a constant resistance, so each leaves exp(-t / RC) at the reading instant
+    capacitance, time = 130e-15, TRANSFER_NS * 1e-9
+    curves = {1: constant_curve(raised), -1: constant_curve(lowered)}
+    sign, log = sizing.ripple_error(curves, capacitance, 1.65, 2.65, 0.65, time)
+    hand = math.exp(-time / (lowered * capacitance)) - math.exp(-time / (raised * capacitance))
+    print(f"raised {raised:g}, lowered {lowered:g} ohm: {sign * math.exp(log):.6e} V, hand {hand:.6e} V")
+    assert sign * math.exp(log) == pytest.approx(hand, rel=1e-3)
+
+
+def test_ripple_kick_against_closed_form():
+    # the plates start 10 mV high, so the one going down crosses 10 mV of 30 kOhm before its 20 kOhm range
+    capacitance, time = 130e-15, TRANSFER_NS * 1e-9
+    high, low, step = 30e3, 20e3, 1e-4
+    curves = {1: [(0.65, low), (1.65, low), (1.65 + step, high), (2.65, high)]}
+    curves[-1] = [(voltage, resistance * 1.05) for voltage, resistance in curves[1]]
+    kicks = {1: 10.5e-3, -1: 9.5e-3}
+    sign, log = sizing.ripple_error(curves, capacitance, 1.65, 2.65, 0.65, time, kicks)
+
+    def shortfall(kick, scale):
+        up = (1 - kick) * math.exp(-time / (high * scale * capacitance))
+        crossing = high * scale * capacitance * math.log((1 + kick) / 1)
+        down = math.exp(-(time - crossing) / (low * scale * capacitance))
+        return up + down
+
+    hand = (shortfall(kicks[-1], 1.05) - shortfall(kicks[1], 1.0)) / 2
+    print(f"with the kick: {sign * math.exp(log):.6e} V, hand {hand:.6e} V")
+    assert sign * math.exp(log) == pytest.approx(hand, rel=0.01)
+
+
+def test_residue_below_the_floor_is_analytic():
+    # 94.66 ns through 1 kOhm and 130 fF is 728 time constants, past the smallest double
+    time = TRANSFER_NS * 1e-9
+    log = sizing.residue_log(constant_curve(1e3), 130e-15, 1.65, 2.65, time)
+    print(f"residue ln {log:.4f}, hand {-time / 130e-12:.4f}")
+    assert log == pytest.approx(-time / 130e-12, rel=1e-9)
+    sign, log = sizing.ripple_error({1: constant_curve(1e3), -1: constant_curve(1.01e3)}, 130e-15, 1.65, 2.65,
+                                    0.65, time)
+    assert sign > 0 and math.isfinite(log) and log < -700
+
+
+def test_ripple_of_every_corner(result):
+    goal = result["ripple"]["goal_dbfs"]
+    assert goal == -70
+    for name in CORNERS:
+        item = result["corners"][name]
+        print(f"{name}: {item['ripple_v']:.3e} V, {item['ripple_dbfs']:.1f} dBFS (settling "
+              f"{item['ripple_settle_v']:.3e} V, overlap {item['ripple_overlap_v']:.3e} V)")
+        assert item["ripple_v"] > 0 and math.isfinite(item["ripple_dbfs"])
+        assert item["ripple_dbfs"] == pytest.approx(20 * math.log10(item["ripple_v"] / 2), abs=1e-6)
+        assert item["ripple_v"] == pytest.approx(abs(item["ripple_settle_v"] + item["ripple_overlap_v"]))
+        assert item["ripple_dbfs"] < goal
+        assert item["ripple_margin_db"] == pytest.approx(goal - item["ripple_dbfs"])
+
+
+def test_ripple_of_the_tool_against_closed_form(tmp_path):
+    # constant tables of 20 kOhm at vdd + ripple and 22 kOhm at vdd - ripple, so the output moves by
+    # exp(-t / R- C) - exp(-t / R+ C); the overlap kick is common to both plates and cancels
+    folder = constant_tables(write_tables(tmp_path / "sweeps", 1.0), 22e3, 20e3)
+    sized = sizing.size(32, sweeps=folder, spec=SPEC)
+    time = TRANSFER_NS * 1e-9
+    for name in CORNERS:
+        item = sized["corners"][name]
+        plate = item["plate_ff"] * 1e-15
+        hand = math.exp(-time / (22e3 * plate)) - math.exp(-time / (20e3 * plate))
+        print(f"{name}: {item['ripple_signed_v']:.6e} V, hand {hand:.6e} V, {item['ripple_dbfs']:.2f} dBFS, "
+              f"overlap share {item['ripple_overlap_v']:.2e} V")
+        assert item["ripple_signed_v"] == pytest.approx(hand, rel=1e-4)
+        assert item["ripple_v"] == pytest.approx(hand, rel=1e-4)
+        assert item["ripple_dbfs"] == pytest.approx(20 * math.log10(hand / 2), abs=1e-3)
+        assert abs(item["ripple_overlap_v"]) < 1e-6 * hand
+
+
+def constant_tables(folder, lowered, raised, names=CORNERS, nominal=21e3):
+    """Gate tables of one resistance at each gate drive for the named corners."""
+    for name, vdd in (("tt", 3.3), ("ss_hot", 3.0), ("ff_cold", 3.6)):
+        if name not in names:
+            continue
+        lines = ["# constant resistance", "gate_v plate_v w0.3u w10u"]
+        for drive, resistance in ((vdd - 0.05, lowered), (vdd, nominal), (vdd + 0.05, raised)):
+            lines += [f"{drive:.4f} {plate:.4f} {resistance:g} {resistance:g}" for plate in (0.65, 1.65, 2.65)]
+        (folder / f"gate_{name}.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+@pytest.mark.parametrize("dbfs, inside", [(-70.05, True), (-69.95, False)], ids=["just_inside", "just_past"])
+def test_ripple_at_the_goal(tmp_path, result, dbfs, inside):
+    # solve exp(-t / R- C) - exp(-t / R+ C) = 2 V x 10^(dBFS / 20) for R- with R+ = 20 kOhm, by bisection
+    plate = result["corners"]["ff_cold"]["plate_ff"] * 1e-15
+    time, target = TRANSFER_NS * 1e-9, 2 * 10 ** (dbfs / 20)
+    low, high = 20e3, 1e6
+    for _ in range(200):
+        middle = (low + high) / 2
+        value = math.exp(-time / (middle * plate)) - math.exp(-time / (20e3 * plate))
+        low, high = (middle, high) if value < target else (low, middle)
+    folder = constant_tables(write_tables(tmp_path / "sweeps", 1.0), 22e3, 20e3)
+    constant_tables(folder, low, 20e3, ["ff_cold"])
+    result, out = run_size(tmp_path, sweeps=folder)
+    print(f"R- {low / 1e3:.3f} kOhm for {dbfs} dBFS: exit {result.returncode}")
+    if inside:
+        assert result.returncode == 0
+        item = json.loads(out.read_text())["corners"]["ff_cold"]
+        assert item["ripple_dbfs"] == pytest.approx(dbfs, abs=1e-3)
+    else:
+        assert result.returncode == 2
+        assert "the predicted ripple at ff_cold is -69.95 dBFS, above -70 dBFS" in result.stderr
+        assert not out.exists() and not result.stdout
+
+
+def test_overlap_against_ac_capacitance(tmp_path):
+    # the PMOS is off with its gate on vdd, so its gate-to-plate capacitance is its overlap alone
+    root = kit_root()
+    shutil.copy(root / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
+    deck = f"""gate to plate capacitance of an off PMOS
+.lib {root}/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
+.temp 125
+Vdd vdd 0 3.0
+Vgp gp 0 3.0 ac 1
+Vplate plate 0 1.65
+Vside side 0 1.65
+XP side gp plate vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+print imag(i(Vplate)) / (2 * pi * 1e6)
+quit
+.endc
+.end
+"""
+    (tmp_path / "ac.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=tmp_path, env=env, capture_output=True, text=True,
+                         timeout=120)
+    found = re.findall(r"^imag.* = (\S+)$", run.stdout, re.MULTILINE)
+    assert len(found) == 1, run.stdout + run.stderr
+    widths, rows = sizing.read_overlap_table(CASES / "overlap_ss_hot.txt")
+    table = rows["sg13_hv_pmos"][widths.index(0.3)]
+    print(f"0.3 um PMOS at ss_hot: {table * 1e18:.2f} aF in the table, {abs(float(found[0])) * 1e18:.2f} aF from AC")
+    assert abs(float(found[0])) == pytest.approx(table, rel=0.02)
+
+
 # The committed cell holds the tool's sizes
 
 def generator_sizes():
@@ -209,9 +486,9 @@ def generator_sizes():
     raise AssertionError("cells/dac_unit.py has no DEFAULTS")
 
 
-def schematic_sizes():
+def schematic_sizes(path=ROOT / "cells" / "dac_unit.spice"):
     sizes = {}
-    for line in (ROOT / "cells" / "dac_unit.spice").read_text().splitlines():
+    for line in path.read_text().splitlines():
         if match := re.match(r"(X\w+) .* (cap_cmim|sg13_hv_nmos|sg13_hv_pmos) w=(\S+)u l=(\S+)u", line):
             sizes[match.group(1)] = (match.group(2), float(match.group(3)), float(match.group(4)))
     return sizes
@@ -228,6 +505,24 @@ def test_committed_cell_equals_the_tool(result):
     for number in range(1, 7):
         assert sizes[f"XN{number}"] == ("sg13_hv_nmos", switch["wn_um"], switch["ln_um"]), number
         assert sizes[f"XP{number}"] == ("sg13_hv_pmos", switch["wp_um"], switch["lp_um"]), number
+
+
+def test_committed_driver_equals_the_tool(result):
+    driver = result["driver"]
+    off_plate = {}
+    for line in (ROOT / "cells" / "dac_unit.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] in ("sg13_hv_nmos", "sg13_hv_pmos") and not {"botp", "botn"} & set(words[1:5]):
+            off_plate[words[0]] = float(re.search(r"\bw=(\S+)u", line).group(1))
+    print(f"driver devices {sorted(off_plate)} at {sorted(set(off_plate.values()))} um, tool {driver['width_um']} um")
+    assert len(off_plate) == 18
+    assert set(off_plate.values()) == {driver["width_um"]}
+
+    # the layout generator draws the driver at the kit's minimum, which must be the tool's choice
+    generator = (ROOT / "cells" / "dac_unit.py").read_text()
+    assert 'wn_min, ln_min = limits["nmosHV_minW"], limits["nmosHV_minL"]' in generator
+    assert 'wp_min, lp_min = limits["pmosHV_minW"], limits["pmosHV_minL"]' in generator
+    assert driver["at_minimum"]
 
 
 def test_settle_bench_feedback_capacitor_follows_the_unit(result):
@@ -267,7 +562,7 @@ quit
     assert len(conductances) == 2, run.stdout + run.stderr
     second = 1 / sum(conductances)
 
-    widths, rows = sizing.read_gate_table(CASES / "gate_tt.txt")
+    widths, rows = sizing.read_gate_table(CASES / "gate_tt.txt", 3.3)
     swept = [resistances[widths.index(0.3)] for voltage, resistances in rows if abs(voltage - 1.65) < 1e-6]
     print(f"1.65 V at tt: {swept[0]:.1f} ohm swept, {second:.1f} ohm from the drain conductances")
     assert swept[0] == pytest.approx(second, rel=0.02)
@@ -275,7 +570,7 @@ quit
 
 def test_tables_name_their_command():
     for corner in CORNERS:
-        for kind in ("gate", "driver"):
+        for kind in ("gate", "driver", "edges", "overlap"):
             first = (CASES / f"{kind}_{corner}.txt").read_text().splitlines()[0]
             assert first == "# Generated by `tamdac characterise --out tests/cases`"
 
@@ -313,19 +608,39 @@ def test_refusal(tmp_path, words, message):
     assert not out.exists()
 
 
+GATE_HEADER = "gate_v plate_v w0.3u w1u\n"
+EDGE_ROWS = "".join(f"{edge} 0.3 0.2\n" for edge in sizing.EDGES)
+
+
 @pytest.mark.parametrize("name, text, message", [
     ("gate_ss_hot.txt", None, "cannot read the sweep table"),
     ("driver_tt.txt", None, "cannot read the driver table"),
+    ("edges_ss_hot.txt", None, "cannot read the edge table"),
+    ("overlap_ff_cold.txt", None, "cannot read the overlap table"),
     ("gate_tt.txt", "# header only\n", "no header line"),
-    ("gate_tt.txt", "plate_v w0.3u w1u\n0.65 1e4 3e3\n1.65 2e4\n", "has 2 columns, not 3"),
-    ("gate_tt.txt", "plate_v w0.3u w1u\n0.65 1e4 3e3\n1.65 2e4 abc\n", "garbled"),
-    ("gate_tt.txt", "plate_v w0.3u w1u\n0.65 1e4 3e3\n1.65 -2e4 3e3\n", "not finite and positive"),
-    ("gate_tt.txt", "plate_v w1u w0.3u\n0.65 1e4 3e3\n2.65 2e4 3e3\n", "not increasing"),
-    ("gate_tt.txt", "plate_v w0.3u w1u\n0.65 1e4 3e3\n1.65 2e4 3e3\n", "covers"),
+    ("gate_tt.txt", "plate_v w0.3u w1u\n0.65 1e4 3e3\n1.65 2e4 3e3\n", "no header line"),
+    ("gate_tt.txt", GATE_HEADER + "3.3 0.65 1e4 3e3\n3.3 1.65 2e4\n", "has 3 columns, not 4"),
+    ("gate_tt.txt", GATE_HEADER + "3.3 0.65 1e4 3e3\n3.3 1.65 2e4 abc\n", "garbled"),
+    ("gate_tt.txt", GATE_HEADER + "3.3 0.65 1e4 3e3\n3.3 1.65 -2e4 3e3\n", "not finite and positive"),
+    ("gate_tt.txt", "gate_v plate_v w1u w0.3u\n3.3 0.65 1e4 3e3\n3.3 2.65 2e4 3e3\n", "not increasing"),
+    ("gate_tt.txt", GATE_HEADER + "3.3 0.65 1e4 3e3\n3.3 1.65 2e4 3e3\n", "covers"),
+    ("gate_tt.txt", GATE_HEADER + "3.25 0.65 1e4 3e3\n3.25 2.65 2e4 3e3\n", "gate drive of 3.3 V"),
     ("driver_ff_cold.txt", "phase1_on 0.1\nphase1_onb 0.1\n", "expected the delays"),
     ("driver_ff_cold.txt", "phase1_on fast\n", "garbled line"),
-], ids=["gate_missing", "driver_missing", "no_header", "short_row", "word", "negative", "widths_order", "range",
-        "driver_short", "driver_word"])
+    ("edges_tt.txt", "edge w0.3u w0.5u\n" + EDGE_ROWS.replace("a_rise 0.3", "a_rise late"), "garbled"),
+    ("edges_tt.txt", "edge w0.3u w0.5u\n" + EDGE_ROWS.replace("p1_fall 0.3 0.2\n", ""), "expected the rows"),
+    ("edges_tt.txt", "edge w0.3u w0.5u\n" + EDGE_ROWS + "p1_rise 0.3 0.2\n", "appears twice"),
+    ("edges_tt.txt", "edge w0.3u w0.5u\n" + EDGE_ROWS.replace("b_fall 0.3 0.2", "b_fall 0.3"), "not 2"),
+    ("edges_tt.txt", "edge w0.5u w0.3u\n" + EDGE_ROWS, "not increasing"),
+    ("edges_tt.txt", "edge w0.3u w0.6u\n" + EDGE_ROWS, "other driver widths"),
+    ("overlap_tt.txt", "device w0.3u\nsg13_hv_nmos 1e-16\n", "expected the rows"),
+    ("overlap_tt.txt", "device w0.3u\nsg13_hv_nmos 1e-16\nsg13_hv_pmos -5e-17\n", "not positive"),
+    ("overlap_tt.txt", "device w0.3u\nsg13_hv_nmos 1e-16\nsg13_hv_pmos nan\n", "not finite"),
+    ("overlap_tt.txt", "device w0.3u\nsg13_hv_nmos 1e-16\nsg13_hv_pmos 5e-17\n", "outside the swept widths"),
+], ids=["gate_missing", "driver_missing", "edges_missing", "overlap_missing", "no_header", "old_header",
+        "short_row", "word", "negative", "widths_order", "range", "no_drive", "driver_short", "driver_word",
+        "edge_word", "edge_short", "edge_twice", "edge_row_short", "edge_widths_order", "edge_widths_differ",
+        "overlap_short", "overlap_negative", "overlap_nan", "overlap_width"])
 def test_bad_table_is_refused(tmp_path, name, text, message):
     folder = tmp_path / "sweeps"
     if text is None:
@@ -347,7 +662,14 @@ def test_json_and_table_of_a_good_run(tmp_path):
     assert "ss_hot" in result.stdout and "tt " not in result.stdout
     for item in data["corners"].values():
         assert {"unit_ff", "r_on_kohm", "tau_ns", "settle_bound_ns", "settle_ns", "margin", "noise_v2",
-                "noise_dbfs"} <= set(item)
+                "noise_dbfs", "edge_ns", "ripple_v", "ripple_dbfs"} <= set(item)
+    assert data["driver"]["width_um"] == 0.3 and data["driver"]["at_minimum"]
+
+    # the printed row carries the edge and the ripple of ss_hot
+    row = next(line for line in result.stdout.splitlines() if line.startswith("ss_hot"))
+    item = data["corners"]["ss_hot"]
+    assert row.split()[-3:] == [f"{item['edge_ns']:.3f}", f"{item['ripple_v']:.2e}", f"{item['ripple_dbfs']:.1f}"]
+    assert "driver: W 0.3 um (the kit's minimum width)" in result.stdout
 
 
 @pytest.mark.parametrize("words, message", [
