@@ -32,9 +32,9 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - Phase 1 read no noise because its integrator was in reset, and a fixed ideal feedback capacitor scaled the variance with the capacitor corner. The prediction error came out near 50 %.
      - high
      - Reset open and top plates on the summing node in both phases, feedback capacitor of ``cap_cmim``, gain measured in the same deck, ``onoise_total`` squared, a prediction for each corner.
-     - Noise testbench, ``noise_prediction`` row, one phase against kT/C_tot
-     - Sizing and schematic testbenches
-     - ``dac32:spec:noise``, ``tamdac:noise_bench``
+     - Noise testbench with both phases (``benches/noise.sp``) and the ``noise_prediction`` row. ``tests/test_noise_bench.py`` runs it on stand-ins of resistors and capacitors: one phase of one side reads kT/C_tot (1.08e-9 V2 with 120 fF units at ``tt``) within 1 %, half the capacitance reads 3.03 dB more, and on the schematic at ``tt`` each phase reads 2 kT / C_tot within 2 %. These tests pass. On the schematic the prediction lies within 0.62 % of the testbench at every corner.
+     - Sizing and schematic testbenches, extracted array
+     - ``dac32:spec:noise``, ``dac32:spec:noise_prediction``
    * - R4
      - A first-order encoder is 51 to 65 dB below fixed order and passes the 30 dB in-band row. The first second-order rule is no better in band than first order.
      - high

@@ -3,26 +3,18 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
+from decks import CORNERS, ROOT, run_deck, schematic
 from tamdac.settle import error_pct
 from tamdac.weights import hand_capacitance
 
-ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "settle.sp"
 CASES = ROOT / "tests" / "cases"
-CORNERS = {
-    "tt": {"vdd": 3.3, "temp": 27, "mos": "mos_tt", "cap": "cap_typ"},
-    "ss_hot": {"vdd": 3.0, "temp": 125, "mos": "mos_ss", "cap": "cap_wcs"},
-    "ff_cold": {"vdd": 3.6, "temp": -40, "mos": "mos_ff", "cap": "cap_bcs"},
-}
 STEP = 2.0
 BAND = 2e-3
 HOLD_NS = 500.0
@@ -54,25 +46,6 @@ CN topn botn {capacitance}
 
 # Deck assembly
 
-def kit():
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    folder = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    assert (folder / ".spiceinit").is_file(), f"no .spiceinit in {folder}"
-    return folder
-
-
-def header(corner):
-    values = CORNERS[corner]
-    models = kit() / "models"
-    return "\n".join([
-        f".param vdd={values['vdd']} vcm=1.65 vrefp=2.65 vrefn=0.65 fclk=5.12e6 fband=20e3 fullscale=2.0",
-        f".temp {values['temp']}",
-        f".lib {models / 'cornerMOShv.lib'} {values['mos']}",
-        f".lib {models / 'cornerCAP.lib'} {values['cap']}",
-    ]) + "\n"
-
-
 def unit_side():
     found = re.findall(r"^\.param\s+unit_side\s*=\s*(\d+(?:\.\d+)?)u\s*$", DECK.read_text(), re.MULTILINE)
     assert len(found) == 1, f"{DECK.name} has {len(found)} unit_side lines"
@@ -94,10 +67,6 @@ def standin(ron):
     return "\n".join(rows) + "\n"
 
 
-def schematic():
-    return (ROOT / "cells" / "dac_unit.spice").read_text() + (ROOT / "cells" / "dac32.spice").read_text()
-
-
 def clocked(text):
     """The deck with phase 2 as long as every other phase, so each step is read where the clock samples it."""
     line = re.compile(r"^\.param hold = 500n$", re.MULTILINE)
@@ -106,43 +75,8 @@ def clocked(text):
 
 
 def run_bench(folder, cell, corner="tt", clocked_phases=False):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit() / ".spiceinit", folder / ".spiceinit")
     text = DECK.read_text()
-    if clocked_phases:
-        text = clocked(text)
-    title, body = text.split("\n", 1)
-    deck = folder / "settle.sp"
-    deck.write_text(title + "\n" + header(corner) + cell + body)
-
-    # run one thread
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    start = time.monotonic()
-    result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=environment, capture_output=True,
-                            text=True, timeout=1800)
-    seconds = time.monotonic() - start
-    output = result.stdout + result.stderr
-    (folder / "settle.out").write_text(output)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode} in {folder}:\n{output[-2000:]}")
-    errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if errors:
-        raise RuntimeError("ngspice reported errors:\n" + "\n".join(errors[:10]))
-
-    # read every figure exactly once
-    figures = {}
-    for line in result.stdout.splitlines():
-        if match := re.fullmatch(r"(\w+) = (\S+)", line.strip()):
-            if match.group(1) in figures:
-                raise RuntimeError(f"{match.group(1)} printed twice")
-            figures[match.group(1)] = float(match.group(2))
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise RuntimeError(f"ngspice printed no {', '.join(missing)}:\n{result.stdout[-2000:]}")
-    print(f"{folder.name} at {corner}: {seconds:.1f} s, " + ", ".join(f"{name} {figures[name]:.6g}" for name in FIGURES))
-    return figures
+    return run_deck(folder, clocked(text) if clocked_phases else text, cell, FIGURES, corner)
 
 
 def ron_for(settle_ns):

@@ -525,10 +525,11 @@ def test_committed_driver_equals_the_tool(result):
     assert driver["at_minimum"]
 
 
-def test_settle_bench_feedback_capacitor_follows_the_unit(result):
-    deck = (ROOT / "benches" / "settle.sp").read_text()
+@pytest.mark.parametrize("bench", ["settle", "noise", "ripple", "ripple_unit", "ripple_transient"])
+def test_bench_feedback_capacitor_follows_the_unit(result, bench):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     match = re.search(r"^\.param\s+unit_side\s*=\s*(\S+)u\s*$", deck, re.MULTILINE)
-    assert match, "benches/settle.sp has no .param unit_side"
+    assert match, f"benches/{bench}.sp has no .param unit_side"
     assert float(match.group(1)) == result["unit"]["side_um"]
 
 
