@@ -214,3 +214,56 @@ These figures come from ``signoff sim signoff/dac32.toml settle --schematic``, r
 The rows allow 97 ns and 20 %. The prediction includes the 12.2 fF of bottom-plate wiring of the extracted unit cell, which the schematic lacks, and that is most of the difference at ``tt`` and ``ss_hot``. Until the array is drawn, signoff holds both rows on the schematic only. A run of the deck takes 80 to 90 s per corner on one core. The deck keeps its time steps near 0.13 ns only in the first 100 ns of each held phase 2, where a reading could meet the row, and its readings lie within 0.07 % of a run whose steps are all limited to 0.05 ns.
 
 ``tests/test_settle_bench.py`` runs the deck on a stand-in array of ideal switches and capacitors. With 20 kOhm switches it reads 16.33 ns against R C ln(2 V / 2 mV) = 16.30 ns. Stand-ins aimed just past and just inside 97 ns read 97.54 ns and 96.54 ns, and an open switch reads the hold length. A clocked run of the same deck, with phase 2 no longer held, shows what the hold is for (design review R1). A stand-in with a 25 ns time constant reads 173 ns held, but its clocked output is still 47 mV short when the top-plate switch opens. On the schematic at ``ss_hot``, the clocked output at that instant lies within 1 uV of the held output for both codes.
+
+Noise
+-----
+
+The noise testbench (``benches/noise.sp``) holds the switches of one phase closed with static gate levels and runs ngspice's ``.noise`` at the differential output of an ideal integrator. Both sides' top plates sit on the summing nodes in both phases and the integrator's reset is open, so each phase's sampled noise reaches the output. The feedback capacitor of each side is 32 unit ``cap_cmim`` in parallel, and a 1 TOhm resistor with ``noisy=0`` sets the operating point. Phase 1 puts the bottom plates on ``inp`` and ``inn`` (both on ``vcm``). Phase 2 puts them on the references at code 32. The deck runs one phase, then changes the held phase with ``alterparam`` and runs the other.
+
+For each phase the deck measures the differential gain from the held phase's terminals to the output at 1 kHz (AC analysis), and the rms output noise integrated from 1 Hz to 100 GHz and from 10 Hz to 20 kHz. The post script ``python -m tamdac.noise`` squares each rms value and divides it by the square of the same phase's gain, so the capacitor corner of the feedback capacitor drops out. It then reports these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``noise_v2``
+     - Sum of both phases' sampled variances times 2 fband / fclk (the in-band share, 1/128)
+   * - ``noise_dbfs``
+     - ``noise_v2`` against fullscale^2 / 2, with a 2 V full-scale peak
+   * - ``band_dbfs``
+     - The larger of the two phases' integrals from 10 Hz to 20 kHz, against fullscale^2 / 2
+   * - ``noise_error_pct``
+     - Difference of ``noise_v2`` from the sizing tool's prediction 4 kT / (N C_u) x 2 fband / fclk at the same corner (its temperature and capacitor corner), in percent of the measurement
+
+These figures come from ``signoff sim signoff/dac32.toml noise --schematic``, run on 2026-12-21 on the schematic of the array at commit c2434f5, beside the predictions of ``tamdac size``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``noise_dbfs``
+     - Predicted
+     - ``noise_error_pct``
+     - ``band_dbfs``
+   * - ``tt``
+     - -107.71
+     - -107.70
+     - 0.14
+     - -129.82
+   * - ``ss_hot``
+     - -106.87
+     - -106.88
+     - 0.34
+     - -125.49
+   * - ``ff_cold``
+     - -108.37
+     - -108.34
+     - 0.62
+     - -132.44
+
+The rows allow -100 dBFS for both noise figures and 20 % for the prediction. The sampled noise is kT/C noise, so it does not depend on the switches' resistance, and the tool's prediction from the unit capacitance alone lies within 0.7 %. The in-band figure is the switches' white noise, 4 kT R_on / N of each side, and it is largest at ``ss_hot``, where the gates are weakest. A run of the deck takes about 17 s per corner on one core. At ``ff_cold`` the devices that are off leave pivots below ngspice's default pivot tolerance, and the sparse solver then reordered its matrix on most iterations and took 123 s. The deck sets ``pivtol`` to 1e-20, and the printed figures agree with the slower run to every digit. KLU is not used because the noise analyses printed no totals with it.
+
+Note that the ideal integrator passes the noise of the 55 mOhm that the PDK's ``cap_cmim`` holds in series with each feedback unit up to the 100 GHz end of the sweep. That adds 5.6e-12 V2 to each phase at ``tt``, 0.13 % of the sampled noise.
+
+``tests/test_noise_bench.py`` runs the deck on stand-ins of resistors and capacitors. With 120 fF units and only the positive side's phase-1 resistors noisy, phase 1 reads kT/C_tot = 1.08e-9 V2 within 1 %, the quiet phase reads the feedback units' series resistance (5.6e-12 V2 by hand), and the band reads 4 kT R / N. Halving the units reads 3.03 dB more, which a bench that referred the noise through a fixed capacitor would read 3 dB less. With every resistor noisy, the two phases sum to 4 kT / C_tot, and the band is taken from the phase with the larger resistance in either order. On the schematic at ``tt`` each phase reads 2 kT / C_tot within 2 %, with the 119.17 fF units of the kit's model (design review R3).
