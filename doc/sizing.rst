@@ -65,7 +65,7 @@ Near ``vrefp`` the gate conducts mostly through the PMOS, whose n-well is ``vdrv
 Results
 -------
 
-``tamdac size --sweeps tests/cases``, run on 2026-12-21 on the working tree at commit 3a6bd9b, whose driver and ripple changes to the tool and the sweeps were not yet committed. The sweeps were written by ``make sweeps`` on the same day and tree from the unit cell at its current sizes.
+These figures come from ``tamdac size --sweeps tests/cases``, run on 2026-12-21 at commit 202dc94. The sweeps were written by ``make sweeps`` on the same day, from the unit cell at its current sizes, before commit 57eca12 took them in.
 
 .. list-table::
    :header-rows: 1
