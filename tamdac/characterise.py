@@ -82,17 +82,17 @@ quit
 """
 
 
-def driver_deck(root, corner, cell):
+def driver_circuit(root, corner, cell, title):
+    """One unit cell clocked through two periods, with d falling in the middle of the second phase 1."""
     models = root / MODELS
-    vdd = corner.vdd
     vcm = corner.param("vcm")
     half = 0.5 / corner.param("fclk")
-    return f"""local driver delay, {corner.name}
+    return f"""{title}, {corner.name}
 .lib {models}/cornerMOShv.lib {corner.mos_lib}
 .lib {models}/cornerCAP.lib {corner.cap_lib}
 .temp {corner.temp:g}
 .include {cell}
-.param vdd={vdd:g} half={half:g} tnov=2n tedge=0.5n
+.param vdd={corner.vdd:g} half={half:g} tnov=2n tedge=0.5n
 Vdrv vdrv 0 {{vdd}}
 Vrefp vrefp 0 {corner.param("vrefp"):g}
 Vrefn vrefn 0 {corner.param("vrefn"):g}
@@ -102,7 +102,12 @@ Vphi1 phi1 0 PULSE(0 {{vdd}} {{tnov}} {{tedge}} {{tedge}} {{half - tnov - 2 * te
 Vphi2 phi2 0 PULSE(0 {{vdd}} {{half + tnov}} {{tedge}} {{tedge}} {{half - tnov - 2 * tedge}} {{2 * half}})
 Vd d 0 PWL(0 {{vdd}} {{2.5 * half}} {{vdd}} {{2.5 * half + tedge}} 0)
 xdut d phi1 phi2 in in vrefp vrefn top top vdrv 0 dac_unit
-.tran 10p {{4 * half}} 0 20p
+"""
+
+
+def driver_deck(root, corner, cell):
+    vdd = corner.vdd
+    return driver_circuit(root, corner, cell, "local driver delay") + f""".tran 10p {{4 * half}} 0 20p
 .control
 set num_threads=1
 run
@@ -119,26 +124,8 @@ quit
 
 
 def edge_deck(root, corner, cell):
-    models = root / MODELS
-    vdd = corner.vdd
-    half = 0.5 / corner.param("fclk")
     signals = " ".join(f"v(xdut.{signal})" for _, _, signal, _ in EDGE_SIGNALS)
-    return f"""local driver edges, {corner.name}
-.lib {models}/cornerMOShv.lib {corner.mos_lib}
-.lib {models}/cornerCAP.lib {corner.cap_lib}
-.temp {corner.temp:g}
-.include {cell}
-.param vdd={vdd:g} half={half:g} tnov=2n tedge=0.5n
-Vdrv vdrv 0 {{vdd}}
-Vrefp vrefp 0 {corner.param("vrefp"):g}
-Vrefn vrefn 0 {corner.param("vrefn"):g}
-Vin in 0 {corner.param("vcm"):g}
-Vtop top 0 {corner.param("vcm"):g}
-Vphi1 phi1 0 PULSE(0 {{vdd}} {{tnov}} {{tedge}} {{tedge}} {{half - tnov - 2 * tedge}} {{2 * half}})
-Vphi2 phi2 0 PULSE(0 {{vdd}} {{half + tnov}} {{tedge}} {{tedge}} {{half - tnov - 2 * tedge}} {{2 * half}})
-Vd d 0 PWL(0 {{vdd}} {{2.5 * half}} {{vdd}} {{2.5 * half + tedge}} 0)
-xdut d phi1 phi2 in in vrefp vrefn top top vdrv 0 dac_unit
-.tran 10p {{4.5 * half}} 0 20p
+    return driver_circuit(root, corner, cell, "local driver edges") + f""".tran 10p {{4.5 * half}} 0 20p
 .control
 set num_threads=1
 set wr_singlescale
