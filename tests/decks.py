@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -76,3 +77,23 @@ def run_deck(folder, deck, cells, figures, corner="tt", timeout=1800):
     print(f"{folder.name} at {corner}: {seconds:.1f} s, " + ", ".join(f"{name} {found[name]:.6g}" for name in figures),
           flush=True)
     return found
+
+
+def run_post(tmp_path, module, log, sizing=None, corner="tt", drop=()):
+    """A post script as signoff runs it after a deck; a log or sizing of None leaves that file out."""
+    folder = tmp_path / "run"
+    folder.mkdir(exist_ok=True)
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    command = [sys.executable, "-m", module]
+    if sizing is not False:
+        path = tmp_path / "dac32.json"
+        if sizing is not None:
+            path.write_text(sizing)
+        command.append(str(path))
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner)
+    for name in drop:
+        environment.pop(name, None)
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    print(f"exit {result.returncode}, stdout {result.stdout.strip()!r}, stderr {result.stderr.strip()!r}")
+    return result

@@ -2,14 +2,11 @@
 
 import json
 import math
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
+import decks
 from decks import ROOT, run_deck, schematic
 from tamdac.kit import cmim_model, kit_root, thermal_energy
 from tamdac.noise import RAW, error_pct, figures, referred
@@ -138,21 +135,7 @@ def sizing_text(predicted):
 
 
 def run_post(tmp_path, log, sizing, corner="tt", drop=()):
-    """The post script as signoff runs it; a log or sizing of None leaves that file out."""
-    folder = tmp_path / "run"
-    folder.mkdir(exist_ok=True)
-    if log is not None:
-        (folder / "run.log").write_text(log)
-    path = tmp_path / "dac32.json"
-    if sizing is not None:
-        path.write_text(sizing)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner)
-    for name in drop:
-        environment.pop(name, None)
-    result = subprocess.run([sys.executable, "-m", "tamdac.noise", str(path)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    print(f"exit {result.returncode}, stdout {result.stdout.strip()!r}, stderr {result.stderr.strip()!r}")
-    return result
+    return decks.run_post(tmp_path, "tamdac.noise", log, sizing, corner, drop)
 
 
 def printed(result):

@@ -1,14 +1,12 @@
 # Settle bench and its post script
 
 import math
-import os
 import re
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+import decks
 from decks import CORNERS, ROOT, run_deck, schematic
 from tamdac.settle import error_pct
 from tamdac.weights import hand_capacitance
@@ -180,21 +178,7 @@ def with_prediction(predicted):
 
 
 def run_post(tmp_path, log, sizing, corner="tt", drop=()):
-    """The post script as signoff runs it; a log or sizing of None leaves that file out."""
-    folder = tmp_path / "run"
-    folder.mkdir(exist_ok=True)
-    if log is not None:
-        (folder / "run.log").write_text(log)
-    path = tmp_path / "dac32.json"
-    if sizing is not None:
-        path.write_text(sizing)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner)
-    for name in drop:
-        environment.pop(name, None)
-    result = subprocess.run([sys.executable, "-m", "tamdac.settle", str(path)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    print(f"exit {result.returncode}, stdout {result.stdout.strip()!r}, stderr {result.stderr.strip()!r}")
-    return result
+    return decks.run_post(tmp_path, "tamdac.settle", log, sizing, corner, drop)
 
 
 def error_figure(result):
