@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CELLS := dac_unit
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all install sizing sweeps gds test signoff check clean tile-drc rtl-params synth netlist mc500 study
+.PHONY: all install sizing sweeps gds test signoff check clean tile-drc rtl-params synth netlist mc500 study ripple-transient
 .DELETE_ON_ERROR:
 
 all: install sizing gds
@@ -85,6 +85,19 @@ mc500: install
 # Encoder study on the weights of the mc500 run, outside CI
 study: install
 	$(PYTHON) -m tamdac.study --weights $(MC_RUN)
+
+# Ripple transient of one extracted unit cell against its quasi-static reading, outside CI
+# Two ripple periods at 1 kHz would take hours on the extracted cell, so the transient runs at 10 kHz.
+RIPPLE_RUN := build/ripple-transient
+ripple-transient: install $(GDS)
+	started=$$(date +%s) && \
+	run="It ran on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- tamdac cells benches signoff)" || echo ', with local changes in tamdac, cells, benches or signoff,') with one core for each simulation." && \
+	signoff sim signoff/dac32.toml unit --corner tt --out $(RIPPLE_RUN)/unit && \
+	$(PYTHON) -m tamdac.ripple_transient --netlist $(RIPPLE_RUN)/unit/spec/unit/tt/cells.spice --out $(RIPPLE_RUN) \
+		--source "The extracted cell is the netlist with wire resistance and capacitance that \`signoff sim signoff/dac32.toml unit --corner tt\` writes from the layout of \`make gds\`." \
+		--fripple 10e3 --command "make ripple-transient" --run "$$run" --started $$started \
+		> doc/ripple_transient.md.new || { rm -f doc/ripple_transient.md.new; exit 1; }
+	mv doc/ripple_transient.md.new doc/ripple_transient.md
 
 # Tests and sign-off
 test: install

@@ -1,28 +1,20 @@
 # Ripple bench and its post script
 
 import math
-import os
 import re
-import shutil
-import subprocess
-import sys
 import time
-from pathlib import Path
 
 import pytest
 from scipy.optimize import brentq
 
+import decks
+from decks import ROOT, run_deck, schematic
 from tamdac.ripple import code_errors, dbfs
+from tamdac.ripple_transient import STANDIN_UNIT
 from tamdac.weights import hand_capacitance
 
-ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "ripple.sp"
 CASES = ROOT / "tests" / "cases"
-CORNERS = {
-    "tt": {"vdd": 3.3, "temp": 27, "mos": "mos_tt", "cap": "cap_typ"},
-    "ss_hot": {"vdd": 3.0, "temp": 125, "mos": "mos_ss", "cap": "cap_wcs"},
-    "ff_cold": {"vdd": 3.6, "temp": -40, "mos": "mos_ff", "cap": "cap_bcs"},
-}
 FULLSCALE = 2.0
 RIPPLE = 0.05
 LIMIT_DBFS = -60.0
@@ -34,54 +26,12 @@ FIGURES = READINGS + ("fullscale_v",)
 # switches close at the middle of their edge.
 WINDOW = 0.5 / 5.12e6 - 2e-9 - 1e-9 - 0.25e-9
 
-# The phase-2 path of each plate is a resistor that scales as 1 / v(vdrv), so the plate settles faster on the
-# higher supply. Phase 1 and the selection switches are fast unless a test slows phase 1 down.
-STANDIN_UNIT = """
-.subckt standin_unit d phi1 phi2 inp inn vrefp vrefn topp topn vdrv vss
-S1 botp inp phi1 vss sample
-S2 botp midp phi2 vss transfer
-Rp midp selp r={{{ron} * vdd / v(vdrv)}}
-S3 selp vrefp d vss select
-S4 selp vrefn vdrv d select
-S5 botn inn phi1 vss sample
-S6 botn midn phi2 vss transfer
-Rn midn seln r={{{ron} * vdd / v(vdrv)}}
-S7 seln vrefn d vss select
-S8 seln vrefp vdrv d select
-CP topp botp {capacitance}
-CN topn botn {capacitance}
-.model sample sw vt={{vdd / 2}} vh=0 ron={sample} roff=1e12
-.model transfer sw vt={{vdd / 2}} vh=0 ron=1e3 roff=1e12
-.model select sw vt={{vdd / 2}} vh=0 ron=1 roff=1e12
-.ends
-"""
-
 # The phase-2 and selection switches and the bench's top-plate switch, shared by the 32 plates of a side, add to
 # each plate's resistor.
 SERIES = 1e3 + 1 + 32 * 1
 
 
 # Deck assembly
-
-def kit():
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    folder = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    assert (folder / ".spiceinit").is_file(), f"no .spiceinit in {folder}"
-    return folder
-
-
-def header(corner):
-    values = CORNERS[corner]
-    models = kit() / "models"
-    return "\n".join([
-        f".param vdd={values['vdd']} vcm=1.65 vrefp=2.65 vrefn=0.65 fclk=5.12e6 fband=20e3 fullscale={FULLSCALE}"
-        f" ripple={RIPPLE} fripple=1e3",
-        f".temp {values['temp']}",
-        f".lib {models / 'cornerMOShv.lib'} {values['mos']}",
-        f".lib {models / 'cornerCAP.lib'} {values['cap']}",
-    ]) + "\n"
-
 
 def unit_capacitance():
     found = re.findall(r"^\.param\s+unit_side\s*=\s*(\d+(?:\.\d+)?)u\s*$", DECK.read_text(), re.MULTILINE)
@@ -92,15 +42,11 @@ def unit_capacitance():
 
 def standin(ron, sample=1e3):
     ports = " ".join(f"d[{k}]" for k in range(32))
-    rows = [STANDIN_UNIT.format(capacitance=unit_capacitance(), ron=ron, sample=sample),
+    rows = [STANDIN_UNIT.format(name="standin_unit", capacitance=unit_capacitance(), ron=ron, sample=sample),
             f".subckt dac32 {ports} phi1 phi2 inp inn vrefp vrefn topp topn vdrv vss"]
     rows += [f"x{k} d[{k}] phi1 phi2 inp inn vrefp vrefn topp topn vdrv vss standin_unit" for k in range(32)]
     rows.append(".ends")
     return "\n".join(rows) + "\n"
-
-
-def schematic():
-    return (ROOT / "cells" / "dac_unit.spice").read_text() + (ROOT / "cells" / "dac32.spice").read_text()
 
 
 def replaced(text, pattern, replacement):
@@ -117,54 +63,20 @@ def with_step_limit(text, limit):
     return replaced(text, r"^\.tran 5n \{tstop\} 0 5n$", f".tran 5n {{tstop}} 0 {limit}")
 
 
-def run_bench(folder, cell, corner="tt", change=lambda text: text):
-    """One run of the deck, its log written as signoff writes run.log, and its raw figures."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit() / ".spiceinit", folder / ".spiceinit")
-    title, body = change(DECK.read_text()).split("\n", 1)
-    deck = folder / "ripple.sp"
-    deck.write_text(title + "\n" + header(corner) + cell + body)
-
-    # run one thread
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+def run_bench(folder, cell, change=lambda text: text):
+    """One run of the deck at tt, its log written as signoff writes run.log, its raw figures and its run time."""
     start = time.monotonic()
-    result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=environment, capture_output=True,
-                            text=True, timeout=1800)
+    figures = run_deck(folder, change(DECK.read_text()), cell, FIGURES)
     seconds = time.monotonic() - start
-    (folder / "run.log").write_text(result.stdout)
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode} in {folder}:\n{output[-2000:]}")
-    errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if errors:
-        raise RuntimeError("ngspice reported errors:\n" + "\n".join(errors[:10]))
-
-    # read every figure exactly once
-    figures = {}
-    for line in result.stdout.splitlines():
-        if match := re.fullmatch(r"(\w+) = (\S+)", line.strip()):
-            if match.group(1) in figures:
-                raise RuntimeError(f"{match.group(1)} printed twice")
-            figures[match.group(1)] = float(match.group(2))
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise RuntimeError(f"ngspice printed no {', '.join(missing)}:\n{result.stdout[-2000:]}")
-    print(f"{folder.name} at {corner}: {seconds:.1f} s, " + ", ".join(f"{name} {figures[name]:.9g}" for name in FIGURES))
-    figures["seconds"] = seconds
-    return figures
+    print(", ".join(f"{name} {figures[name]:.12g}" for name in READINGS), flush=True)
+    return dict(figures, seconds=seconds)
 
 
-def post(folder, drop=()):
-    """The post script on a run folder, as signoff runs it."""
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    for name in drop:
-        environment.pop(name, None)
-    result = subprocess.run([sys.executable, "-m", "tamdac.ripple"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    print(f"exit {result.returncode}, stdout {result.stdout.strip()!r}, stderr {result.stderr.strip()!r}")
-    return result
+def post(folder, log=None, drop=()):
+    """The post script as signoff runs it after the deck, on the run's log or on the given one."""
+    if log is None:
+        log = (folder / "run.log").read_text()
+    return decks.run_post(folder, "tamdac.ripple", log, sizing=False, drop=drop)
 
 
 def bench_figure(folder):
@@ -285,11 +197,7 @@ def readings(errors, fullscale=FULLSCALE):
 
 
 def run_post(tmp_path, log, drop=()):
-    folder = tmp_path / "run"
-    folder.mkdir(exist_ok=True)
-    if log is not None:
-        (folder / "run.log").write_text(log)
-    return post(folder, drop)
+    return decks.run_post(tmp_path, "tamdac.ripple", log, sizing=False, drop=drop)
 
 
 def post_figure(result):
