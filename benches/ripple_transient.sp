@@ -7,7 +7,8 @@ dac_unit driver-supply ripple, clocked transient
 * choose the held level of d and the run length
 .param level = 1
 .param lead = 4
-.param samples = {floor(2 * fclk / fripple + 0.5)}
+.param cycles = 1
+.param samples = {floor(cycles * fclk / fripple + 0.5)}
 
 * set the clock
 .param thalf = {0.5 / fclk}
@@ -17,8 +18,10 @@ dac_unit driver-supply ripple, clocked transient
 .param tfirst = 10n
 .param fall1 = {tfirst}
 
-* read at the start of every top-plate opening after the lead periods
-.param tread = {fall1 + thalf - tearly - tedge / 2}
+* read half an edge before every top-plate opening after the lead periods
+* At the opening itself the readings interpolated across the breakpoint of the edge and 171 of 1024 of them
+* jumped by 50 to 280 uV. The plates have settled for about 39 time constants half an edge earlier.
+.param tread = {fall1 + thalf - tearly - tedge}
 .param tstart = {tread + 2 * lead * thalf}
 .param tstop = {tstart + (samples - 1) * 2 * thalf + tedge / 4}
 

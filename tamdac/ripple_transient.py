@@ -182,7 +182,7 @@ def dbfs(value, fullscale):
     return 20 * math.log10(value / fullscale)
 
 
-def report(rows, entry, arguments, fripple, samples, lead, load, pace):
+def report(rows, entry, arguments, fripple, samples, cycles, lead, load, pace):
     fullscale = entry["params"]["fullscale"]
     fclk = entry["params"]["fclk"]
     slow = fclk / fripple
@@ -222,10 +222,11 @@ def report(rows, entry, arguments, fripple, samples, lead, load, pace):
         "",
         f"The transient holds the worst level of `d` of the quasi-static run and drives `vdrv` with a sine of "
         f"{entry['params']['ripple'] * 1e3:g} mV at {fripple / 1e3:g} kHz. The output is read once per clock "
-        f"period where the top-plate switch starts to open, after {lead} periods of lead, and the component at the "
-        f"ripple frequency is taken by an FFT of {samples} readings, which span exactly two ripple periods. The "
-        "quasi-static run uses the same clock, the same cell and the same readings with two copies of the cell on "
-        "steady supplies.",
+        f"period half an edge before the top-plate switch starts to open, after {lead} periods of lead, and the "
+        f"component at the ripple frequency is taken by an FFT of {samples} readings, which span exactly "
+        f"{cycles} ripple period{'s' if cycles > 1 else ''}. The "
+        "quasi-static run uses the same clock and the same cell with two copies of the cell on steady supplies, "
+        "and reads each period where the top-plate edge starts.",
         "",
         f"The ripple frequency is {fripple / 1e3:g} kHz, not the {entry['params']['fripple'] / 1e3:g} kHz of the "
         f"specification. Two periods at {entry['params']['fripple'] / 1e3:g} kHz are "
@@ -271,9 +272,10 @@ def main(argv=None):
         entry = corner("tt")
         fclk = entry["params"]["fclk"]
         fripple = arguments.fripple or entry["params"]["fripple"]
-        samples = round(2 * fclk / fripple)
-        if abs(samples - 2 * fclk / fripple) > 1e-6:
-            raise BenchError(f"two periods of {fripple:g} Hz are not a whole number of clock periods")
+        cycles = int(deck_parameter("cycles", r"(\d+)"))
+        samples = round(cycles * fclk / fripple)
+        if cycles < 1 or abs(samples - cycles * fclk / fripple) > 1e-6:
+            raise BenchError(f"{cycles} periods of {fripple:g} Hz are not a whole number of clock periods")
         load = deck_parameter("cbus", r"(\d+(?:\.\d+)?)f") * 1e-15
         lead = int(deck_parameter("lead", r"(\d+)"))
         head = header(entry, fripple)
@@ -300,7 +302,7 @@ def main(argv=None):
         # run the transients with the worst level held
         with ThreadPoolExecutor(len(cells)) as pool:
             transients = dict(zip(cells, pool.map(
-                lambda name: transient(out / f"{name}_transient", head, cells[name], levels[name], samples, 2),
+                lambda name: transient(out / f"{name}_transient", head, cells[name], levels[name], samples, cycles),
                 cells)))
     except BenchError as error:
         print(f"ripple-transient: {error}", file=sys.stderr)
@@ -329,7 +331,7 @@ def main(argv=None):
         f"residue at the reading gives {hand * 1e6:.4g} uV ({dbfs(hand, fullscale):.2f} dBFS) on each level, near "
         "the row, where an error is there to see.")
     pace = rows[0]["transient_seconds"] / (samples + lead)
-    print(report(rows, entry, arguments, fripple, samples, lead, load, pace))
+    print(report(rows, entry, arguments, fripple, samples, cycles, lead, load, pace))
     return 0
 
 
