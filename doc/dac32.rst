@@ -267,3 +267,34 @@ The rows allow -100 dBFS for both noise figures and 20 % for the prediction. The
 Note that the ideal integrator passes the noise of the 55 mOhm that the PDK's ``cap_cmim`` holds in series with each feedback unit up to the 100 GHz end of the sweep. That adds 5.6e-12 V2 to each phase at ``tt``, 0.13 % of the sampled noise.
 
 ``tests/test_noise_bench.py`` runs the deck on stand-ins of resistors and capacitors. With 120 fF units and only the positive side's phase-1 resistors noisy, phase 1 reads kT/C_tot = 1.08e-9 V2 within 1 %, the quiet phase reads the feedback units' series resistance (5.6e-12 V2 by hand), and the band reads 4 kT R / N. Halving the units reads 3.03 dB more, which a bench that referred the noise through a fixed capacitor would read 3 dB less. With every resistor noisy, the two phases sum to 4 kT / C_tot, and the band is taken from the phase with the larger resistance in either order. On the schematic at ``tt`` each phase reads 2 kT / C_tot within 2 %, with the 119.17 fF units of the kit's model (design review R3).
+
+Supply ripple
+-------------
+
+The ripple testbench (``benches/ripple.sp``) runs two copies of the array in one clocked transient, one with ``vdrv`` at ``vdd + ripple`` and one at ``vdd - ripple``, while the clock, the data and the references are the same for both. A 1 kHz ripple is quasi-static at a 5.12 MHz clock, so half the difference of the two outputs is the error amplitude that a 50 mV ripple produces. Both copies share the transient's time points, so the difference carries no error from the step control. The clock, the top-plate switches and the integrator are those of the settle testbench, with the integrator reset in every phase 1, and each side's feedback capacitor is 32 unit ``cap_cmim`` in parallel. The codes 0, 16 and 32 (``d[k]`` high for k below the code) are held for two clock periods each. Each output is read where the top-plate switch starts to open in the second period, and the post script ``python -m tamdac.ripple`` prints ``ripple_dbfs``, the half difference at the worst code against the 2 V full-scale peak. The post script fails when the two copies read the same output at every code, because the testbench then cannot see ``vdrv``.
+
+These figures come from ``signoff sim signoff/dac32.toml ripple --schematic``, run on 2026-12-21 on the schematic of the array at commit 5e53106, beside the predictions of ``tamdac size`` (see Sizing):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``ripple_dbfs``
+     - Worst code
+     - Predicted ``ripple_dbfs``
+   * - ``tt``
+     - -143.78
+     - 0
+     - -434.0
+   * - ``ss_hot``
+     - -163.05
+     - 32
+     - -277.1
+   * - ``ff_cold``
+     - -148.12
+     - 0
+     - -662.8
+
+The row allows -60 dBFS. On the schematic the only path from ``vdrv`` to the output is the change of the switches' on-resistance with their gate drive, and the plates have settled for 30 time constants or more at the reading, so the testbench reads the floor of the simulation, 0.13 uV at ``tt``. The prediction adds the settling residue at both gate drives and the gate overlap charge on the plates, and it lies far below that floor. The extracted unit cell has a further path, from the driver's gate nets to the top-plate wiring, which the prediction does not model. One extracted cell with a feedback capacitor of one unit reads 3.4 uV (-115.4 dBFS) at ``tt`` in ``make ripple-transient`` (Driver-supply ripple of one unit cell), still 55 dB below the row. A run of the testbench takes 71 to 78 s per corner on one core.
+
+``tests/test_ripple_bench.py`` runs the testbench on a stand-in of ideal switches whose phase-2 resistance scales as vdd / v(vdrv), so that the plates settle faster on the higher supply. With 170 kOhm the first-order residue at the reading gives -63.35 dBFS by hand and the testbench reads -63.43 dBFS, and stand-ins aimed 0.5 dB past and inside -60 dBFS read -59.54 and -60.54 dBFS. Code 16 moves as many plates up as down and reads no error, so the figure is taken at code 0 or 32. With a slow phase 1, a third period of each code reads within 1 uV of the second. On the schematic at ``tt``, codes 32 and 0 read +2 V and -2 V within 1 %.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, a review of the plan listed nine failing cases (Design review of the architecture), and a review of the changed plan after the first build steps added R10 and R11. Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. The unit cell, the encoder with its closed-loop test, the behavioural loop, the sizing tool, the settle testbench and the array's placement and schematic are built today. Every other test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
+Before any design work, a review of the plan listed nine failing cases (Design review of the architecture). A review of the changed plan after the first build steps added R10 and R11, and a later one added R12 to R14. Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. The unit cell, the encoder with its closed-loop test, the behavioural loop, the sizing tool, the settle, noise and ripple testbenches and the array's placement and schematic are built today. Every other test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -90,6 +90,27 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - The encoder study searched rules of other kinds and chose ``second``, in which a block at ``u1 = 0`` steers the odd share toward the child whose ``u2`` is drifting away, weighed against its own ``u2``.
      - ``make mc500`` at commit ``b842c03``: least slope 35.1 dB/dec over the 500 samples and 35.1 to 37.0 dB/dec over every block of 40 consecutive seeds, none under 33 dB/dec. The encoder study (``doc/encoder_study.md``) gives every candidate's figures.
      - Encoder and loop
+     - None
+   * - R12
+     - The CI budget did not add up once the array is extracted, at 50 to 64 minutes against the 60-minute limit.
+     - high
+     - Layout faults that name one cell, both ripple levels in one transient, step limits chosen by one comparison outside CI, one corner of every extracted bench timed before its window is fixed, the tests under 5 minutes, and a budget of 50 minutes with both blocks.
+     - The CI time of each change, measured with ``taskset -c 0,1`` on a clean clone, in its closing note and in the README. The ripple testbench runs both supply levels in one transient.
+     - Extracted array
+     - None
+   * - R13
+     - One feedback capacitor of the array's area has 5.7 times less perimeter than 32 units, so the transfer gain reads 0.9 to 1.1 % high.
+     - medium
+     - Every testbench builds its feedback capacitor from 32 unit-size ``cap_cmim`` in parallel.
+     - The noise and ripple testbenches do, and the noise testbench reads a gain of 0.99998 on the schematic at every corner. The settle testbench still uses one capacitor of the same area, and the transfer testbench with its test of code 32 within 1 % of the hand value is not built yet.
+     - Extracted array, transfer testbench
+     - ``tamdac:transfer_bench``
+   * - R14
+     - Two periods of a 1 kHz ripple on the whole extracted array would take 35 to 117 hours, so the ripple figure would have no second simulation.
+     - medium
+     - The transient runs on one extracted unit cell with a feedback capacitor of one unit and an estimate of its share of the bus load, and is compared with the quasi-static reading of the same cell.
+     - ``make ripple-transient`` and its report (``doc/ripple_transient.md``).
+     - Sizing and schematic testbenches
      - None
 
 Second review
