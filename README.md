@@ -6,7 +6,7 @@ The block that is signed off is `dac32`, the 32-element differential DAC. Every 
 
 ## State of the work
 
-Today the project contains the unit cell `dac_unit`, its layout generator, its schematic and a bench that shows its function after extraction. The cell is 21.33 um by 18.945 um (404.1 um2, from `signoff run signoff/dac32.toml`). The sizing tool (`doc/sizing.rst`) chose its 8.86 um unit capacitors from the noise allocation and its 0.345 um transmission gates from the settling time, using its own ngspice sweeps of the PDK's devices, and it predicts the settling time and the sampled noise at every corner. The generator takes the bounds of every size from the kit's technology parameters and refuses a size past one of them. Signoff runs DRC, LVS and extraction of the wiring's resistance and capacitance on it, plants two layout faults in it (a shorted capacitor and a Metal2 spacing below its rule), and holds the bench to the project's rows `unit_level` and `unit_settling` at the three corners. The tree encoder exists as a Python model and as Verilog that agrees with the model on every line in every cycle of its test cases in Icarus Verilog (`doc/encoder.rst`), and the Verilog also runs inside the modulator loop under the block's timing rule. Every switching block keeps the parity restriction of the reference paper, and the encoder study (`doc/encoder_study.md`) chose the product rule among the rules that keep it, by the slope of the DAC error spectrum over 500 mismatch samples. The loop bench measures the element weights of the array's schematic in ngspice for each mismatch sample and holds the encoder to the rows `inband` and `shaping_order` (`doc/loop.rst`). The placement of the 8-, 16- and 32-element arrays and their schematics are written by the first part of the array compiler, but no array is drawn yet, so signoff holds those rows on the schematic only. The settle bench holds the array's schematic to the rows `settling` and `settling_prediction`. The noise, ripple and transfer benches and the array layouts are later steps of the work. Every row, cell and fault that is not built or not met yet is listed in `signoff/pending`, and `doc/design_review.rst` shows which step will close each finding of the design review.
+Today the project contains the unit cell `dac_unit`, its layout generator, its schematic and a bench that shows its function after extraction. The cell is 21.33 um by 18.945 um (404.1 um2, from `signoff run signoff/dac32.toml`). The sizing tool (`doc/sizing.rst`) chose its 8.86 um unit capacitors from the noise allocation and its 0.345 um transmission gates from the settling time, using its own ngspice sweeps of the PDK's devices, It keeps the local driver at the kit's minimum width because every gate edge finishes inside the 2 ns non-overlap, and it predicts the settling time, the sampled noise and the error from ripple on the driver supply at every corner. The generator takes the bounds of every size from the kit's technology parameters and refuses a size past one of them. Signoff runs DRC, LVS and extraction of the wiring's resistance and capacitance on it, plants two layout faults in it (a shorted capacitor and a Metal2 spacing below its rule), and holds the bench to the project's rows `unit_level` and `unit_settling` at the three corners. The tree encoder exists as a Python model and as Verilog that agrees with the model on every line in every cycle of its test cases in Icarus Verilog (`doc/encoder.rst`), and the Verilog also runs inside the modulator loop under the block's timing rule. Every switching block keeps the parity restriction of the reference paper, and the encoder study (`doc/encoder_study.md`) chose the product rule among the rules that keep it, by the slope of the DAC error spectrum over 500 mismatch samples. The loop bench measures the element weights of the array's schematic in ngspice for each mismatch sample and holds the encoder to the rows `inband` and `shaping_order` (`doc/loop.rst`). The placement of the 8-, 16- and 32-element arrays and their schematics are written by the first part of the array compiler, but no array is drawn yet, so signoff holds those rows on the schematic only. The settle, noise and ripple benches hold the array's schematic to the rows `settling`, `settling_prediction`, `noise`, `noise_band`, `noise_prediction` and `ripple` (`doc/dac32.rst`). The transfer bench and the array layouts are later steps of the work. Every row, cell and fault that is not built or not met yet is listed in `signoff/pending`, and `doc/design_review.rst` shows which step will close each finding of the design review.
 
 ## Getting started
 
@@ -17,7 +17,7 @@ make
 make check
 ```
 
-`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib and pytest) and the `tamdac` command, runs the sizing tool (`tamdac characterise` and `tamdac size`, into `build/sizing/`) and builds every layout from source (today the layout of `dac_unit`, in `build/gds/`). The array schematics are generated files kept in the repository, and a test fails when they differ from what `make netlist` writes. `make check` runs the tests and then `signoff run signoff/dac32.toml`, and it fails when either of them fails. The smaller targets are `make install`, `make sizing`, `make gds`, `make test`, `make signoff` and `make clean`. `make sweeps` rewrites the committed copies of the sizing tool's sweeps in `tests/cases/`, which the tests read. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`. `make netlist` rewrites the placements `cells/dac*.placement` and the array schematics `cells/dac*.spice` from `tamdac/compiler.py`. `make mc500` runs the loop bench on 500 mismatch samples and writes `doc/loop_mc500.md`. It took 4 min 5 s on eight cores at commit b842c03. `make study` then runs the encoder study on the element weights of that run and writes `doc/encoder_study.md`.
+`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib and pytest) and the `tamdac` command, runs the sizing tool (`tamdac characterise` and `tamdac size`, into `build/sizing/`) and builds every layout from source (today the layout of `dac_unit`, in `build/gds/`). The array schematics are generated files kept in the repository, and a test fails when they differ from what `make netlist` writes. `make check` runs the tests and then `signoff run signoff/dac32.toml`, and it fails when either of them fails. The smaller targets are `make install`, `make sizing`, `make gds`, `make test`, `make signoff` and `make clean`. `make sweeps` rewrites the committed copies of the sizing tool's sweeps in `tests/cases/`, which the tests read. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`. `make netlist` rewrites the placements `cells/dac*.placement` and the array schematics `cells/dac*.spice` from `tamdac/compiler.py`. `make mc500` runs the loop bench on 500 mismatch samples and writes `doc/loop_mc500.md`. It took 4 min 5 s on eight cores at commit b842c03. `make study` then runs the encoder study on the element weights of that run and writes `doc/encoder_study.md`. `make ripple-transient` runs the second simulation of the ripple figure, a clocked transient of one extracted unit cell with a sine on `vdrv`, and writes `doc/ripple_transient.md`.
 
 To see the selection lines of a few codes, run `.venv/bin/tamdac encode` and type the codes, or give it a file of codes.
 
@@ -45,13 +45,13 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is s
 
 | Folder | Contents |
 |---|---|
-| `tamdac/` | Python package: the encoder, the behavioural loop, the encoder study, the sizing tool, the placement and netlister of the array compiler, the loop bench, the settle bench's post script and the `tamdac` command |
+| `tamdac/` | Python package: the encoder, the behavioural loop, the encoder study, the sizing tool, the placement and netlister of the array compiler, the loop bench, the post scripts of the settle, noise and ripple benches, the ripple transient and the `tamdac` command |
 | `rtl/` | Verilog encoder, its generated limits and its synthesis script |
 | `cells/` | Unit-cell generator and schematic, array placements and schematics |
 | `benches/` | ngspice testbenches |
 | `signoff/` | `dac32.toml`, the locked `dac32.limits.toml` and the open items in `pending` |
 | `tests/` | pytest tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for the fault patches |
-| `doc/` | Block description, sizing guide, encoder guide, encoder study, loop guide, 500-sample loop report and design review table |
+| `doc/` | Block description, sizing guide, encoder guide, encoder study, loop guide, 500-sample loop report, ripple transient report and design review table |
 
 Everything that `make` and signoff generate is written to `build/` and `spec/`, which git ignores. Never edit `signoff/dac32.limits.toml`, because it is a locked copy of the specification.
 
