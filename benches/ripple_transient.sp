@@ -19,8 +19,8 @@ dac_unit driver-supply ripple, clocked transient
 .param fall1 = {tfirst}
 
 * read half an edge before every top-plate opening after the lead periods
-* At the opening itself the readings interpolated across the breakpoint of the edge and 171 of 1024 of them
-* jumped by 50 to 280 uV. The plates have settled for about 39 time constants half an edge earlier.
+* The plates have settled for about 39 time constants by then. On the extracted cell about a quarter of the
+* readings still jump by 10 to 280 uV, here as at the opening itself, which sets the floor of this run.
 .param tread = {fall1 + thalf - tearly - tedge}
 .param tstart = {tread + 2 * lead * thalf}
 .param tstop = {tstart + (samples - 1) * 2 * thalf + tedge / 4}

@@ -295,6 +295,8 @@ These figures come from ``signoff sim signoff/dac32.toml ripple --schematic``, r
      - 0
      - -662.8
 
-The row allows -60 dBFS. On the schematic the only path from ``vdrv`` to the output is the change of the switches' on-resistance with their gate drive, and the plates have settled for 30 time constants or more at the reading, so the testbench reads the floor of the simulation, 0.13 uV at ``tt``. The prediction adds the settling residue at both gate drives and the gate overlap charge on the plates, and it lies far below that floor. The extracted unit cell has a further path, from the driver's gate nets to the top-plate wiring, which the prediction does not model. One extracted cell with a feedback capacitor of one unit reads 3.4 uV (-115.4 dBFS) at ``tt`` in ``make ripple-transient`` (Driver-supply ripple of one unit cell), still 55 dB below the row. A run of the testbench takes 71 to 78 s per corner on one core.
+The row allows -60 dBFS. On the schematic the only path from ``vdrv`` to the output is the change of the switches' on-resistance with their gate drive, and the plates have settled for 30 time constants or more at the reading, so the testbench reads the floor of the simulation, 0.13 uV at ``tt``. The prediction adds the settling residue at both gate drives and the gate overlap charge on the plates, and it lies far below that floor. The extracted unit cell has a further path, from the driver's gate nets to the top-plate wiring, which the prediction does not model. One extracted cell with a feedback capacitor of one unit reads 3.4 uV (-115.4 dBFS) at ``tt`` in the quasi-static pair of ``make ripple-transient``, still 55 dB below the row. A run of the testbench takes 71 to 78 s per corner on one core.
 
 ``tests/test_ripple_bench.py`` runs the testbench on a stand-in of ideal switches whose phase-2 resistance scales as vdd / v(vdrv), so that the plates settle faster on the higher supply. With 170 kOhm the first-order residue at the reading gives -63.35 dBFS by hand and the testbench reads -63.43 dBFS, and stand-ins aimed 0.5 dB past and inside -60 dBFS read -59.54 and -60.54 dBFS. Code 16 moves as many plates up as down and reads no error, so the figure is taken at code 0 or 32. With a slow phase 1, a third period of each code reads within 1 uV of the second. On the schematic at ``tt``, codes 32 and 0 read +2 V and -2 V within 1 %.
+
+The second simulation of the figure is ``make ripple-transient`` (Driver-supply ripple of one unit cell). It drives ``vdrv`` of one cell with a 50 mV sine and takes the output's component at the ripple frequency by an FFT of one reading per clock period. The sine runs at 10 kHz, because two periods at 1 kHz on the extracted cell would take about 17 hours on one core. One ripple period is still 512 clock periods, so the supply is quasi-static for the plates. In the run at commit 7eb6529 the stand-in with its known path read 2003 uV in the transient against 1968 uV quasi-statically (0.15 dB), near the row. The extracted cell read 5.9 uV in the transient against 3.4 uV quasi-statically (4.7 dB). That difference lies within the transient's own floor, because about a quarter of the extracted cell's readings jump by 10 to 280 uV from one period to the next and the neighbouring FFT bins read 1.8 to 8.8 uV. The transient therefore confirms the quasi-static reading where the error is near the row, and on the extracted cell it bounds the error at about -110 dBFS, 50 dB below the row, without resolving the 3.4 uV. An earlier run over two ripple periods with the reading at the edge itself read 1.9 uV with the same scatter.

@@ -109,7 +109,7 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - Two periods of a 1 kHz ripple on the whole extracted array would take 35 to 117 hours, so the ripple figure would have no second simulation.
      - medium
      - The transient runs on one extracted unit cell with a feedback capacitor of one unit and an estimate of its share of the bus load, and is compared with the quasi-static reading of the same cell.
-     - ``make ripple-transient`` and its report (``doc/ripple_transient.md``).
+     - ``make ripple-transient`` and its report (``doc/ripple_transient.md``), run at 10 kHz because 1 kHz would take about 17 hours on the extracted cell. The stand-in with a known path reads within 0.15 dB of its quasi-static figure. On the extracted cell the transient's floor of several uV lies above the 3.4 uV quasi-static figure, so there it bounds the error at about -110 dBFS without resolving it.
      - Sizing and schematic testbenches
      - None
 
