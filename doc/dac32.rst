@@ -264,7 +264,7 @@ These figures come from ``signoff sim signoff/dac32.toml noise --schematic``, ru
 
 The rows allow -100 dBFS for both noise figures and 20 % for the prediction. The sampled noise is kT/C noise, so it does not depend on the switches' resistance, and the tool's prediction from the unit capacitance alone lies within 0.7 %. The in-band figure is the switches' white noise, 4 kT R_on / N of each side, and it is largest at ``ss_hot``, where the gates are weakest. A run of the deck takes 10 to 17 s per corner on one core. At ``ff_cold`` the devices that are off leave pivots below ngspice's default pivot tolerance, and the sparse solver then reordered its matrix on most iterations and took 123 s. The deck sets ``pivtol`` to 1e-20, and the printed figures agree with the slower run to every digit. KLU is not used because the noise analyses printed no totals with it.
 
-Note that the ideal integrator passes the noise of the 55 mOhm that the PDK's ``cap_cmim`` holds in series with each feedback unit up to the 100 GHz end of the sweep. That adds 5.6e-12 V2 to each phase at ``tt``, 0.13 % of the sampled noise.
+Note that the ideal integrator passes the noise of the 55 mOhm that the PDK's ``cap_cmim`` holds in series with each feedback unit up to the 100 GHz end of the sweep. That adds 5.6e-12 V2 to each phase at ``tt``, 0.26 % of the sampled noise.
 
 ``tests/test_noise_bench.py`` runs the deck on stand-ins of resistors and capacitors. With 120 fF units and only the positive side's phase-1 resistors noisy, phase 1 reads kT/C_tot = 1.08e-9 V2 within 1 %, the quiet phase reads the feedback units' series resistance (5.6e-12 V2 by hand), and the band reads 4 kT R / N. Halving the units reads 3.03 dB more, which a bench that referred the noise through a fixed capacitor would read 3 dB less. With every resistor noisy, the two phases sum to 4 kT / C_tot, and the band is taken from the phase with the larger resistance in either order. On the schematic at ``tt`` each phase reads 2 kT / C_tot within 2 %, with the 119.17 fF units of the kit's model (design review R3).
 

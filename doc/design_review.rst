@@ -102,7 +102,7 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - One feedback capacitor of the array's area has 5.7 times less perimeter than 32 units, so the transfer gain reads 0.9 to 1.1 % high.
      - medium
      - Every testbench builds its feedback capacitor from 32 unit-size ``cap_cmim`` in parallel.
-     - The noise and ripple testbenches do, and the noise testbench reads a gain of 0.99998 on the schematic at every corner. The settle testbench still uses one capacitor of the same area, and the transfer testbench with its test of code 32 within 1 % of the hand value is not built yet.
+     - The noise and ripple testbenches do, and the noise testbench reads a gain of 0.999998 on the schematic at every corner. The settle testbench still uses one capacitor of the same area, and the transfer testbench with its test of code 32 within 1 % of the hand value is not built yet.
      - Extracted array, transfer testbench
      - ``tamdac:transfer_bench``
    * - R14
