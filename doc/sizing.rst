@@ -12,14 +12,16 @@ The sizing tool derives the unit capacitor, the transmission-gate width and the 
 Kit sweeps
 ----------
 
-``tamdac characterise`` runs three kinds of ngspice decks at every corner of ``signoff/dac32.limits.toml``, each in its own folder under ``build/sizing/runs`` on one thread, as many at once as there are cores. The models load through the PDK's ``.spiceinit`` with ``cornerMOShv.lib`` and the corner's process, supply and temperature.
+``tamdac characterise`` runs three kinds of ngspice decks at every corner of ``signoff/dac32.limits.toml``, each in its own folder under ``build/sizing/runs`` (or the folder given with ``--runs``) on one thread, as many at once as there are cores. The models load through the PDK's ``.spiceinit`` with ``cornerMOShv.lib`` and the corner's process, supply and temperature.
 
 * The on-resistance of one transmission gate (``sg13_hv_nmos`` and ``sg13_hv_pmos`` in parallel at their minimum lengths, both on) against the plate voltage from ``vrefn`` to ``vrefp`` in 25 mV steps, with 10 mV across the gate. The NMOS gate and the PMOS n-well are at the gate drive, which takes three values: the corner's supply and the supply moved up and down by the corner's ``ripple`` parameter (50 mV). The PMOS gate is at 0 V. The widths run from the PCell's minimum to its maximum (0.3, 0.4, 0.5, 0.7, 1, 2, 5 and 10 um), read from the PDK's technology parameters. The results go to ``gate_<corner>.txt``, one row for each gate drive and plate voltage.
 * In the same deck, an operating point of the gate with both gates at the supply (NMOS on, PMOS off) and the plate at ``vcm``. The overlap capacitance ``cgsol`` on the plate side of each device goes to ``overlap_<corner>.txt``.
 * The edges of the local driver in ``cells/dac_unit.spice``. Every MOS of the cell that does not touch a bottom plate (``botp``, ``botn``) is given one width, from the PCell's minimum upward (0.3, 0.5, 1 and 2 um), while the switches keep their drawn sizes. For each of the six gate signals and each of its two edges, the deck measures the edge finish, which is the time from the 50 % point of the phase at the cell's pin to the last crossing of 10 % (falling) or 90 % (rising) of ``vdrv`` within the following quarter period. The results go to ``edges_<corner>.txt``.
 * The delay of the driver as drawn, from the 50 % point of a phase at the pin to the 50 % point of each gate signal that it turns on. The results go to ``driver_<corner>.txt``, and the settling prediction adds the largest of them.
 
-The tables that the tests read are kept in ``tests/cases``, and ``make sweeps`` rewrites them. The first line of each table names the command that wrote it.
+Before any ngspice run, the tool counts the points that each deck asks for: the plate voltages of a gate sweep at its three drives (243), and the stop time of a driver transient over its largest step of 20 ps (19,531 for the delay and 21,973 for the edges at 5.12 MHz). A deck that asks for more than 100,000 points is refused with a message and exit status 2, so a wrong clock period cannot start a run that does not end.
+
+The tables that the tests read are kept in ``tests/cases``, and ``make sweeps`` rewrites them. The first line of each table names the command that wrote it. ``tests/test_sizing.py`` runs ``tamdac characterise --corner tt`` into a temporary folder and requires its four tables to equal the committed ones from their second line on, so a change to the decks that moves any figure of ``tt`` fails until ``make sweeps`` has rewritten the tables. That run takes about 50 s on two cores. The tables of ``ss_hot`` and ``ff_cold`` are not run again by any test.
 
 Unit capacitor
 --------------
@@ -35,7 +37,7 @@ A bottom plate settles through one transmission gate. For the width, the tool bo
 
    t_bound = t_driver + ln(2 V / 2 mV) x R_on x (C_u + C_wiring)
 
-where R_on is the largest on-resistance over the plate's range from ``vrefn`` to ``vrefp`` at that corner. C_u is the unit at the corner's capacitor corner and temperature. C_wiring is the 12.2 fF of wiring on the bottom plate ``botp`` of ``dac_unit`` as extracted with resistance and capacitance by ``signoff run`` on 2026-12-21. The bound must stay within the charge-transfer window with a margin of 3 at every corner. The window is the half period less the 2 ns of non-overlap and the 1 ns by which the top-plate switch opens early, 94.66 ns at 5.12 MHz, so the bound is 31.55 ns. The tool starts at the PCell's minimum width and widens the NMOS and the PMOS together in grid steps until every corner meets the bound. Between two swept widths, the conductance is interpolated linearly in width.
+where R_on is the largest on-resistance over the plate's range from ``vrefn`` to ``vrefp`` at that corner. C_u is the unit at the corner's capacitor corner and temperature. C_wiring is the 12.2 fF of wiring on the bottom plate ``botp`` of ``dac_unit`` as extracted with resistance and capacitance by ``signoff run`` on 2026-12-21 (12.23 fF summed over the capacitors on ``botp`` in that run's netlist). The tool keeps it as a constant and writes it to the JSON as ``plate_wiring_ff``, which a test holds to 12.2 fF and to the difference between each corner's plate and unit capacitance. Neither the tool nor a test reads it again from an extraction. The bound must stay within the charge-transfer window with a margin of 3 at every corner. The window is the half period less the 2 ns of non-overlap and the 1 ns by which the top-plate switch opens early, 94.66 ns at 5.12 MHz, so the bound is 31.55 ns. The tool starts at the PCell's minimum width and widens the NMOS and the PMOS together in grid steps until every corner meets the bound. Between two swept widths, the conductance is interpolated linearly in width.
 
 At the minimum width of 0.3 um, the gate reaches 36.05 kOhm at 2.05 V at ``ss_hot``. At that voltage the NMOS is nearly off and the PMOS is not fully on, and the bound is 35.6 ns. The tool therefore widens both devices to 0.345 um.
 

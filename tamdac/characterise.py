@@ -17,6 +17,11 @@ UNIT_CELL = "cells/dac_unit.spice"
 RUNS = "build/sizing/runs"
 SWEEP_STEP = 0.025      # V between plate voltages
 SWEEP_DRAIN = 0.01      # V across the gate
+TRAN_STEP = 10e-12      # s, output step of the driver transients
+TRAN_MAX_STEP = 20e-12  # s, largest time step of the driver transients
+MAX_POINTS = 100_000    # points that one sweep or transient may ask for
+DELAY_HALVES = 4        # half periods of the drawn driver's delay transient
+EDGE_HALVES = 4.5       # half periods of the edge transients
 WIDTH_POINTS = (0.4, 0.5, 0.7, 1.0, 2.0, 5.0)     # um, between the kit's minimum and maximum
 DRIVER_POINTS = (0.5, 1.0, 2.0)                    # um, above the kit's minimum
 GATE_SIGNALS = {"phase1": ("phi1", "p1", "p1b"), "phase2_high": ("phi2", "a", "ab"),
@@ -50,9 +55,24 @@ def gate_drives(corner):
     return [round(corner.vdd - ripple, 6), corner.vdd, round(corner.vdd + ripple, 6)]
 
 
+def counted(points, what, limit=MAX_POINTS):
+    """Refuse a sweep or transient that asks for more points than the limit, before ngspice runs."""
+    if not points <= limit:
+        raise SweepError(f"the {what} asks for {points:.4g} points, more than the limit of {limit}")
+    return points
+
+
+def tran_line(corner, halves, limit=MAX_POINTS):
+    """The .tran card of a driver transient over the given number of half periods, counted against the limit."""
+    stop = halves * driver_half(corner)
+    counted(stop / TRAN_MAX_STEP, f"transient of {stop:.4g} s at steps of {TRAN_MAX_STEP:g} s", limit)
+    return f".tran {TRAN_STEP:g} {{{halves:g} * half}} 0 {TRAN_MAX_STEP:g}"
+
+
 def gate_deck(root, corner, width, lengths):
     models = root / MODELS
     vrefn, vrefp = corner.param("vrefn"), corner.param("vrefp")
+    counted(len(gate_drives(corner)) * ((vrefp - vrefn) / SWEEP_STEP + 1), "gate sweep")
     sweeps = []
     for index, drive in enumerate(gate_drives(corner)):
         sweeps += [f"alter Vdd dc = {drive:g}", f"alter Vgn dc = {drive:g}",
@@ -82,11 +102,15 @@ quit
 """
 
 
+def driver_half(corner):
+    return 0.5 / corner.param("fclk")
+
+
 def driver_circuit(root, corner, cell, title):
     """One unit cell clocked through two periods, with d falling in the middle of the second phase 1."""
     models = root / MODELS
     vcm = corner.param("vcm")
-    half = 0.5 / corner.param("fclk")
+    half = driver_half(corner)
     return f"""{title}, {corner.name}
 .lib {models}/cornerMOShv.lib {corner.mos_lib}
 .lib {models}/cornerCAP.lib {corner.cap_lib}
@@ -107,7 +131,7 @@ xdut d phi1 phi2 in in vrefp vrefn top top vdrv 0 dac_unit
 
 def driver_deck(root, corner, cell):
     vdd = corner.vdd
-    return driver_circuit(root, corner, cell, "local driver delay") + f""".tran 10p {{4 * half}} 0 20p
+    return driver_circuit(root, corner, cell, "local driver delay") + tran_line(corner, DELAY_HALVES) + f"""
 .control
 set num_threads=1
 run
@@ -125,7 +149,7 @@ quit
 
 def edge_deck(root, corner, cell):
     signals = " ".join(f"v(xdut.{signal})" for _, _, signal, _ in EDGE_SIGNALS)
-    return driver_circuit(root, corner, cell, "local driver edges") + f""".tran 10p {{4.5 * half}} 0 20p
+    return driver_circuit(root, corner, cell, "local driver edges") + tran_line(corner, EDGE_HALVES) + f"""
 .control
 set num_threads=1
 set wr_singlescale
@@ -280,6 +304,12 @@ def characterise(out, spec=SPEC, cell=UNIT_CELL, kit=KIT, jobs=None, names=None,
     runs = Path(runs)
     jobs = jobs or len(os.sched_getaffinity(0))
 
+    # count every deck's points before any ngspice run
+    for corner in corners:
+        gate_deck(root, corner, widths[0], lengths)
+        for halves in (DELAY_HALVES, EDGE_HALVES):
+            tran_line(corner, halves)
+
     # sweep every switch width and time every driver width at every corner, and the drawn driver once
     tasks = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -358,7 +388,7 @@ def main(arguments):
     out.mkdir(parents=True, exist_ok=True)
     try:
         characterise(out, spec=arguments.spec, cell=arguments.cell, kit=arguments.kit, jobs=arguments.jobs,
-                     names=arguments.corner, command=arguments.command_line)
+                     names=arguments.corner, runs=arguments.runs, command=arguments.command_line)
     except (KitError, SweepError) as error:
         print(f"tamdac characterise: {error}", file=sys.stderr)
         return 2

@@ -64,14 +64,16 @@ def main(argv=None):
     sweeps = commands.add_parser(
         "characterise", help="sweep the kit's transmission gate and time the unit cell's driver at every corner",
         description="Run the ngspice sweeps that the sizing tool reads: the on-resistance of one transmission gate "
-                    "against the plate voltage at several widths, and the local driver's delay, at every corner "
-                    "of the specification.")
+                    "against the plate voltage at several widths and gate drives, its overlap capacitance, the edge "
+                    "finish of the local driver at several widths and the delay of the drawn driver, at every "
+                    "corner of the specification.")
     sweeps.add_argument("--out", default="build/sizing/sweeps", help="folder of the tables (default %(default)s)")
     sweeps.add_argument("--spec", default="signoff/dac32.limits.toml", help="specification with the corners")
     sweeps.add_argument("--cell", default="cells/dac_unit.spice", help="unit cell schematic for the driver delay")
     sweeps.add_argument("--corner", action="append", help="sweep only this corner (repeatable)")
     sweeps.add_argument("--kit", default="ihp-sg13g2", help="kit under PDK_ROOT (default %(default)s)")
     sweeps.add_argument("--jobs", type=int, help="ngspice runs at once (default: every core)")
+    sweeps.add_argument("--runs", default="build/sizing/runs", help="folder of the ngspice runs (default %(default)s)")
     sweeps.set_defaults(run=characterise)
 
     sizing = commands.add_parser(

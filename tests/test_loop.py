@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from tamdac import loop
+from tamdac.encoder import TreeEncoder
 from tamdac.loop import FCLK, RECORD, SINE_BIN, modulator_codes, sine
 
 OSR = 128
@@ -184,6 +185,34 @@ def test_second_order_run_rises_faster_than_first(figures):
 def test_bad_weights_fail(weights, message):
     with pytest.raises(loop.LoopError, match=message):
         loop.run(weights, "second", loop.sine(loop.SEGMENT))
+
+
+@pytest.mark.parametrize("ratio, hand", [(1000.0, 30.0), (2.0, 3.0103), (0.5, -3.0103)])
+def test_power_ratio_in_db_against_hand_values(ratio, hand):
+    assert loop.decibels(ratio) == pytest.approx(hand, abs=1e-4)
+
+
+def test_figures_in_db_against_the_runs_powers():
+    # Each figure in dB is 10 log10 of a ratio of in-band powers that the runs report
+    figures, runs = loop.compare(sample_weights(5), loop.sine(loop.SEGMENT))
+    powers = {generator: run.inband for generator, run in runs.items()}
+    hand = {"inband_gain_db": powers["thermometer"] / powers["second"],
+            "first_order_gain_db": powers["thermometer"] / powers["first"],
+            "below_first_order_db": powers["first"] / powers["second"]}
+    for name, ratio in hand.items():
+        print(f"{name}: {figures[name]:.4f} dB, 10 log10 of the powers' ratio {10 * np.log10(ratio):.4f} dB")
+        assert figures[name] == pytest.approx(10 * np.log10(ratio), abs=1e-9)
+
+
+def test_printed_peaks_are_the_encoders_own():
+    # The encoder run again from reset on the loop's codes must reach the peaks that the loop prints
+    figures, runs = loop.compare(sample_weights(5), loop.sine(loop.SEGMENT))
+    encoder = TreeEncoder(32, "second")
+    encoder.encode(runs["second"].codes)
+    peaks = tuple(int(peak) for peak in encoder.peaks)
+    print(f"encoder peaks of u1, u2, u3 {peaks}; printed u1_peak {figures['u1_peak']}, u2_peak {figures['u2_peak']}")
+    assert len(set(peaks)) == 3, "the three peaks must differ, so that a peak taken from another state shows"
+    assert (figures["u1_peak"], figures["u2_peak"]) == peaks[:2]
 
 
 @pytest.mark.parametrize("ratio", [0.0, -1.0, float("inf"), float("nan")])
