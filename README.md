@@ -57,4 +57,4 @@ Everything that `make` and signoff generate is written to `build/` and `spec/`, 
 
 ## Continuous integration
 
-CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 36 min 34 s on 2026-12-21 at commit 4457941. The tests took 701 s, and signoff spent 118 s on DRC, 884 s on the specification's benches and 435 s on the four planted faults. The settle bench takes about 80 s per corner on one core, the noise bench 10 to 17 s and the ripple bench 71 to 78 s, and the loop bench runs 40 mismatch samples.
+CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 38 min 59 s on 2026-12-21 at commit 04771a6. The tests took 828 s, of which the run of the `tt` sweeps takes about 50 s, and signoff spent 136 s on DRC, 904 s on the specification's benches and 388 s on the four planted faults. The settle bench takes about 80 s per corner on one core, the noise bench 10 to 17 s and the ripple bench 71 to 78 s, and the loop bench runs 40 mismatch samples.
