@@ -55,24 +55,30 @@ def gate_drives(corner):
     return [round(corner.vdd - ripple, 6), corner.vdd, round(corner.vdd + ripple, 6)]
 
 
-def counted(points, what, limit=MAX_POINTS):
-    """Refuse a sweep or transient that asks for more points than the limit, before ngspice runs."""
-    if not points <= limit:
-        raise SweepError(f"the {what} asks for {points:.4g} points, more than the limit of {limit}")
-    return points
+def deck_points(corner):
+    """Points that each kind of deck asks for at a corner: plate voltages of all drives, or stop over largest step."""
+    vrefn, vrefp = corner.param("vrefn"), corner.param("vrefp")
+    return {"gate sweep": len(gate_drives(corner)) * ((vrefp - vrefn) / SWEEP_STEP + 1),
+            "delay transient": DELAY_HALVES * driver_half(corner) / TRAN_MAX_STEP,
+            "edge transient": EDGE_HALVES * driver_half(corner) / TRAN_MAX_STEP}
 
 
-def tran_line(corner, halves, limit=MAX_POINTS):
-    """The .tran card of a driver transient over the given number of half periods, counted against the limit."""
-    stop = halves * driver_half(corner)
-    counted(stop / TRAN_MAX_STEP, f"transient of {stop:.4g} s at steps of {TRAN_MAX_STEP:g} s", limit)
+def check_points(corners, limit=MAX_POINTS):
+    """Refuse a deck that asks for more points than the limit, before any ngspice run."""
+    for corner in corners:
+        for what, points in deck_points(corner).items():
+            if not points <= limit:
+                raise SweepError(f"the {what} of {corner.name} asks for {points:.4g} points, more than the limit "
+                                 f"of {limit}")
+
+
+def tran_line(halves):
     return f".tran {TRAN_STEP:g} {{{halves:g} * half}} 0 {TRAN_MAX_STEP:g}"
 
 
 def gate_deck(root, corner, width, lengths):
     models = root / MODELS
     vrefn, vrefp = corner.param("vrefn"), corner.param("vrefp")
-    counted(len(gate_drives(corner)) * ((vrefp - vrefn) / SWEEP_STEP + 1), "gate sweep")
     sweeps = []
     for index, drive in enumerate(gate_drives(corner)):
         sweeps += [f"alter Vdd dc = {drive:g}", f"alter Vgn dc = {drive:g}",
@@ -131,7 +137,7 @@ xdut d phi1 phi2 in in vrefp vrefn top top vdrv 0 dac_unit
 
 def driver_deck(root, corner, cell):
     vdd = corner.vdd
-    return driver_circuit(root, corner, cell, "local driver delay") + tran_line(corner, DELAY_HALVES) + f"""
+    return driver_circuit(root, corner, cell, "local driver delay") + tran_line(DELAY_HALVES) + f"""
 .control
 set num_threads=1
 run
@@ -149,7 +155,7 @@ quit
 
 def edge_deck(root, corner, cell):
     signals = " ".join(f"v(xdut.{signal})" for _, _, signal, _ in EDGE_SIGNALS)
-    return driver_circuit(root, corner, cell, "local driver edges") + tran_line(corner, EDGE_HALVES) + f"""
+    return driver_circuit(root, corner, cell, "local driver edges") + tran_line(EDGE_HALVES) + f"""
 .control
 set num_threads=1
 set wr_singlescale
@@ -304,11 +310,7 @@ def characterise(out, spec=SPEC, cell=UNIT_CELL, kit=KIT, jobs=None, names=None,
     runs = Path(runs)
     jobs = jobs or len(os.sched_getaffinity(0))
 
-    # count every deck's points before any ngspice run
-    for corner in corners:
-        gate_deck(root, corner, widths[0], lengths)
-        for halves in (DELAY_HALVES, EDGE_HALVES):
-            tran_line(corner, halves)
+    check_points(corners)
 
     # sweep every switch width and time every driver width at every corner, and the drawn driver once
     tasks = []

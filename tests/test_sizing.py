@@ -709,29 +709,24 @@ def test_characterise_reproduces_the_committed_tables(tmp_path):
         assert new[1:] == old[1:], f"{name} differs from the committed copy; make sweeps rewrites it"
 
 
-@pytest.mark.parametrize("halves, limit, refused", [(4, 19531, True), (4, 19532, False), (4.5, 21972, True),
-                                                    (4.5, 21973, False)],
-                         ids=["delay_past", "delay_inside", "edges_past", "edges_inside"])
-def test_driver_transient_at_the_point_limit(halves, limit, refused):
-    # 4 half periods at 5.12 MHz are 390.625 ns, 19531.25 steps of 20 ps; 4.5 are 21972.66 steps
-    corner = read_corners(SPEC)[0]
-    if refused:
-        with pytest.raises(characterise.SweepError, match="more than the limit"):
-            characterise.tran_line(corner, halves, limit)
-    else:
-        assert characterise.tran_line(corner, halves, limit) == f".tran 1e-11 {{{halves:g} * half}} 0 2e-11"
+def test_deck_points_against_hand_counts():
+    # three gate drives of 81 plate voltages, 0.65 V to 2.65 V in 25 mV; 4 and 4.5 half periods at 5.12 MHz
+    # (390.625 ns and 439.45 ns) in steps of 20 ps
+    points = characterise.deck_points(read_corners(SPEC)[0])
+    print(points)
+    assert points == pytest.approx({"gate sweep": 243, "delay transient": 19531.25, "edge transient": 21972.66},
+                                   abs=0.01)
 
 
-@pytest.mark.parametrize("limit, refused", [(243, False), (242, True)], ids=["inside", "past"])
-def test_gate_sweep_at_the_point_limit(limit, refused):
-    # three gate drives of 81 plate voltages each, 0.65 V to 2.65 V in 25 mV
-    assert characterise.counted(3 * ((2.65 - 0.65) / characterise.SWEEP_STEP + 1), "gate sweep", 243) == \
-        pytest.approx(243)
+@pytest.mark.parametrize("limit, refused", [(21972, "edge transient"), (21973, None)],
+                         ids=["just_past", "just_inside"])
+def test_decks_at_the_point_limit(limit, refused):
+    # the edge transient asks for the most points
     if refused:
-        with pytest.raises(characterise.SweepError, match="more than the limit"):
-            characterise.counted(243, "gate sweep", limit)
+        with pytest.raises(characterise.SweepError, match=f"the {refused} of tt asks for .* more than the limit"):
+            characterise.check_points(read_corners(SPEC), limit)
     else:
-        assert characterise.counted(243, "gate sweep", limit) == 243
+        characterise.check_points(read_corners(SPEC), limit)
 
 
 def test_slow_clock_is_refused_before_ngspice_runs(tmp_path):
