@@ -100,15 +100,19 @@ ripple-transient: install $(GDS)
 	mv doc/ripple_transient.md.new doc/ripple_transient.md
 
 # Tests and sign-off
-test: install
-	$(PYTHON) -m pytest -q tests
+# The tests compare the kit's tables that make sizing writes, and run one worker a core.
+TEST_JOBS ?= $(shell nproc)
+
+test: install $(SWEEPS)/.done
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadgroup --durations=10 tests
 
 signoff: gds
 	signoff run signoff/dac32.toml
 
+# Time each half, so that every CI log gives both
 check:
-	$(MAKE) test
-	$(MAKE) signoff
+	@start=$$(date +%s) && $(MAKE) test && echo "check: tests took $$(($$(date +%s) - start)) s"
+	@start=$$(date +%s) && $(MAKE) signoff && echo "check: signoff took $$(($$(date +%s) - start)) s"
 
 clean:
 	rm -rf build spec tamdac.egg-info

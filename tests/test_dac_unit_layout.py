@@ -36,6 +36,10 @@ def generate(out, **sizes):
     return subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
 
 
+# The tests that read the default cell go to one worker
+DEFAULT_CELL = pytest.mark.xdist_group("default_cell")
+
+
 @pytest.fixture(scope="module")
 def default_cell(tmp_path_factory):
     out = tmp_path_factory.mktemp("unit") / "dac_unit.gds"
@@ -46,6 +50,7 @@ def default_cell(tmp_path_factory):
     return layout
 
 
+@DEFAULT_CELL
 def test_default_cell_size(default_cell):
     top = default_cell.top_cell()
     assert top.name == "dac_unit"
@@ -55,6 +60,7 @@ def test_default_cell_size(default_cell):
     assert box.height() == pytest.approx(UNIT_HEIGHT, abs=0.001)
 
 
+@DEFAULT_CELL
 def test_every_port_labelled_on_metal_in_top_cell(default_cell):
     top = default_cell.top_cell()
     found = {}
@@ -72,6 +78,7 @@ def test_every_port_labelled_on_metal_in_top_cell(default_cell):
     assert found == PORTS
 
 
+@DEFAULT_CELL
 def test_two_capacitors_side_by_side(default_cell):
     top = default_cell.top_cell()
     mim = db.Region(top.begin_shapes_rec(default_cell.find_layer(36, 0))).merged()
@@ -83,6 +90,7 @@ def test_two_capacitors_side_by_side(default_cell):
     assert boxes[0].bottom == boxes[1].bottom
 
 
+@DEFAULT_CELL
 def test_rotated_copy_has_same_outline(default_cell):
     top = default_cell.top_cell()
     box = top.bbox()

@@ -11,9 +11,10 @@ from scipy.signal import welch
 from tamdac import study
 from tamdac.loop import modulator_codes, sine
 from tamdac.encoder import (
-    GENERATORS, LFSR_BITS, NEED_WEIGHT, RELAXED_GENERATORS, REVERSAL_THRESHOLD, STEP_BACK_U2_LIMIT, THIRD_U2_WEIGHT,
-    THIRD_U3_LIMIT, U1_LIMIT, U2_LIMIT, U2_WEIGHT, EncoderError, TreeEncoder, dithered_sign, signed_width, split, thermometer,
-    verilog_parameters,
+    DOUBLE_STEP_U1_LIMIT, DOUBLE_STEP_U2_LIMIT, GENERATORS, LFSR_BITS, NEED_WEIGHT, RELAXED_GENERATORS,
+    REVERSAL_THRESHOLD, REVERSAL_U2_LIMIT, STEP_BACK_U2_LIMIT, THIRD_U2_WEIGHT, THIRD_U3_LIMIT, U1_LIMIT, U2_LIMIT,
+    U2_WEIGHT, WEIGHTED_U1_LIMIT, WEIGHTED_U2_LIMIT, EncoderError, TreeEncoder, dithered_sign, signed_width, split,
+    thermometer, verilog_parameters,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -447,6 +448,40 @@ def test_states_stay_inside_the_limits_and_the_registers(name):
         assert -(1 << (width - 1)) <= -peak and peak <= (1 << (width - 1)) - 1
 
 
+# Largest |u1|, |u2| and |u3| that each rule allows
+# A rule that steps u1 back to zero on every odd input keeps it within one, and first order keeps no u2.
+RULE_LIMITS = {
+    "second": (U1_LIMIT, U2_LIMIT, 0),
+    "first": (1, 0, 0),
+    "fixed": (0, 0, 0),
+    "step_back": (1, STEP_BACK_U2_LIMIT, 0),
+    "dither": (1, STEP_BACK_U2_LIMIT, 0),
+    "weighted": (WEIGHTED_U1_LIMIT, WEIGHTED_U2_LIMIT, 0),
+    "third": (1, STEP_BACK_U2_LIMIT, THIRD_U3_LIMIT),
+    "handoff": (1, STEP_BACK_U2_LIMIT, 0),
+    "reversal": (1, REVERSAL_U2_LIMIT, 0),
+    "reversal_dither": (1, REVERSAL_U2_LIMIT, 0),
+    "double_step": (DOUBLE_STEP_U1_LIMIT, DOUBLE_STEP_U2_LIMIT, 0),
+    "reversal_third": (1, REVERSAL_U2_LIMIT, THIRD_U3_LIMIT),
+}
+
+
+def test_every_rule_has_its_limits():
+    assert sorted(RULE_LIMITS) == sorted(GENERATOR_NAMES + RELAXED_NAMES)
+
+
+@pytest.mark.parametrize("generator", list(RULE_LIMITS))
+def test_every_rule_reaches_its_state_limits_and_stays_inside(generator):
+    # The saturation case drives every state of every rule to its limit, so a limit that is passed shows
+    largest = np.zeros(3, np.int64)
+    for name in ("random", "saturation", "loop", "idle", "sparse", "idle_sine"):
+        encoder = TreeEncoder(generator=generator, relaxed=True)
+        encoder.encode(encoder_cases.read_case(encoder_cases.case_path(name)))
+        print(f"{generator} on {name}: largest |u1|, |u2|, |u3| {encoder.peaks.tolist()}")
+        largest = np.maximum(largest, encoder.peaks)
+    assert tuple(largest.tolist()) == RULE_LIMITS[generator]
+
+
 def test_idle_input_saturates_u2():
     # Code 16 is even for every block above layer 1, so the input block holds the u1 that code 17 left
     encoder = TreeEncoder()
@@ -640,6 +675,15 @@ def test_unknown_generator_is_refused(name):
 def test_relaxed_generator_is_refused_outside_the_study(name):
     with pytest.raises(EncoderError, match="breaks the parity restriction"):
         TreeEncoder(generator=name)
+
+
+@pytest.mark.parametrize("code", [5, np.int64(5), np.array(5)], ids=["int", "numpy_int", "zero_dimensional"])
+def test_a_single_code_gives_one_row(code):
+    lines, signs = TreeEncoder().encode(code)
+    print(f"code {code!r}: lines {lines.tolist()}")
+    assert lines.shape == (1, 32) and signs.shape == (1, 31)
+    assert lines.sum() == 5
+    assert thermometer(code).tolist() == [[1] * 5 + [0] * 27]
 
 
 def test_whole_floats_are_accepted():

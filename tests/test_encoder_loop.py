@@ -116,6 +116,10 @@ def first_difference(model, verilog):
     return int(periods[0]) if periods.size else None
 
 
+# The tests that share the compiled testbench and its runs go to one worker
+ICARUS = pytest.mark.xdist_group("encoder_loop")
+
+
 @pytest.fixture(scope="module")
 def testbench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("loop_tb")
@@ -162,6 +166,7 @@ def outcome_of(verilog_runs, name):
 
 # Closed loop against the Python loop
 
+@ICARUS
 @pytest.mark.parametrize("name", list(CASES))
 def test_verilog_loop_equals_model(verilog_runs, name):
     verilog = outcome_of(verilog_runs, name)
@@ -189,6 +194,7 @@ def test_codes_depend_on_the_selected_elements(name):
         assert difference is not None
 
 
+@ICARUS
 def test_registered_lines_are_caught(verilog_runs):
     verilog = outcome_of(verilog_runs, "registered_lines")
     intact = outcome_of(verilog_runs, "minus_6_dbfs_bin_25")
@@ -208,6 +214,7 @@ def test_registered_lines_are_caught(verilog_runs):
 GOOD_LINE = "3ff0000000000000\n"
 
 
+@ICARUS
 @pytest.mark.parametrize("weights, stimulus, message", [
     (GOOD_LINE * 31, GOOD_LINE * 8, "holds 31 weights"),
     (GOOD_LINE * 33, GOOD_LINE * 8, "more than 32 weights"),
@@ -230,6 +237,7 @@ def test_testbench_refuses_a_garbled_input(tmp_path, testbench, weights, stimulu
         run_testbench(testbench, tmp_path, tmp_path / "weights.hex", tmp_path / "stimulus.hex", 8)
 
 
+@ICARUS
 @pytest.mark.parametrize("missing", ["weights", "stimulus"])
 def test_testbench_refuses_a_missing_input(tmp_path, testbench, missing):
     files = {name: tmp_path / f"{name}.hex" for name in ("weights", "stimulus")}
@@ -240,6 +248,7 @@ def test_testbench_refuses_a_missing_input(tmp_path, testbench, missing):
         run_testbench(testbench, tmp_path, files["weights"], files["stimulus"], 8)
 
 
+@ICARUS
 def test_testbench_runs_the_intact_inputs(tmp_path, testbench):
     (tmp_path / "weights.hex").write_text(GOOD_LINE * 32)
     (tmp_path / "stimulus.hex").write_text(GOOD_LINE * 8)

@@ -111,14 +111,23 @@ def run_cases(folder, jobs):
         return dict(pool.map(run, jobs))
 
 
+# The tests that share the compiled testbenches and their runs go to one worker
+ICARUS = pytest.mark.xdist_group("encoder_rtl")
+
+
 @pytest.fixture(scope="module")
-def verilog_runs(tmp_path_factory):
+def testbenches(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("testbenches")
+    return {layers: compile_testbench(folder, layers) for layers in (3, 4, 5)}
+
+
+@pytest.fixture(scope="module")
+def verilog_runs(tmp_path_factory, testbenches):
     folder = tmp_path_factory.mktemp("icarus")
-    compiled = {layers: compile_testbench(folder, layers) for layers in (3, 4, 5)}
     jobs = []
     for name, (elements, _, _) in encoder_cases.CASES.items():
         layers = elements.bit_length() - 1
-        jobs.append((name, compiled[layers], encoder_cases.case_path(name), elements, None))
+        jobs.append((name, testbenches[layers], encoder_cases.case_path(name), elements, None))
     for fault, (name, limit) in ENCODER_FAULTS.items():
         copy = folder / f"rtl_{fault}"
         shutil.copytree(RTL, copy / "rtl")
@@ -142,6 +151,7 @@ def test_case_file_is_current(name):
 
 # Cycle-by-cycle comparison
 
+@ICARUS
 @pytest.mark.parametrize("name", list(encoder_cases.CASES))
 def test_verilog_equals_model(verilog_runs, name):
     outcome = verilog_runs[name]
@@ -155,6 +165,7 @@ def test_verilog_equals_model(verilog_runs, name):
     assert difference is None, f"{name}: {difference}"
 
 
+@ICARUS
 @pytest.mark.parametrize("fault", list(ENCODER_FAULTS))
 def test_planted_fault_is_caught(verilog_runs, fault):
     name, limit = ENCODER_FAULTS[fault]
@@ -199,19 +210,19 @@ def test_lines_are_read_with_d0_last(tmp_path):
     assert np.flatnonzero(read_lines(path, 32)[0]).tolist() == [31]
 
 
+@ICARUS
 @pytest.mark.parametrize("text", ["# header\n5 2\n7 x\n", "40 1\n", "5 0\n", "5\n"])
-def test_testbench_refuses_a_garbled_case(tmp_path, text):
-    compiled = compile_testbench(tmp_path, 5)
+def test_testbench_refuses_a_garbled_case(tmp_path, testbenches, text):
     case = tmp_path / "case.txt"
     case.write_text(text)
     with pytest.raises(RuntimeError, match="vvp failed"):
-        simulate(compiled, case, tmp_path / "run", 32)
+        simulate(testbenches[5], case, tmp_path / "run", 32)
 
 
-def test_testbench_refuses_a_missing_case(tmp_path):
-    compiled = compile_testbench(tmp_path, 5)
+@ICARUS
+def test_testbench_refuses_a_missing_case(tmp_path, testbenches):
     with pytest.raises(RuntimeError, match="cannot open"):
-        simulate(compiled, tmp_path / "missing.txt", tmp_path / "run", 32)
+        simulate(testbenches[5], tmp_path / "missing.txt", tmp_path / "run", 32)
 
 
 @pytest.mark.parametrize("text", ["# header\n5 2\n7 x\n", "5 1.5\n", "\n"])

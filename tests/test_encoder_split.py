@@ -131,6 +131,10 @@ def encode(folder, codes, *options, cwd=ROOT, environment=None):
     return result.stdout
 
 
+# The tests that read the loop's codes go to one worker
+LOOP_CODES = pytest.mark.xdist_group("loop_codes")
+
+
 @pytest.fixture(scope="module")
 def loop_codes():
     # Follow the -6 dBFS sine with a -1 dBFS stretch, which reaches both ends of the code range
@@ -141,6 +145,7 @@ def loop_codes():
 
 # Product
 
+@LOOP_CODES
 def test_product_keeps_the_split_rule_on_the_loop_codes(tmp_path, loop_codes):
     check_splits(encode(tmp_path, loop_codes), loop_codes, 32, "encode, 32 lines")
 
@@ -154,6 +159,7 @@ def test_smaller_trees_keep_the_split_rule(tmp_path, elements):
 
 # Planted step of two
 
+@LOOP_CODES
 def test_planted_even_step_fails_the_check(tmp_path, loop_codes):
     # Patch a copy of the package
     copy = tmp_path / "copy"

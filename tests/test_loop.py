@@ -150,11 +150,21 @@ def test_error_is_the_departure_from_the_line_through_the_end_levels():
     assert np.allclose(result.error, expected, rtol=0, atol=1e-12)
 
 
+# The tests that read the shared loop runs go to one worker
+LOOP_RUNS = pytest.mark.xdist_group("loop_runs")
+
+
 @pytest.fixture(scope="module")
 def figures():
     return loop.compare(sample_weights(5))[0]
 
 
+@pytest.fixture(scope="module")
+def segment_runs():
+    return loop.compare(sample_weights(5), loop.sine(loop.SEGMENT))
+
+
+@LOOP_RUNS
 def test_common_gain_leaves_the_figures(figures):
     # One percent on every weight is a gain error that no element order can shape
     scaled = loop.compare(1.01 * sample_weights(5))[0]
@@ -163,12 +173,14 @@ def test_common_gain_leaves_the_figures(figures):
     assert scaled["shaping_slope_db_dec"] == pytest.approx(figures["shaping_slope_db_dec"], abs=1e-6)
 
 
+@LOOP_RUNS
 def test_first_order_run_rises_at_twenty_db_per_decade(figures):
     print(", ".join(f"{name} {value:.2f}" for name, value in figures.items()))
     assert 15 < figures["first_order_slope_db_dec"] < 25
     assert figures["first_order_gain_db"] > 30
 
 
+@LOOP_RUNS
 def test_second_order_run_rises_faster_than_first(figures):
     assert figures["shaping_slope_db_dec"] > figures["first_order_slope_db_dec"] + 10
 
@@ -192,9 +204,10 @@ def test_power_ratio_in_db_against_hand_values(ratio, hand):
     assert loop.decibels(ratio) == pytest.approx(hand, abs=1e-4)
 
 
-def test_figures_in_db_against_the_runs_powers():
+@LOOP_RUNS
+def test_figures_in_db_against_the_runs_powers(segment_runs):
     # Each figure in dB is 10 log10 of a ratio of in-band powers that the runs report
-    figures, runs = loop.compare(sample_weights(5), loop.sine(loop.SEGMENT))
+    figures, runs = segment_runs
     powers = {generator: run.inband for generator, run in runs.items()}
     hand = {"inband_gain_db": powers["thermometer"] / powers["second"],
             "first_order_gain_db": powers["thermometer"] / powers["first"],
@@ -204,9 +217,10 @@ def test_figures_in_db_against_the_runs_powers():
         assert figures[name] == pytest.approx(10 * np.log10(ratio), abs=1e-9)
 
 
-def test_printed_peaks_are_the_encoders_own():
+@LOOP_RUNS
+def test_printed_peaks_are_the_encoders_own(segment_runs):
     # The encoder run again from reset on the loop's codes must reach the peaks that the loop prints
-    figures, runs = loop.compare(sample_weights(5), loop.sine(loop.SEGMENT))
+    figures, runs = segment_runs
     encoder = TreeEncoder(32, "second")
     encoder.encode(runs["second"].codes)
     peaks = tuple(int(peak) for peak in encoder.peaks)

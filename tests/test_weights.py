@@ -146,6 +146,10 @@ def test_measurement_keeps_size_and_multiplier(tmp_path):
     assert math.isclose(wide, 2 * hand_capacitance(10e-6, 9e-6), rel_tol=1e-3)
 
 
+# The tests that read the sampled weights go to one worker
+WEIGHT_SAMPLES = pytest.mark.xdist_group("weight_samples")
+
+
 @pytest.fixture(scope="module")
 def samples(tmp_path_factory):
     folder = tmp_path_factory.mktemp("samples")
@@ -159,6 +163,7 @@ def samples(tmp_path_factory):
     return runs
 
 
+@WEIGHT_SAMPLES
 def test_seeds_give_different_weights(samples):
     first, second = samples["first"][1], samples["second"][1]
     print(f"weight 0: seed 1 {first[0]:.6e} F, seed 2 {second[0]:.6e} F")
@@ -166,11 +171,13 @@ def test_seeds_give_different_weights(samples):
     assert np.all(first != second)
 
 
+@WEIGHT_SAMPLES
 def test_equal_seeds_give_equal_weights(samples):
     print("seed 1 twice: weights equal")
     assert np.array_equal(samples["first"][1], samples["repeat"][1])
 
 
+@WEIGHT_SAMPLES
 def test_spread_follows_the_mismatch_model(samples):
     capacitance = samples["first"][0]
     spread = capacitance.std(ddof=1) / capacitance.mean()
