@@ -148,7 +148,7 @@ Command line
 Verification
 ------------
 
-``tests/test_encoder.py`` checks the model. Number conservation, the output bounds and the parity restriction are checked for every block in every cycle, on every code from 0 to 32 and on 100,000 random codes, for each generator. For the relaxed generators the check allows steps of two on even inputs, and for every other generator it requires ``s = 0`` there. Other cases cover the paper's worked branch (codes 2 and 17 from reset), the product rule cycle by cycle (the step back, the needs of both children in both orders on either side of a zero drive, the need passed up by a child at rest, the tie, even inputs that hold ``u1``), the relaxed reversal, the layer-1 third integrator of ``third``, the saturation cases below, the spectra of ``s`` against the (1 - z^-1) and (1 - z^-1)^2 shapes, the compiled loop against the same loop in plain Python, and the refusals.
+``tests/test_encoder.py`` checks the model. Number conservation, the output bounds and the parity restriction are checked for every block in every cycle, on every code from 0 to 32 and on 100,000 random codes, for each generator. For the relaxed generators the check allows steps of two on even inputs, and for every other generator it requires ``s = 0`` there. Other cases cover the paper's worked branch (codes 2 and 17 from reset), the product rule cycle by cycle (the step back, the needs of both children in both orders on either side of a zero drive, the need passed up by a child at rest, the tie, even inputs that hold ``u1``), the relaxed reversal, the layer-1 third integrator of ``third``, the saturation cases below, the spectra of ``s`` against the (1 - z^-1) and (1 - z^-1)^2 shapes, the compiled loop against the same loop in plain Python, and the refusals. Every rule, the study's included, is run on six of the case files below, and its largest ``|u1|``, ``|u2|`` and ``|u3|`` over all of them must equal that rule's own limits (``saturation`` drives each state to its limit), so a state that passes its limit fails. A single code given as a number, a numpy integer or a zero-dimensional array must give one row of lines.
 
 ``tests/test_encoder_split.py`` runs ``tamdac encode`` as a user would, on 81,920 codes of the modulator of ``tamdac/loop.py`` (a -6 dBFS sine followed by a -1 dBFS stretch that reaches codes 0 and 32) and on random codes for the 8- and 16-line trees. It checks every block's split from the sums of the output lines alone: the two halves add up to the block's input, stay within their bounds, split every even input equally and every odd input by one. The deliberate bug ``tests/faults/even_step.patch``, applied to a copy of the package, gives block 5 a step of two on its even inputs from 2 to 6, and the same check must find those splits.
 

@@ -21,7 +21,7 @@ Kit sweeps
 
 Before any ngspice run, the tool counts the points that each deck asks for: the plate voltages of a gate sweep at its three drives (243), and the stop time of a driver transient over its largest step of 20 ps (19,531 for the delay and 21,973 for the edges at 5.12 MHz). A deck that asks for more than 100,000 points is refused with a message and exit status 2, so a wrong clock period cannot start a run that does not end.
 
-The tables that the tests read are kept in ``tests/cases``, and ``make sweeps`` rewrites them. The first line of each table names the command that wrote it. ``tests/test_sizing.py`` runs ``tamdac characterise --corner tt`` into a temporary folder and requires its four tables to equal the committed ones from their second line on, so a change to the decks that moves any figure of ``tt`` fails until ``make sweeps`` has rewritten the tables. That run takes about 50 s on two cores. The tables of ``ss_hot`` and ``ff_cold`` are not run again by any test.
+The tables that the tests read are kept in ``tests/cases``, and ``make sweeps`` rewrites them. The first line of each table names the command that wrote it. ``make`` writes the same twelve tables into ``build/sizing/sweeps`` before the tests run, and ``tests/test_sizing.py`` requires each of them to equal the committed copy from its second line on, at all three corners, so a change to the decks that moves any figure fails until ``make sweeps`` has rewritten the tables. The test also fails when a table is missing or older than one of the sources that the Makefile lists for it (``SIZING_INPUTS``), so run ``make sizing`` before ``pytest`` after you change them. ``make test`` does that for you.
 
 Unit capacitor
 --------------

@@ -232,7 +232,10 @@ def block_sign(kind, x, u1, u2, u3, tie, upper_need, lower_need):
     return sign, u1, u2, u3, tie
 
 
-@register_jitable(inline="always")
+# Let LLVM inline the tree step
+# numba's own inlining of it took the first compile of both kernels from about 7 s to 13 s on one
+# core and ran no faster.
+@register_jitable
 def tree_step(code, layers, kind, u1, u2, u3, tie, peaks, nodes, needs, lines, signs):
     """One clock period of the tree: `lines` and `signs` are this period's rows.
 
@@ -338,8 +341,8 @@ def run_loop(stimulus, weights, layers, kind, u1, u2, u3, tie, peaks, codes, err
 
 
 # The loop lives in this file because numba's cache is keyed on the file that defines a
-# function. Kept in tamdac/loop.py, its cache would hold an old copy of the inlined tree step
-# after this file changed.
+# function. Kept in tamdac/loop.py, its cache would hold an old copy of the tree step compiled
+# into it after this file changed.
 run_loop_compiled = njit(cache=True)(run_loop)
 
 

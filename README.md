@@ -17,7 +17,7 @@ make
 make check
 ```
 
-`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib and pytest) and the `tamdac` command, runs the sizing tool (`tamdac characterise` and `tamdac size`, into `build/sizing/`) and builds every layout from source (today the layout of `dac_unit`, in `build/gds/`). The array schematics are generated files kept in the repository, and a test fails when they differ from what `make netlist` writes. `make check` runs the tests and then `signoff run signoff/dac32.toml`, and it fails when either of them fails. The smaller targets are `make install`, `make sizing`, `make gds`, `make test`, `make signoff` and `make clean`. `make sweeps` rewrites the committed copies of the sizing tool's sweeps in `tests/cases/`, which the tests read. A test runs the sweeps of `tt` again into a temporary folder and fails when any of its four tables differs from the committed copy. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`. `make netlist` rewrites the placements `cells/dac*.placement` and the array schematics `cells/dac*.spice` from `tamdac/compiler.py`. `make mc500` runs the loop bench on 500 mismatch samples and writes `doc/loop_mc500.md`. It took 4 min 5 s on eight cores at commit b842c03. `make study` then runs the encoder study on the element weights of that run and writes `doc/encoder_study.md`. `make ripple-transient` runs the second simulation of the ripple figure, a clocked transient of one extracted unit cell with a sine on `vdrv`, and writes `doc/ripple_transient.md`.
+`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib, pytest and pytest-xdist) and the `tamdac` command, runs the sizing tool (`tamdac characterise` and `tamdac size`, into `build/sizing/`) and builds every layout from source (today the layout of `dac_unit`, in `build/gds/`). The array schematics are generated files kept in the repository, and a test fails when they differ from what `make netlist` writes. `make check` runs the tests and then `signoff run signoff/dac32.toml`, and it fails when either of them fails. The smaller targets are `make install`, `make sizing`, `make gds`, `make test`, `make signoff` and `make clean`. `make sweeps` rewrites the committed copies of the sizing tool's sweeps in `tests/cases/`, which the tests read. A test fails when any of the twelve tables that `make` writes into `build/sizing/sweeps` differs from its committed copy, is missing or is older than its sources, so `make test` builds them first. `make test` runs the tests with one pytest-xdist worker for each core that the process may use (`TEST_JOBS=1` runs them one at a time). Every worker writes under its own temporary folder and keeps its own numba cache in `build/cache/tests/`, and the tests that share a compiled testbench or a loop run go to one worker, so each of those is built once. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`. `make netlist` rewrites the placements `cells/dac*.placement` and the array schematics `cells/dac*.spice` from `tamdac/compiler.py`. `make mc500` runs the loop bench on 500 mismatch samples and writes `doc/loop_mc500.md`. It took 4 min 5 s on eight cores at commit b842c03. `make study` then runs the encoder study on the element weights of that run and writes `doc/encoder_study.md`. `make ripple-transient` runs the second simulation of the ripple figure, a clocked transient of one extracted unit cell with a sine on `vdrv`, and writes `doc/ripple_transient.md`.
 
 To see the selection lines of a few codes, run `.venv/bin/tamdac encode` and type the codes, or give it a file of codes.
 
