@@ -697,14 +697,14 @@ BUILT = ROOT / "build" / "sizing" / "sweeps"
 
 
 def sizing_inputs(makefile=ROOT / "Makefile"):
-    """The sources that make characterise reads, as the Makefile lists them."""
+    """The sources of the kit's tables, as the Makefile lists them."""
     found = re.findall(r"^SIZING_INPUTS := (.+)$", makefile.read_text(), re.MULTILINE)
     assert len(found) == 1, f"{makefile} has {len(found)} SIZING_INPUTS lines"
     return [ROOT / name for name in found[0].split()]
 
 
 def table_problem(built, committed, inputs):
-    """None when a table of make characterise equals the committed copy and is newer than its sources."""
+    """None when a table that make wrote equals the committed copy and is newer than its sources."""
     if not built.is_file():
         return f"{built} is missing; make sizing writes it"
     older = [path.name for path in inputs if path.stat().st_mtime > built.stat().st_mtime]
@@ -747,6 +747,10 @@ def test_table_check_fails_on_a_missing_stale_or_changed_table(tmp_path):
     built.write_text("\n".join(changed) + "\n")
     assert "from line 4 on" in table_problem(built, committed, [source])
 
+    # the last row cut off
+    built.write_text("\n".join(changed[:3] + lines[3:-1]) + "\n")
+    assert f"from line {len(lines)} on" in table_problem(built, committed, [source])
+
     # a source edited after the table
     os.utime(source, (built.stat().st_mtime + 10,) * 2)
     assert "is older than characterise.py" in table_problem(built, committed, [source])
@@ -759,10 +763,14 @@ def test_table_check_fails_on_a_missing_stale_or_changed_table(tmp_path):
     assert "does not name the command" in table_problem(built, committed, [source])
 
 
-def test_sizing_inputs_are_the_makefiles():
+def test_sizing_inputs_are_the_makefiles(tmp_path):
     names = [path.relative_to(ROOT).as_posix() for path in sizing_inputs()]
     assert names == ["tamdac/characterise.py", "tamdac/kit.py", "cells/dac_unit.spice", "signoff/dac32.limits.toml"]
     assert all(path.is_file() for path in sizing_inputs())
+    makefile = tmp_path / "Makefile"
+    makefile.write_text((ROOT / "Makefile").read_text().replace("SIZING_INPUTS :=", "SIZING_SOURCES :="))
+    with pytest.raises(AssertionError, match="0 SIZING_INPUTS lines"):
+        sizing_inputs(makefile)
 
 
 def test_deck_points_against_hand_counts():
