@@ -57,4 +57,4 @@ Everything that `make` and signoff generate is written to `build/` and `spec/`, 
 
 ## Continuous integration
 
-CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 38 min 59 s on 2026-12-21 at commit 04771a6. The tests took 828 s, of which the run of the `tt` sweeps takes about 50 s, and signoff spent 136 s on DRC, 904 s on the specification's benches and 388 s on the four planted faults. The settle bench takes about 80 s per corner on one core, the noise bench 10 to 17 s and the ripple bench 71 to 78 s, and the loop bench runs 40 mismatch samples.
+CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. It prints the time of `make`, of the tests and of signoff as each ends, and the time of every signoff group at the end. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 17 min 1 s on 2026-12-21 at commit 9cebc7c. `make` took 97 s, the tests 255 s on two pytest-xdist workers, and signoff 667 s, of which 72 s on DRC, 465 s on the specification's benches and 201 s on the four planted faults. The settle bench takes about 80 s per corner on one core, the noise bench 10 to 17 s and the ripple bench 71 to 78 s, and the loop bench runs 40 mismatch samples.
