@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -92,22 +93,80 @@ def write_sample(folder, index, seed, **changes):
 
 
 @pytest.mark.parametrize("order", [(31.0, 45.0, 38.0), (45.0, 38.0, 31.0)])
-def test_report_takes_least_median_and_greatest(tmp_path, order):
+def test_report_takes_least_median_mean_and_greatest(tmp_path, order):
     for index, value in enumerate(order, 1):
         write_sample(tmp_path, index, 100 + index, inband_gain_db=value, u2_peak=index)
-    seeds, table = report.summarize(tmp_path, 3)
-    print(seeds, table["inband_gain_db"], table["u2_peak"])
+    seeds, values = report.summarize(tmp_path, 3)
+    figures = report.table(values)
+    print(seeds, figures["inband_gain_db"], figures["u2_peak"])
     assert seeds == [101, 102, 103]
-    assert table["inband_gain_db"] == (31.0, 38.0, 45.0)
-    assert table["u2_peak"] == (1, 2, 3)
+    assert figures["inband_gain_db"] == (31.0, 38.0, 38.0, 45.0)
+    assert figures["u2_peak"] == (1, 2, 2, 3)
+
+
+def test_report_orders_the_values_by_seed(tmp_path):
+    for index, seed in enumerate((12, 3, 7), 1):
+        write_sample(tmp_path, index, seed, inband_gain_db=float(seed))
+    seeds, values = report.summarize(tmp_path, 3)
+    assert seeds == [3, 7, 12] and values["inband_gain_db"] == [3.0, 7.0, 12.0]
 
 
 def test_report_names_the_command_and_the_seeds(tmp_path):
     for index in (1, 2):
         write_sample(tmp_path, index, index)
-    seeds, table = report.summarize(tmp_path, 2)
-    text = report.markdown(seeds, table, "make mc500", "It ran here.")
+    seeds, values = report.summarize(tmp_path, 2)
+    ranges = report.windows(values, [("inband", "inband_gain_db", "every", 30, 2, "dB")])
+    text = report.markdown(seeds, values, ranges, "make mc500", "It ran here.")
     assert "`make mc500`" in text and "seeds were 1 to 2" in text
+    assert "| `inband` | least `inband_gain_db` of 2 samples | at least 30 dB | 10 | 10 |" in text
+
+
+ROWS = [("inband", "inband_gain_db", "every", 30, 3, "dB"),
+        ("inband_margin", "below_first_order_db", "mean", 3, 3, "dB")]
+
+
+@pytest.mark.parametrize("series, least, greatest", [
+    # windows 1-3, 2-4 and 3-5: least 30, 31, 31 and mean 4, 5, 6
+    ([30.0, 33.0, 31.0, 34.0, 35.0], 30.0, 31.0),
+    ([35.0, 34.0, 31.0, 33.0, 30.0], 30.0, 31.0),
+])
+def test_report_windows_take_each_rows_statistic(series, least, greatest):
+    values = {"inband_gain_db": series, "below_first_order_db": [value - 27 for value in series]}
+    ranges = {name: (low, high) for name, _, _, _, _, _, low, high in report.windows(values, ROWS)}
+    print(ranges)
+    assert ranges["inband"] == (least, greatest)
+    assert ranges["inband_margin"] == pytest.approx((
+        min(sum(values["below_first_order_db"][start:start + 3]) / 3 for start in range(3)),
+        max(sum(values["below_first_order_db"][start:start + 3]) / 3 for start in range(3))))
+    assert ranges["inband_margin"][0] != ranges["inband_margin"][1]
+
+
+def test_report_refuses_fewer_samples_than_a_window():
+    values = {"inband_gain_db": [31.0, 32.0], "below_first_order_db": [4.0, 5.0]}
+    with pytest.raises(report.ReportError, match="2 samples, fewer than one window of 3"):
+        report.windows(values, ROWS)
+
+
+def test_report_reads_the_loop_rows_of_the_project():
+    rows = report.loop_rows(ROOT / "signoff" / "dac32.toml", root=ROOT)
+    assert rows == [("inband", "inband_gain_db", "every", 30, 40, "dB"),
+                    ("inband_margin", "below_first_order_db", "mean", 3, 40, "dB"),
+                    ("shaping_order", "shaping_slope_db_dec", "every", 30, 40, "dB/dec")]
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[spec]]\nname = "x"\nfigure = "loop.inband_gain_db"\nmin = 3\nsamples = 40\nstatistic = "sigma"\n', "only a least"),
+    ('[[spec]]\nname = "x"\nfigure = "loop.inband_gain_db"\nmax = 3\nsamples = 40\n', "only a least"),
+    ('[[spec]]\nname = "x"\nfigure = "loop.no_such_figure"\nmin = 3\nsamples = 40\n', "only a least"),
+    ('[[spec]]\nname = "x"\nfigure = "unit.level_mv"\nmax = 2\n', "no row of the loop bench"),
+    ('[[spec]\nname = "x"\n', "cannot read"),
+    ('include = "missing.toml"\n', "cannot read"),
+])
+def test_report_refuses_a_bad_configuration(tmp_path, text, message):
+    config = tmp_path / "dac32.toml"
+    config.write_text(text)
+    with pytest.raises(report.ReportError, match=message):
+        report.loop_rows(config, root=tmp_path)
 
 
 @pytest.mark.parametrize("fault, message", [
@@ -134,3 +193,28 @@ def test_report_refuses_a_bad_run(tmp_path, fault, message):
     samples = 3 if fault == "count" else 2
     with pytest.raises(report.ReportError, match=message):
         report.summarize(tmp_path, samples)
+
+
+# The project row inband_margin, which signoff judges by the mean of its samples
+
+def test_signoff_mean_of_inband_margin_equals_the_mean_of_the_printed_values(tmp_path):
+    with open(ROOT / "signoff" / "dac32.toml", "rb") as stream:
+        row = next(spec for spec in tomllib.load(stream)["spec"] if spec["name"] == "inband_margin")
+    assert (row["figure"], row["statistic"], row["samples"]) == ("loop.below_first_order_db", "mean", 40)
+    result = subprocess.run(["signoff", "sim", "signoff/dac32.toml", "loop", "--schematic", "--out", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout[-2000:], result.stderr[-2000:])
+    assert result.returncode == 0
+    printed = re.findall(r"^row inband_margin, met on the schematic: (\S+) dB \(at least 3\) at tt, mean of 40 samples$",
+                         result.stdout, re.MULTILINE)
+    assert len(printed) == 1
+
+    logs = sorted((tmp_path / "spec" / "loop").glob("tt_sample_*/command.log"))
+    samples = [report.read_sample(log) for log in logs]
+    assert sorted(seed for seed, _ in samples) == list(range(1, 41))
+    values = [figures["below_first_order_db"] for _, figures in samples]
+    mean = sum(values) / len(values)
+    print(f"mean of the 40 printed values {mean:.6f} dB, signoff {printed[0]} dB, "
+          f"least {min(values)} dB, greatest {max(values)} dB")
+    # signoff prints six significant figures
+    assert abs(float(printed[0]) - mean) <= 5e-6
