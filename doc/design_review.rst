@@ -38,10 +38,10 @@ Before any design work, a review of the plan listed nine failing cases (Design r
    * - R4
      - A first-order encoder is 51 to 65 dB below fixed order and passes the 30 dB in-band row. The first second-order rule is no better in band than first order.
      - high
-     - Faults ``first_order_order`` on ``shaping_order`` and ``first_order_inband`` on ``inband``, the second listed as a miss until caught. The loop testbench prints first-order figures, and the encoder study compares every rule with first order.
-     - Loop testbench and both fault runs in ``signoff run``, encoder study (``doc/encoder_study.md``). ``first_order_order`` is caught. ``first_order_inband`` is not: over the 500 samples of ``make mc500`` first order reaches 67.1 dB below fixed order and the parity-keeping product rule falls to 52.8 dB, so no tighter row lies between them (R11).
+     - Faults ``first_order_order`` on ``shaping_order`` and ``first_order_inband`` on the project row ``inband_margin``, the mean of ``below_first_order_db`` over CI's 40 samples at 3 dB or more (R17 of the review of the changed plan), because no per-sample row can catch the in-band fault. The loop testbench prints first-order figures, and the encoder study compares every rule with first order.
+     - Loop testbench and both fault runs in ``signoff run``, encoder study (``doc/encoder_study.md``). Both faults are caught on the schematic. Over the 500 samples of ``make mc500`` at commit ``1a50f4e`` first order reaches 67.1 dB below fixed order and the parity-keeping product rule falls to 52.8 dB, so no per-sample row lies between them (R11). The mean of ``below_first_order_db`` is 5.88 dB over the 500 samples and lies from 4.99 to 6.57 dB over every window of 40 consecutive seeds. On CI's 40 samples ``inband_margin`` reads 6.21 dB, and 0 dB with the first-order patch. ``tests/test_loop_bench.py`` holds the mean that signoff prints to the mean of the bench's 40 printed values.
      - Encoder and loop
-     - ``dac32:faults:first_order_inband``
+     - ``dac32:spec:inband_margin`` until the array is drawn
    * - R5
      - The error was taken against the nominal LSB, so each sample's gain error put a tone near -82 dBFS in band and hid the shaping.
      - medium

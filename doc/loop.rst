@@ -1,7 +1,7 @@
 Behavioural loop
 ================
 
-The behavioural loop holds the encoder to the specification's rows ``inband`` and ``shaping_order``. It is the second-order 33-level modulator of the reference paper (An Audio ADC Delta-Sigma Modulator with 100-dB Peak SINAD and 102-dB DR Using a Second-Order Mismatch-Shaping DAC, Section II and Fig. 1), written as two delaying integrators with feedback to both, so that the noise transfer function is (1 - z^-1)^2 and the signal transfer function is z^-2. The quantizer's code goes through the tree encoder, and the DAC output is the sum of the selected element weights. That output is fed back to both integrators, so the element mismatch enters the loop at the first integrator, as it does in the circuit.
+The behavioural loop holds the encoder to the specification's rows ``inband`` and ``shaping_order`` and to the project row ``inband_margin``. It is the second-order 33-level modulator of the reference paper (An Audio ADC Delta-Sigma Modulator with 100-dB Peak SINAD and 102-dB DR Using a Second-Order Mismatch-Shaping DAC, Section II and Fig. 1), written as two delaying integrators with feedback to both, so that the noise transfer function is (1 - z^-1)^2 and the signal transfer function is z^-2. The quantizer's code goes through the tree encoder, and the DAC output is the sum of the selected element weights. That output is fed back to both integrators, so the element mismatch enters the loop at the first integrator, as it does in the circuit.
 
 Element weights
 ---------------
@@ -32,11 +32,11 @@ Every loop run uses a coherent sine of 25 periods in 2^17 clock periods (976.6 H
    * - ``first_order_gain_db``, ``first_order_slope_db_dec``
      - The same figures for the first-order encoder
    * - ``below_first_order_db``
-     - Error power of the first-order run over that of the second-order run, in dB
+     - Error power of the first-order run over that of the second-order run, in dB. The project row ``inband_margin`` requires a mean of at least 3 dB over the 40 samples.
    * - ``u1_peak``, ``u2_peak``
      - Largest ``|u1|`` and ``|u2|`` of any block in the second-order run
 
-A first-order encoder clears the 30 dB row by more than 15 dB at this oversampling ratio of 128 (design review R4), so only the slope tells the two encoders apart in the specification.
+A first-order encoder clears the 30 dB row by more than 15 dB at this oversampling ratio of 128 (design review R4), so in the specification only the slope tells the two encoders apart. The project row ``inband_margin`` in ``signoff/dac32.toml`` tells them apart in band: it holds the mean of ``below_first_order_db`` over the 40 samples of CI at 3 dB or more (``statistic = "mean"``). It tightens what the specification asks and replaces or eases no locked row.
 
 The inner loop is compiled with numba. The compiled loop and the same function run as plain Python give equal codes and errors, bit for bit, on a run of 2^14 periods (``tests/test_loop.py``). The compiled loop is kept in numba's cache (``NUMBA_CACHE_DIR``, which CI sets to ``build/cache/numba``). The loop's kernel is defined in ``tamdac/encoder.py`` beside the tree step it inlines, because numba renews a cached function only when the file that defines it changes. ``python -m tamdac.loop`` prints the time of one run of 2^17 periods for each encoder. On one core of an Intel Xeon at 2.0 GHz on 2026-12-21 the best of five runs took 197 ms with the second-order encoder, 101 ms with the first-order encoder and 11 ms in thermometer order, without the spectrum.
 
@@ -58,7 +58,7 @@ With the kit's typical capacitance of 1.5 fF/um2 and 40 aF/um of edge, one 8.86 
 Results
 -------
 
-The figures below are those of the loop bench on the schematic at the typical corner with the product rule ``second``. The 40 samples are the seeds 1 to 40 that ``signoff run`` uses, and they are the first 40 of the 500 samples of ``make mc500`` (``doc/loop_mc500.md``), which ran on 2026-12-21 at commit ``b842c03``. The 40-sample column is read from the same run.
+The figures below are those of the loop bench on the schematic at the typical corner with the product rule ``second``. The 40 samples are the seeds 1 to 40 that ``signoff run`` uses, and they are the first 40 of the 500 samples of ``make mc500`` (``doc/loop_mc500.md``), which ran on 2026-12-21 at commit ``1a50f4e``. The 40-sample column is read from the same run. The least, median and greatest of every figure equal those of the earlier run at commit ``b842c03``.
 
 .. list-table::
    :header-rows: 1
@@ -85,10 +85,12 @@ The figures below are those of the loop bench on the schematic at the typical co
      - 19.1 / 20.0 / 21.6 dB/dec
      - 17.6 / 20.0 / 21.9 dB/dec
    * - ``below_first_order_db``
-     -
-     - 3.1 / 6.3 / 8.8 dB
-     - -1.2 / 5.9 / 10.2 dB
+     - mean at least 3 dB
+     - 3.1 / 6.3 / 8.8 dB, mean 6.21 dB
+     - -1.2 / 5.9 / 10.2 dB, mean 5.88 dB
 
-Both rows are met on every sample. Over every run of 40 consecutive seeds of the 500, the least slope lies from 35.1 to 37.0 dB/dec, so the row ``shaping_order`` has a margin of at least 5 dB/dec on any block of 40 samples, and no sample lies under 33 dB/dec.
+The three rows are met on the 40 samples, and ``inband`` and ``shaping_order`` on every one of the 500. ``doc/loop_mc500.md`` gives each row's figure on every window of 40 consecutive seeds of the 500: the least slope lies from 35.1 to 37.0 dB/dec, so the row ``shaping_order`` has a margin of at least 5 dB/dec on any window of 40 samples, and no sample lies under 33 dB/dec. The mean of ``below_first_order_db`` lies from 4.99 to 6.57 dB, so ``inband_margin`` has a margin of at least 2 dB on any window of 40 samples.
 
-The planted fault ``first_order_order`` (``tests/faults/first_order.patch``, which gives the product generator the first-order rule) fails ``shaping_order``, because a first-order encoder rises at about 20 dB/dec. The same patch as ``first_order_inband`` is not caught by ``inband``, because the first-order encoder is still more than 45 dB below thermometer order. A tighter project row cannot catch it either: under the parity restriction the product rule's least sample (52.8 dB) lies below first order's greatest (67.1 dB), so no limit lies between the two. The fault stays listed in ``signoff/pending``.
+On CI's 40 samples ``signoff sim signoff/dac32.toml loop --schematic`` printed ``row inband_margin, met on the schematic: 6.20633 dB (at least 3) at tt, mean of 40 samples``. ``tests/test_loop_bench.py`` runs that command and holds the mean that signoff prints to the mean of the 40 values of ``below_first_order_db`` that the bench printed in its samples' logs, within the six figures that signoff prints.
+
+The planted fault ``first_order_order`` (``tests/faults/first_order.patch``, which gives the product generator the first-order rule) fails ``shaping_order``, because a first-order encoder rises at about 20 dB/dec. The same patch would not be caught by ``inband``, because the first-order encoder is still more than 45 dB below thermometer order, and no tighter per-sample row could catch it: under the parity restriction the product rule's least sample (52.8 dB) lies below first order's greatest (67.1 dB). With the patch the product rule is the first-order rule, so ``below_first_order_db`` is exactly 0 dB on every sample, and the same patch as ``first_order_inband`` fails ``inband_margin`` instead. In ``signoff run`` at commit ``1a50f4e`` the fault run printed ``caught by spec:inband_margin/schematic: 0 dB (at least 3) at tt, mean of 40 samples``. signoff judges it on the schematic item of the row until the array is drawn.

@@ -6,7 +6,7 @@ The block that is signed off is `dac32`, the 32-element differential DAC. Every 
 
 ## State of the work
 
-Today the project contains the unit cell `dac_unit`, its layout generator, its schematic and a bench that shows its function after extraction. The cell is 21.33 um by 18.945 um (404.1 um2, from `signoff run signoff/dac32.toml`). The sizing tool (`doc/sizing.rst`) chose its 8.86 um unit capacitors from the noise allocation and its 0.345 um transmission gates from the settling time, using its own ngspice sweeps of the PDK's devices. It keeps the local driver at the kit's minimum width because every gate edge finishes inside the 2 ns non-overlap, and it predicts the settling time, the sampled noise and the error from ripple on the driver supply at every corner. The generator takes the bounds of every size from the kit's technology parameters and refuses a size past one of them. Signoff runs DRC, LVS and extraction of the wiring's resistance and capacitance on it, plants two layout faults in it (a shorted capacitor and a Metal2 spacing below its rule), and holds the bench to the project's rows `unit_level` and `unit_settling` at the three corners. The tree encoder exists as a Python model and as Verilog that agrees with the model on every line in every cycle of its test cases in Icarus Verilog (`doc/encoder.rst`), and the Verilog also runs inside the modulator loop under the block's timing rule. Every switching block keeps the parity restriction of the reference paper, and the encoder study (`doc/encoder_study.md`) chose the product rule among the rules that keep it, by the slope of the DAC error spectrum over 500 mismatch samples. The loop bench measures the element weights of the array's schematic in ngspice for each mismatch sample and holds the encoder to the rows `inband` and `shaping_order` (`doc/loop.rst`). The placement of the 8-, 16- and 32-element arrays and their schematics are written by the first part of the array compiler, but no array is drawn yet, so signoff holds those rows on the schematic only. The settle, noise and ripple benches hold the array's schematic to the rows `settling`, `settling_prediction`, `noise`, `noise_band`, `noise_prediction` and `ripple` (`doc/dac32.rst`). The transfer bench and the array layouts are later steps of the work. Every row, cell and fault that is not built or not met yet is listed in `signoff/pending`, and `doc/design_review.rst` shows which step will close each finding of the design review.
+Today the project contains the unit cell `dac_unit`, its layout generator, its schematic and a bench that shows its function after extraction. The cell is 21.33 um by 18.945 um (404.1 um2, from `signoff run signoff/dac32.toml`). The sizing tool (`doc/sizing.rst`) chose its 8.86 um unit capacitors from the noise allocation and its 0.345 um transmission gates from the settling time, using its own ngspice sweeps of the PDK's devices. It keeps the local driver at the kit's minimum width because every gate edge finishes inside the 2 ns non-overlap, and it predicts the settling time, the sampled noise and the error from ripple on the driver supply at every corner. The generator takes the bounds of every size from the kit's technology parameters and refuses a size past one of them. Signoff runs DRC, LVS and extraction of the wiring's resistance and capacitance on it, plants two layout faults in it (a shorted capacitor and a Metal2 spacing below its rule), and holds the bench to the project's rows `unit_level` and `unit_settling` at the three corners. The tree encoder exists as a Python model and as Verilog that agrees with the model on every line in every cycle of its test cases in Icarus Verilog (`doc/encoder.rst`), and the Verilog also runs inside the modulator loop under the block's timing rule. Every switching block keeps the parity restriction of the reference paper, and the encoder study (`doc/encoder_study.md`) chose the product rule among the rules that keep it, by the slope of the DAC error spectrum over 500 mismatch samples. The loop bench measures the element weights of the array's schematic in ngspice for each mismatch sample and holds the encoder to the rows `inband` and `shaping_order` and to the project row `inband_margin`, the mean in-band advantage of the encoder over a first-order one (`doc/loop.rst`). The placement of the 8-, 16- and 32-element arrays and their schematics are written by the first part of the array compiler, but no array is drawn yet, so signoff holds those rows on the schematic only. The settle, noise and ripple benches hold the array's schematic to the rows `settling`, `settling_prediction`, `noise`, `noise_band`, `noise_prediction` and `ripple` (`doc/dac32.rst`). The transfer bench and the array layouts are later steps of the work. Every row, cell and fault that is not built or not met yet is listed in `signoff/pending`, and `doc/design_review.rst` shows which step will close each finding of the design review.
 
 ## Getting started
 
