@@ -1,10 +1,12 @@
 # Tamdac build
 
 PYTHON := .venv/bin/python
-CELLS := dac_unit
-GDS := $(CELLS:%=build/gds/%.gds)
+ARRAYS := dac8 dac16 dac32
+GDS := $(ARRAYS:%=build/gds/%.gds)
+LAYOUT_SOURCES := $(wildcard tamdac/layout/*.py) tamdac/compiler.py
 
-.PHONY: all install sizing sweeps gds test signoff check clean tile-drc rtl-params synth netlist mc500 study ripple-transient
+.PHONY: all install sizing sweeps gds layouts layout-check floorplan test signoff check clean rtl-params synth netlist \
+	mc500 study ripple-transient
 .DELETE_ON_ERROR:
 
 all: install sizing gds
@@ -35,15 +37,24 @@ build/sizing/dac32.json: $(SWEEPS)/.done tamdac/sizing.py
 sweeps: install
 	$(PYTHON) -m tamdac characterise --out tests/cases
 
-# Layouts
+# Layouts of the unit, the dummy and each array, from its placement and the sizes
 gds: $(GDS)
 
-$(GDS): build/gds/%.gds: cells/%.py
+$(GDS): build/gds/%.gds: cells/%.placement $(LAYOUT_SOURCES) build/sizing/dac32.json | install
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
-	mkdir -p $(@D)
-	# The PDK's PCell loader writes fixed file names into TMPDIR, so parallel builds each get their own.
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-		klayout -zz -r $< -rd out=$@; status=$$?; rm -rf $$scratch; exit $$status
+	$(PYTHON) -m tamdac compile --elements $(subst dac,,$*)
+
+# Layouts from the present sizes alone, which the planted layout faults rebuild
+layouts: install
+	set -e; for array in $(ARRAYS); do $(PYTHON) -m tamdac compile --elements $${array#dac}; done
+
+# Guard ring and dummies of every array, read from the GDS as built
+layout-check:
+	$(PYTHON) -m tamdac.layout.check $(GDS)
+
+# Floor plan of dac32 for the datasheet
+floorplan: build/gds/dac32.gds
+	$(PYTHON) -m tamdac.layout.floorplan build/gds/dac32.gds doc/dac32_floorplan.png --command "make floorplan"
 
 # Encoder parameters, written from the model's limits
 rtl-params: install
@@ -65,13 +76,6 @@ synth:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p build/synth
 	yosys -q -l build/synth/tree_encoder.log -c rtl/tree_encoder_synth.tcl
-
-# Abutment tile, run outside CI
-tile-drc: build/gds/dac_unit.gds
-	klayout -zz -r cells/dac_unit_tile.py -rd unit=$< -rd out=build/gds/dac_unit_tile.gds
-	rm -rf build/tile-drc
-	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/dac_unit_tile.gds \
-		--topcell=dac_unit_tile --run_dir=build/tile-drc --mp=2 --no_density
 
 # Loop bench over 500 mismatch samples, run outside CI
 MC_RUN := build/signoff/dac32.sim.loop/spec/loop
@@ -103,7 +107,7 @@ ripple-transient: install $(GDS)
 # The tests compare the kit's tables that make sizing writes, and run one worker a core.
 TEST_JOBS ?= $(shell nproc)
 
-test: install $(SWEEPS)/.done
+test: install $(SWEEPS)/.done $(GDS)
 	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadgroup --durations=10 tests
 
 signoff: gds
@@ -112,6 +116,7 @@ signoff: gds
 # Time each half, so that every CI log gives both
 check:
 	@start=$$(date +%s) && $(MAKE) test && echo "check: tests took $$(($$(date +%s) - start)) s"
+	$(MAKE) layout-check
 	@start=$$(date +%s) && $(MAKE) signoff && echo "check: signoff took $$(($$(date +%s) - start)) s"
 
 clean:

@@ -65,7 +65,7 @@ A local driver on ``vdrv`` decodes ``phi1``, ``phi2`` and ``d`` into the six gat
      - ``phi2`` and not ``d``, and its complement
      - ``botp`` to ``vrefn``, ``botn`` to ``vrefp``
 
-The schematic is ``cells/dac_unit.spice``, and ``cells/dac_unit.py`` generates the layout.
+The schematic is ``cells/dac_unit.spice``, and ``tamdac/layout/unit.py`` generates the layout.
 
 Unit-cell layout
 ----------------
@@ -112,9 +112,28 @@ Metal4 is kept free from x = 7.3 um to 11.7 um. The ``d`` input is a Metal3 stub
 
 The thick-oxide and n-well regions run to the left and right edges of the cell and merge with those of a neighbour in the same row. Every other layer keeps half its spacing rule from the cell edges, so the cell can be placed next to a copy of itself, either unrotated or rotated by 180 degrees. In a common-centroid array the rotated elements fill whole columns, so the Metal4 stripes of a column line up and the array joins the columns at its top and bottom edges. The thick oxide keeps 0.83 um from the bottom edge, so its band never meets the corner of a rotated neighbour (rule TGO.e).
 
-``make tile-drc`` places a tile of 4 by 3 cells, the right two columns turned by 180 degrees, and runs the PDK's DRC deck on it (``run_drc.py`` with its extra rules, density rules off). It is run outside CI. Its run on 2026-12-21, on the cell with the sizing tool's sizes, found no violation. An earlier version of the cell, whose oxide reached the bottom edge, failed TGO.e and TGO.f at the corners where an unrotated and a rotated column meet.
+``tamdac/layout/unit.py`` takes its sizes from the sizing tool's output (``build/sizing/dac32.json``: the unit side, the switch widths and lengths and the driver width) and reads its bounds from the kit's technology parameters (``techParams`` of ``sg13g2_tech.json`` in the kit's KLayout Python library). It refuses any size past one of them, naming the rule or the PCell and the parameter: a capacitor side below rule MIM.a (``Mim_a``, 1.14 um), a capacitor area below rule MIM.f (``Mim_f``, 1.3 um2) or above rule MIM.g (``Mim_g``, 5625 um2), a gate width outside the thick-oxide PCells' range (``nmosHV_minW`` and ``pmosHV_minW``, 0.3 um, to ``nmosHV_maxW`` and ``pmosHV_maxW``, 10 um), a gate length below rule Gat.a3 (``nmosHV_minL``, 0.45 um) or Gat.a4 (``pmosHV_minL``, 0.4 um) or above the PCells' 10 um (``nmosHV_maxL``, ``pmosHV_maxL``), and any size that is not a number. A missing or garbled sizing file or technology file is refused too, and the generator holds no values of its own. ``tests/test_unit_layout.py`` runs a case just past each bound, and one cell with every maximum just inside, which it draws. Only the sizing tool's sizes are run through DRC and LVS.
 
-``cells/dac_unit.py`` reads its bounds from the kit's technology parameters (``techParams`` of ``sg13g2_tech.json`` in the kit's KLayout Python library) and refuses any size past one of them, naming the rule or the PCell and the parameter: a capacitor side below rule MIM.a (``Mim_a``, 1.14 um), a capacitor area below rule MIM.f (``Mim_f``, 1.3 um2) or above rule MIM.g (``Mim_g``, 5625 um2), a gate width outside the thick-oxide PCells' range (``nmosHV_minW`` and ``pmosHV_minW``, 0.3 um, to ``nmosHV_maxW`` and ``pmosHV_maxW``, 10 um), a gate length below rule Gat.a3 (``nmosHV_minL``, 0.45 um) or Gat.a4 (``pmosHV_minL``, 0.4 um) or above the PCells' 10 um (``nmosHV_maxL``, ``pmosHV_maxL``), and any size that is not a number. A missing or unreadable technology file, or one without a number for any of these parameters, is refused too; the generator holds no values of its own. It then exits with status 2 and leaves no GDS file. ``tests/test_dac_unit_layout.py`` runs a case just past each bound, and one cell with every maximum just inside, which it draws. Only the default sizes are run through DRC and LVS.
+Array
+-----
+
+``tamdac compile --elements 8|16|32`` writes every view of an array from one placement, ``cells/dacN.placement``, and the sizing tool's output. It draws ``dac_unit``, ``dac_dummy`` and the array with the ``klayout`` Python module and the kit's PCells, and writes one GDS file for each cell to ``build/gds``, the array's SPICE netlist and a placement report to ``build/compile``. ``make gds`` runs it for the three arrays, and ``make netlist`` writes the committed placements and schematics (``cells/dacN.spice``) with the same netlister, so LVS compares two views of one description. An element count other than 8, 16 or 32, a placement that names an element twice or leaves one out, and a missing or garbled sizing file are refused with exit status 2, and no file is written.
+
+The placement is a grid of positions with an element, a role and an orientation for each. The units fill 2 by 4, 4 by 4 or 4 by 8 positions inside one ring of dummy positions. Element ``2j`` sits in the left half and element ``2j+1`` at the position turned by 180 degrees about the array's centre, so every group of elements that one switching block drives has its centroid exactly at the centre (design review R9). The right half of the columns is drawn turned by 180 degrees, so the positive and the negative capacitors of the array share that centre too. ``tests/test_array_layout.py`` finds each element's unit in the written GDS from the wiring alone, following the ``d[k]`` pin down its lane to the via on the unit's stub, and holds the centroid of every switching group and of the positive and negative top plates within half a pitch of the centre. All of them lie at the centre, and a placement with one pair mirrored instead of turned puts six groups up to 3.5 pitches off.
+
+.. figure:: dac32_floorplan.png
+
+   Floor plan of ``dac32``, drawn by ``make floorplan`` from ``build/gds/dac32.gds``.
+
+Every position of the ring holds a ``dac_dummy``, a cell with the unit's outline, its two capacitors and the same Metal5 and TopMetal1 plates, whose top and bottom plates are tied to ``vss`` through TopVia1 and a Metal5 strap below the plates. A closed p+ substrate ring covered by Metal1 surrounds the whole array and is tied to the ``vss`` stripes of every column at its top and bottom sides.
+
+The wiring of the array is drawn in its top cell:
+
+- The Metal4 stripes of each column run across the lower dummy row to one Metal5 bus for each global net below the array, where the nets are labelled.
+- Each ``d[k]`` runs on its own Metal4 lane, one for each row of a column, from a via on its unit's Metal3 stub down past the buses, where it is labelled.
+- ``topp`` and ``topn`` join the top plates of the active units only, on one TopMetal2 strap over each column's plates of that side. The straps run up across the upper dummy row, the ``topp`` straps onto a TopMetal1 bus and the ``topn`` straps to a TopMetal2 bus above it, so the top-plate buses sit above the array, away from the buses of the switching nets below it.
+
+The layout check (``make layout-check``, ``python -m tamdac.layout.check``) reads each array's GDS and never its placement. It fails when the guard ring is missing, open or not covered by Metal1, when any edge position of the array, corners included, lacks its ``dac_dummy``, or when a cell is off its grid position, and it fails on a file that it cannot read. ``tests/test_layout_check.py`` holds it to a ring with a gap, a gap of one database unit, a missing corner, a missing corner or side dummy and a dummy shifted by one database unit, and the clean arrays of all three sizes pass. The planted faults ``no_guard_ring`` and ``no_dummies`` (``tests/faults/``) take the ring or the dummies out of the compiler, and signoff holds the check to catching both.
 
 Timing of the selection lines
 -----------------------------

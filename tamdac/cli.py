@@ -47,6 +47,11 @@ def size(arguments):
     return sizing.main(arguments)
 
 
+def compile_array(arguments):
+    from tamdac.layout import compile
+    return compile.run_safely(arguments)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tamdac", description="Feedback DAC compiler for a 33-level delta-sigma modulator")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -88,6 +93,14 @@ def main(argv=None):
     sizing.add_argument("--kit", default="ihp-sg13g2", help="kit under PDK_ROOT (default %(default)s)")
     sizing.add_argument("--out", help="JSON file (default build/sizing/dacN.json)")
     sizing.set_defaults(run=size)
+
+    compiler = commands.add_parser(
+        "compile", help="write the layouts, netlist and placement report of one array",
+        description="Read the array's placement and the sizing tool's output, and write one GDS file for each of "
+                    "dac_unit, dac_dummy and the array, the array's SPICE netlist and a placement report.")
+    from tamdac.layout.compile import add_arguments
+    add_arguments(compiler)
+    compiler.set_defaults(run=compile_array)
 
     words = sys.argv[1:] if argv is None else list(argv)
     arguments = parser.parse_args(words)

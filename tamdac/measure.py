@@ -23,8 +23,9 @@ def loop_bench(cell):
     print(f"loop: corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, seed {environment('SIGNOFF_SEED')}",
           flush=True)
 
-    # measure the element weights
-    capacitors = read_capacitors(netlist, cell)
+    # measure the element weights, an extracted array read through its schematic's units
+    schematic = [Path("cells") / f"{cell}.spice", Path("cells") / "dac_unit.spice"]
+    capacitors = read_capacitors(netlist, cell, schematic=schematic)
     print(f"loop: {len(capacitors)} capacitors of {cell} in {netlist}", flush=True)
     capacitance = measure_capacitance(capacitors, header, folder / "weights")
     weights = element_weights(capacitors, capacitance)

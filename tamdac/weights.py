@@ -126,11 +126,81 @@ def read_subcircuits(path):
     return subcircuits
 
 
-def read_capacitors(path, cell="dac32"):
+def unit_elements(schematic, cell):
+    """Element of every unit instance of the array's schematic, from the d[k] net on its d pin.
+
+    The schematic is one file or several, such as the array's and the unit cell's.
+    """
+    files = [schematic] if isinstance(schematic, (str, os.PathLike)) else list(schematic)
+    subcircuits = {}
+    for path in files:
+        for name, subcircuit in read_subcircuits(path).items():
+            if name in subcircuits:
+                raise WeightError(f"{path}: subcircuit {name} is defined twice")
+            subcircuits[name] = subcircuit
+    schematic = " and ".join(map(str, files))
+    if cell not in subcircuits:
+        raise WeightError(f"{schematic}: no subcircuit {cell}")
+    elements = {}
+    for where, tokens in subcircuits[cell]["lines"]:
+        model = tokens[-1]
+        if model not in subcircuits or "d" not in subcircuits[model]["pins"]:
+            continue
+        node = tokens[1 + subcircuits[model]["pins"].index("d")]
+        match = re.fullmatch(r"d\[(\d+)\]", node)
+        if not match:
+            raise WeightError(f"{where}: the d pin of {tokens[0]} is on {node}, not on a port d[k]")
+        elements[tokens[0]] = int(match.group(1))
+    if not elements:
+        raise WeightError(f"{schematic}: {cell} has no unit with a d pin")
+    return elements
+
+
+# Extracted pieces keep the name of their net before "__"; bottom plates carry the unit's instance
+TOP_PIECE = re.compile(r"(topp|topn)(?:__\S*)?")
+BOTTOM_PIECE = re.compile(r"(x\w+?)_bot([pn])(?:__\S*)?")
+SUPPLY_PIECE = re.compile(r"vss(?:__\S*)?")
+
+
+def read_flat_capacitors(top, schematic, cell):
+    """Capacitors of an extracted, flat array, each given its element by the unit its bottom plate names."""
+    elements = unit_elements(schematic, cell)
+    capacitors = []
+    for where, tokens in top["lines"]:
+        split = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+        nodes, model = tokens[1:split - 1], tokens[split - 1]
+        if model != CAPACITOR:
+            continue
+        parameters = dict(token.split("=", 1) for token in tokens[split:])
+        if len(nodes) != 2 or not {"w", "l"} <= parameters.keys() <= {"w", "l", "m"}:
+            raise WeightError(f"{where}: {CAPACITOR} needs two nodes, w and l, and at most m")
+        size = {key: spice_number(value, where) for key, value in parameters.items()}
+
+        # leave dummies out, both plates on vss
+        if all(SUPPLY_PIECE.fullmatch(node) for node in nodes):
+            continue
+        top_match, bottom_match = TOP_PIECE.fullmatch(nodes[0]), BOTTOM_PIECE.fullmatch(nodes[1])
+        if not top_match or not bottom_match:
+            raise WeightError(f"{where}: {tokens[0]} is on {nodes[0]} and {nodes[1]}, not on a top-plate bus "
+                              f"and the bottom plate of a unit")
+        side = BUSES[top_match.group(1)]
+        instance = bottom_match.group(1)
+        if bottom_match.group(2) != side:
+            raise WeightError(f"{where}: {tokens[0]} joins {nodes[0]} to the {bottom_match.group(2)} bottom plate "
+                              f"of {instance}")
+        if instance not in elements:
+            raise WeightError(f"{where}: {tokens[0]} is on a bottom plate of {instance}, which the schematic "
+                              f"{schematic} does not hold")
+        capacitors.append(Capacitor(elements[instance], side, tokens[0], size["w"], size["l"], size.get("m", 1.0)))
+    return capacitors
+
+
+def read_capacitors(path, cell="dac32", schematic=None):
     """Every cap_cmim below `cell` with its element and side, in netlist order.
 
     A capacitor that belongs to no element and whose top plate is on neither bus is a dummy and is
-    left out. One that belongs to no element but sits on a bus means a flat netlist.
+    left out. A flat netlist, one extracted from the layout, is read only with the array's schematic,
+    whose units give the element of every bottom plate.
     """
     subcircuits = read_subcircuits(path)
     cell = cell.lower()
@@ -148,6 +218,13 @@ def read_capacitors(path, cell="dac32"):
     if len(ports) not in ELEMENT_COUNTS or ports != list(range(len(ports))):
         raise WeightError(f"{path}: {cell} has {len(ports)} element ports d[k], expected "
                           f"d[0] up to d[7], d[15] or d[31]")
+
+    # read an extracted array by its units' names
+    flat = any(tokens[-1] == CAPACITOR or CAPACITOR in tokens for _, tokens in top["lines"])
+    if flat and schematic is not None:
+        capacitors = read_flat_capacitors(top, schematic, cell)
+        check_sides(path, ports, capacitors)
+        return capacitors
 
     # flatten below the cell
     capacitors = []
@@ -179,7 +256,7 @@ def read_capacitors(path, cell="dac32"):
                                       f"not on topp or topn")
                 elif side:
                     raise WeightError(f"{where}: {path_name} is on {local[0]} but in no cell whose d pin "
-                                      f"is on a port d[k] (flat netlists are not read yet)")
+                                      f"is on a port d[k] (a flat netlist needs the array's schematic)")
             elif model in subcircuits:
                 inner = subcircuits[model]
                 if model in stack:
@@ -195,15 +272,21 @@ def read_capacitors(path, cell="dac32"):
                 raise WeightError(f"{where}: subcircuit {model} is not defined")
 
     expand(top, {pin: pin for pin in top["pins"]}, "", None, {cell})
+    check_sides(path, ports, capacitors)
+    return capacitors
 
-    # require one capacitor a side
+
+def check_sides(path, ports, capacitors):
+    """Require one capacitor a side for every element."""
     for element in ports:
         for side in "pn":
             found = [item.path for item in capacitors if item.element == element and item.side == side]
             if len(found) != 1:
                 raise WeightError(f"{path}: element {element} has {len(found)} capacitors on side {side} "
                                   f"({', '.join(found) or 'none'})")
-    return capacitors
+    outside = sorted({item.element for item in capacitors} - set(ports))
+    if outside:
+        raise WeightError(f"{path}: capacitors of elements {outside} that the array has no port for")
 
 
 def measure_capacitance(capacitors, header, folder):

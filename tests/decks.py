@@ -38,7 +38,7 @@ def header(corner):
 
 
 def schematic():
-    return (ROOT / "cells" / "dac_unit.spice").read_text() + (ROOT / "cells" / "dac32.spice").read_text()
+    return "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("dac_unit", "dac_dummy", "dac32"))
 
 
 def run_deck(folder, deck, cells, figures, corner="tt", timeout=1800):

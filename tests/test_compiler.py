@@ -12,8 +12,8 @@ from pathlib import Path
 import pytest
 
 from tamdac.compiler import (
-    GRIDS, SHARED_PORTS, UNIT, UNIT_HEIGHT, UNIT_WIDTH, Centroid, PlacementError, centroids, check_centroids,
-    netlist, parse_placement, place, read_placement, write_placement,
+    DUMMY, GRIDS, SHARED_PORTS, UNIT, UNIT_HEIGHT, UNIT_WIDTH, Centroid, PlacementError, centroids,
+    check_centroids, netlist, parse_placement, place, read_placement, write_placement,
 )
 from tamdac.encoder import TreeEncoder
 
@@ -31,13 +31,29 @@ def positions(placement):
     return {site.element: (site.row, site.column) for site in placement.units}
 
 
+def centre(placement):
+    """Row and column of the array's centre; the ring of dummies is symmetric about it."""
+    return (placement.rows - 1) / 2, (placement.columns - 1) / 2
+
+
+def offsets(placement):
+    """x and y of every element's unit from the array's centre, in pitches."""
+    middle_row, middle_column = centre(placement)
+    return {site.element: (site.column - middle_column, site.row - middle_row) for site in placement.units}
+
+
+def is_unit_line(line, element=None):
+    words = line.split()
+    return len(words) > 3 and words[3] == "unit" and (element is None or words[2] == str(element))
+
+
 def swapped(placement, first, second):
     """The placement with two elements exchanged."""
     text = write_placement(placement, "test")
     lines = []
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].isdigit() and int(words[2]) in (first, second):
+        if is_unit_line(line) and int(words[2]) in (first, second):
             words[2] = str(second if int(words[2]) == first else first)
             line = " ".join(words)
         lines.append(line)
@@ -63,14 +79,57 @@ def test_every_tree_group_is_centred(elements):
 
 @pytest.mark.parametrize("elements", SIZES)
 def test_pairs_are_turned_about_the_centre(elements):
-    placement = place(elements)
-    where = positions(placement)
+    where = offsets(place(elements))
     for pair in range(elements // 2):
-        (row, column), (other_row, other_column) = where[2 * pair], where[2 * pair + 1]
-        assert column < placement.columns // 2, f"element {2 * pair} is not in the left half"
-        assert (other_row, other_column) == (placement.rows - 1 - row, placement.columns - 1 - column)
+        (x, y), (other_x, other_y) = where[2 * pair], where[2 * pair + 1]
+        assert x < 0, f"element {2 * pair} is not in the left half"
+        assert (other_x, other_y) == (-x, -y), f"element {2 * pair + 1} is not turned about the centre"
     print(f"dac{elements}: {elements // 2} pairs, each even element in the left half "
           "and its partner turned by 180 degrees")
+
+
+@pytest.mark.parametrize("elements", SIZES)
+def test_units_fill_the_inside_of_a_ring_of_dummies(elements):
+    placement = place(elements)
+    rows, columns = GRIDS[elements]
+    print(f"dac{elements}: {rows} by {columns} units inside a ring of dummies, "
+          f"{placement.rows} by {placement.columns} cells drawn")
+    assert (placement.rows, placement.columns) == (rows + 2, columns + 2)
+    assert len(placement.sites) == (rows + 2) * (columns + 2)
+
+    # check the units fill rows 1 to R and columns 1 to C, the dummies every other position
+    inside = {(row, column) for row in range(1, rows + 1) for column in range(1, columns + 1)}
+    assert {(site.row, site.column) for site in placement.units} == inside
+    ring = {(site.row, site.column) for site in placement.dummies}
+    assert len(ring) == len(placement.dummies) == 2 * (rows + columns) + 4
+    assert ring.isdisjoint(inside)
+    assert all(site.element == -1 for site in placement.dummies)
+
+    # check the dummies leave the centre of the units where it was
+    middle = centre(placement)
+    for group in (placement.units, placement.sites):
+        assert sum(site.row for site in group) / len(group) == middle[0]
+        assert sum(site.column for site in group) / len(group) == middle[1]
+
+
+@pytest.mark.parametrize("elements", SIZES)
+def test_right_half_of_the_columns_is_turned(elements):
+    placement = place(elements)
+    half = GRIDS[elements][1] // 2
+    orient = {(site.row, site.column): site.orient for site in placement.sites}
+
+    # check R0 up to column C/2, the left dummy column included, and R180 beyond
+    for site in placement.sites:
+        assert site.orient == ("R0" if site.column <= half else "R180"), site
+
+    # check every cell's turned partner has the other orientation
+    for (row, column), value in orient.items():
+        partner = orient[placement.rows - 1 - row, placement.columns - 1 - column]
+        assert {value, partner} == {"R0", "R180"}, f"row {row} column {column}"
+    turned = [site for site in placement.units if site.orient == "R180"]
+    assert len(turned) == elements // 2
+    print(f"dac{elements}: columns 0 to {half} in R0, {half + 1} to {placement.columns - 1} in R180, "
+          f"{len(turned)} of {elements} units turned")
 
 
 def test_centroids_follow_the_encoder_halves():
@@ -102,6 +161,28 @@ def test_mirrored_pair_is_off_centre():
         check_centroids(bad)
 
 
+def test_mirrored_pair_differs_from_the_committed_file_in_two_lines():
+    def position_lines(path):
+        return [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+
+    case, committed = position_lines(MIRRORED), position_lines(ROOT / "cells" / "dac32.placement")
+    assert len(case) == len(committed)
+    changed = [(line, other) for line, other in zip(committed, case) if line != other]
+    print(f"{MIRRORED.name}: {len(changed)} of {len(case)} lines differ from cells/dac32.placement")
+    for line, other in changed:
+        print(f"  {line.strip()!r} -> {other.strip()!r}")
+
+    # check only the element field of the units of elements 1 and 14 changes
+    assert len(changed) == 2
+    swaps = set()
+    for line, other in changed:
+        words, other_words = line.split(), other.split()
+        assert words[:2] + words[3:] == other_words[:2] + other_words[3:]
+        assert len(line) == len(other), "the edited line lost its alignment"
+        swaps.add((words[2], other_words[2]))
+    assert swaps == {("1", "14"), ("14", "1")}
+
+
 def test_one_column_slip_is_refused():
     # The smallest slip, one element moved by one column, puts its pair half a pitch off centre.
     good = place(32)
@@ -130,33 +211,34 @@ def test_either_axis_puts_a_group_off_centre(x, y):
 
 # Spread of the groups
 
-def moments(row, column, rows, columns):
-    """x^2, xy and y^2 of a position about the array's centre, in um^2."""
-    x = (column - (columns - 1) / 2) * UNIT_WIDTH
-    y = (row - (rows - 1) / 2) * UNIT_HEIGHT
+def moments(x, y):
+    """x^2, xy and y^2 of a position x and y pitches from the array's centre, in um^2."""
+    x, y = x * UNIT_WIDTH, y * UNIT_HEIGHT
     return (x * x, x * y, y * y)
 
 
 def imbalance(placement):
     """Sum over the blocks of the squared difference of second moments between their two halves."""
-    where = positions(placement)
+    where = offsets(placement)
     encoder = TreeEncoder(placement.elements)
     total = 0.0
     for block in range(encoder.blocks):
         halves = [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]]
         for half, elements in zip(halves, encoder.children(block)):
             for element in elements:
-                for index, value in enumerate(moments(*where[element], placement.rows, placement.columns)):
+                for index, value in enumerate(moments(*where[element])):
                     half[index] += value
         total += sum((a - b) ** 2 for a, b in zip(*halves))
     return total
 
 
-def least_imbalance(rows, columns):
-    """Smallest imbalance of any order of the pairs over the left half, by exhaustive search."""
+def least_imbalance(elements):
+    """Smallest imbalance of any order of the pairs over the left half of the units, by exhaustive search."""
     # A pair adds twice the moments of its left position, because the turned position has the same ones.
-    cells = [(row, column) for row in range(rows) for column in range(columns // 2)]
-    weights = [tuple(2 * value for value in moments(row, column, rows, columns)) for row, column in cells]
+    rows, columns = GRIDS[elements]
+    cells = [(column - (columns - 1) / 2, row - (rows - 1) / 2)
+             for row in range(rows) for column in range(columns // 2)]
+    weights = [tuple(2 * value for value in moments(x, y)) for x, y in cells]
 
     @functools.cache
     def sums(mask):
@@ -183,7 +265,7 @@ def least_imbalance(rows, columns):
 def test_pair_order_balances_second_moments(elements):
     placement = place(elements)
     found = imbalance(placement)
-    least = least_imbalance(placement.rows, placement.columns)
+    least = least_imbalance(elements)
     print(f"dac{elements}: second-moment imbalance {found:.6g} um^4, least over every pair order {least:.6g} um^4")
     assert found == pytest.approx(least, rel=1e-12)
 
@@ -226,12 +308,68 @@ def set_word(lines, element, index, value):
     """Set one field of the line that holds an element."""
     result = []
     for line in lines:
-        words = line.split()
-        if words and words[0].isdigit() and words[2] == str(element):
+        if is_unit_line(line, element):
+            words = line.split()
             words[index] = value
             line = " ".join(words)
         result.append(line)
     return result
+
+
+def set_cell(lines, row, column, index, value):
+    """Set one field of the line of a position, unit or dummy."""
+    result = []
+    for line in lines:
+        words = line.split()
+        if words[:2] == [str(row), str(column)]:
+            words[index] = value
+            line = " ".join(words)
+        result.append(line)
+    return result
+
+
+def exchange(lines, element, row, column):
+    """Exchange the positions of an element's unit and the cell at row, column."""
+    unit = next(index for index, line in enumerate(lines) if is_unit_line(line, element))
+    other = next(index for index, line in enumerate(lines) if line.split()[:2] == [str(row), str(column)])
+    first, second = lines[unit].split(), lines[other].split()
+    first[:2], second[:2] = second[:2], first[:2]
+    result = list(lines)
+    result[unit], result[other] = " ".join(first), " ".join(second)
+    return result
+
+
+def without_row(lines, row):
+    return [line for line in lines if line.split()[:1] != [str(row)]]
+
+
+def with_second_ring(lines):
+    """The placement moved up and right by one cell inside one more ring of dummies."""
+    result = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].isdigit():
+            words[:2] = [str(int(words[0]) + 1), str(int(words[1]) + 1)]
+            line = " ".join(words)
+        result.append(line)
+    rows, columns = 6 + 2, 10 + 2
+    result += [f"{row} {column} - dummy {'R0' if column <= columns // 2 - 1 else 'R180'}"
+               for row in range(rows) for column in range(columns)
+               if row in (0, rows - 1) or column in (0, columns - 1)]
+    return result
+
+
+def four_units(lines):
+    """Four units inside their ring, a grid the compiler has no array for."""
+    cells = [f"{row} {column} - dummy R0" if row in (0, 3) or column in (0, 3)
+             else f"{row} {column} {2 * (row - 1) + column - 1} unit R0"
+             for row in range(4) for column in range(4)]
+    return lines[:3] + ["row column element role orient"] + cells
+
+
+def four_fields(lines):
+    """The file as the compiler wrote it before the ring of dummies, with no orientation."""
+    return [" ".join(line.split()[:4]) if line and not line.startswith("#") else line for line in lines]
 
 
 GARBLED = {
@@ -239,24 +377,46 @@ GARBLED = {
     "repeated element": (lambda lines: set_word(lines, 3, 2, "5"),
                          r"element 5 placed more than once; element 3 missing"),
     "duplicate position": (lambda lines: set_word(set_word(lines, 7, 0, "0"), 7, 1, "0"),
-                           r"row 0 column 0 is already placed on line \d+"),
+                           r"row 0 column 0 is already placed on line 5$"),
     "row not a number": (lambda lines: set_word(lines, 4, 0, "x"), r"row 'x' is not a whole number"),
     "negative column": (lambda lines: set_word(lines, 4, 1, "-1"), r"column '-1' is not a whole number"),
     "fractional element": (lambda lines: set_word(lines, 4, 2, "4.0"), r"element '4.0' is not a whole number"),
-    "unknown role": (lambda lines: set_word(lines, 4, 3, "dummy"), r"unknown role 'dummy'"),
-    "extra field": (lambda lines: [line + " 1" if line.endswith("unit") else line for line in lines],
-                    r"expected 4 fields"),
-    "short line": (lambda lines: [line[:-len(" unit")] if line.endswith(" 9 unit") else line for line in lines],
-                   r"expected 4 fields"),
-    "position left out": (lambda lines: [line for line in lines if not line.endswith(" 9 unit")],
-                          r"grid of 4 rows by 8 columns is not full"),
-    "wrong column names": (lambda lines: ["row column cell role" if line.startswith("row") else line for line in lines],
+    "dummy row not a number": (lambda lines: set_cell(lines, 0, 3, 0, "x"), r"row 'x' is not a whole number"),
+    "unit without an element": (lambda lines: set_word(lines, 4, 2, "-"), r"element '-' is not a whole number"),
+    "dummy with an element": (lambda lines: set_cell(lines, 0, 3, 2, "3"),
+                              r"a dummy has no element, so its element is '-', not '3'"),
+    "unit marked as a dummy": (lambda lines: set_word(lines, 4, 3, "dummy"),
+                               r"a dummy has no element, so its element is '-', not '4'"),
+    "unknown role": (lambda lines: set_word(lines, 4, 3, "spare"),
+                     r"unknown role 'spare'; the compiler knows unit, dummy"),
+    "unknown orientation": (lambda lines: set_word(lines, 4, 4, "MX"),
+                            r"unknown orientation 'MX'; the compiler knows R0, R180"),
+    "lower-case orientation": (lambda lines: set_cell(lines, 0, 0, 4, "r0"), r"unknown orientation 'r0'"),
+    "extra field": (lambda lines: [line + " 1" if is_unit_line(line) else line for line in lines],
+                    r"expected 5 fields \(row column element role orient\)"),
+    "short line": (lambda lines: [" ".join(line.split()[:4]) if is_unit_line(line, 9) else line for line in lines],
+                   r"expected 5 fields"),
+    "position left out": (lambda lines: [line for line in lines if not is_unit_line(line, 9)],
+                          r"grid of 6 rows by 10 columns is not full; nothing at row \d+ column \d+$"),
+    "dummy left out of the ring": (lambda lines: [line for line in lines if line.split()[:2] != ["5", "9"]],
+                                   r"grid of 6 rows by 10 columns is not full; nothing at row 5 column 9$"),
+    "ring left out": (lambda lines: [line for line in lines if "dummy" not in line],
+                      r"grid of 5 rows by 9 columns is not full; nothing at row 0 column 0, "),
+    "top of the ring left out": (lambda lines: without_row(lines, 5),
+                                 r"the units do not fill the grid inside one ring of dummies"),
+    "unit on the ring": (lambda lines: exchange(lines, 9, 0, 3),
+                         r"the units do not fill the grid inside one ring of dummies"),
+    "unit in a corner": (lambda lines: exchange(lines, 0, 0, 0),
+                         r"the units do not fill the grid inside one ring of dummies"),
+    "second ring": (lambda lines: with_second_ring(lines),
+                    r"the units do not fill the grid inside one ring of dummies"),
+    "wrong column names": (lambda lines: ["row column cell role orient" if line.startswith("row") else line
+                                          for line in lines],
                            r"expected the column names"),
+    "four fields": (lambda lines: four_fields(lines), r"expected the column names 'row column element role orient'"),
     "no column names": (lambda lines: [line for line in lines if not line.startswith("row")],
                         r"expected the column names"),
-    "too few units": (lambda lines: lines[:3] + ["row column element role", "0 0 0 unit", "0 1 1 unit",
-                                                 "1 0 2 unit", "1 1 3 unit"],
-                      r"4 unit positions; an array has 8, 16, 32"),
+    "too few units": (four_units, r"4 unit positions; an array has 8, 16, 32"),
     "empty file": (lambda lines: [], r"empty"),
     "comments only": (lambda lines: [line for line in lines if line.startswith("#")], r"empty"),
 }
@@ -270,6 +430,51 @@ def test_reader_refuses_garbled_placement(case, tmp_path):
     with pytest.raises(PlacementError, match=message) as error:
         read_placement(path)
     print(f"{case}: {error.value}")
+
+
+def test_reader_refuses_dummies_between_the_units():
+    lines = []
+    for line in generated_text(8).splitlines():
+        words = line.split()
+        if words[0].isdigit() and int(words[0]) >= 2:
+            words[0] = str(int(words[0]) + 1)
+            line = " ".join(words)
+        lines.append(line)
+    lines += [f"2 {column} - dummy {'R0' if column <= 2 else 'R180'}" for column in range(6)]
+    text = "\n".join(lines) + "\n"
+    print("dac8 with a row of dummies between its two rows of units")
+    with pytest.raises(PlacementError, match="the units do not fill the grid inside one ring of dummies"):
+        parse_placement(text, "split")
+
+
+def test_reader_refuses_a_column_turned_two_ways():
+    lines = []
+    for line in generated_text(8).splitlines():
+        words = line.split()
+        if words[0] == "1" and words[1] == "2":
+            words[4] = "R180"
+            line = " ".join(words)
+        lines.append(line)
+    print("dac8 with the unit at row 1 column 2 turned, the rest of its column not")
+    with pytest.raises(PlacementError, match="column 2 mixes R0 and R180"):
+        parse_placement("\n".join(lines) + "\n", "mixed")
+
+
+def test_reader_refuses_units_in_another_shape():
+    rows, columns = 8, 4
+    lines = ["row column element role orient"]
+    element = 0
+    for row in range(rows + 2):
+        for column in range(columns + 2):
+            orient = "R0" if column <= columns // 2 else "R180"
+            if row in (0, rows + 1) or column in (0, columns + 1):
+                lines.append(f"{row} {column} - dummy {orient}")
+            else:
+                lines.append(f"{row} {column} {element} unit {orient}")
+                element += 1
+    print("32 units in 8 rows by 4 columns")
+    with pytest.raises(PlacementError, match="32 units in 8 rows by 4 columns; the array has 4 rows by 8 columns"):
+        parse_placement("\n".join(lines) + "\n", "tall")
 
 
 def test_reader_refuses_a_missing_file(tmp_path):
@@ -298,13 +503,25 @@ def test_netlist_follows_the_placement(elements):
     assert lines[2].split() == [".subckt", name, *selection, *SHARED_PORTS]
     assert lines[-1] == ".ends"
 
-    # one instance for each position, its d pin on the element placed there
+    # one instance for each position in placement order, a unit's d pin on the element placed there
     instances = lines[3:-1]
-    assert len(instances) == elements
-    for site, line in zip(placement.units, instances):
+    order = [(site.row, site.column) for site in placement.sites]
+    assert order == sorted(order)
+    assert len(instances) == len(placement.sites)
+    for site, line in zip(placement.sites, instances):
         words = line.split()
-        assert words == [f"xr{site.row}c{site.column}", f"d[{site.element}]", *SHARED_PORTS, UNIT], line
-    print(f"{name}: {len(instances)} instances of {UNIT}, each on the selection line of its element")
+        if site.role == "unit":
+            assert words == [f"xr{site.row}c{site.column}", f"d[{site.element}]", *SHARED_PORTS, UNIT], line
+        else:
+            assert words == [f"xr{site.row}c{site.column}", "vss", DUMMY], line
+
+    # check each element is selected once and each dummy drawn once
+    units = [line for line in instances if line.endswith(f" {UNIT}")]
+    dummies = [line for line in instances if line.endswith(f" {DUMMY}")]
+    assert sorted(line.split()[1] for line in units) == sorted(selection)
+    assert len(dummies) == len(placement.dummies) == 2 * sum(GRIDS[elements]) + 4
+    print(f"{name}: {len(units)} instances of {UNIT}, each on the selection line of its element, "
+          f"and {len(dummies)} of {DUMMY} on vss")
 
 
 @pytest.mark.parametrize("elements", SIZES)
@@ -362,6 +579,7 @@ def run_operating_point(elements, folder):
         f".lib {kit / 'models' / 'cornerMOShv.lib'} mos_tt",
         f".lib {kit / 'models' / 'cornerCAP.lib'} cap_typ",
         f".include {ROOT / 'cells' / 'dac_unit.spice'}",
+        f".include {ROOT / 'cells' / 'dac_dummy.spice'}",
         f".include {ROOT / 'cells' / f'dac{elements}.spice'}",
     ]
     lines += [f"v{port} {port} 0 {level}" for port, level in levels.items()]
@@ -369,7 +587,11 @@ def run_operating_point(elements, folder):
     pins = [f"d[{element}]" for element in range(elements)] + list(SHARED_PORTS)
     lines.append(" ".join(["xdut", *pins, f"dac{elements}"]))
     plates = [f"v(xdut.xr{site.row}c{site.column}.bot{side})" for site in placement.units for side in "pn"]
-    lines += [".control", "set num_threads=1", "op", "print " + " ".join(plates), ".endc", ".end"]
+
+    # probe each dummy behind the series resistor of its capacitor model
+    dummies = [f"v(xdut.xr{site.row}c{site.column}.xcp.1)" for site in placement.dummies]
+    probes = plates + dummies
+    lines += [".control", "set num_threads=1", "op", "print " + " ".join(probes), ".endc", ".end"]
     deck = folder / "op.sp"
     deck.write_text("\n".join(lines) + "\n")
 
@@ -382,15 +604,20 @@ def run_operating_point(elements, folder):
     assert not errors, "ngspice reported errors:\n" + "\n".join(errors[:10])
     values = {}
     for line in output.splitlines():
-        if match := re.fullmatch(r"(v\(xdut\.xr\d+c\d+\.bot[pn]\)) = (\S+)", line.strip()):
+        if match := re.fullmatch(r"(v\(xdut\.xr\d+c\d+\.(?:bot[pn]|xcp\.1)\)) = (\S+)", line.strip()):
             values[match.group(1)] = float(match.group(2))
-    assert sorted(values) == sorted(plates), f"ngspice printed {len(values)} of {len(plates)} plate voltages"
+    assert sorted(values) == sorted(probes), f"ngspice printed {len(values)} of {len(probes)} node voltages"
     return placement, high, levels, values
 
 
 @pytest.mark.parametrize("elements", SIZES)
 def test_netlist_runs_in_ngspice(elements, tmp_path):
     placement, high, levels, values = run_operating_point(elements, tmp_path)
+
+    # check every dummy sits on vss
+    for site in placement.dummies:
+        value = values[f"v(xdut.xr{site.row}c{site.column}.xcp.1)"]
+        assert value == pytest.approx(levels["vss"], abs=1e-6), f"dummy xr{site.row}c{site.column} at {value} V"
 
     # every plate takes the reference that its own element's line selects
     for site in placement.units:
@@ -399,4 +626,5 @@ def test_netlist_runs_in_ngspice(elements, tmp_path):
             value = values[f"v(xdut.xr{site.row}c{site.column}.bot{side})"]
             assert value == pytest.approx(levels[reference], abs=1e-3), \
                 f"xr{site.row}c{site.column} (element {site.element}) bot{side} at {value} V"
-    print(f"dac{elements}: ngspice op finished, all {len(values)} bottom plates on the reference of their element's d")
+    print(f"dac{elements}: ngspice op finished, all {2 * len(placement.units)} bottom plates on the reference "
+          f"of their element's d and all {len(placement.dummies)} dummies on vss")

@@ -19,7 +19,7 @@ CASES = ROOT / "tests" / "cases"
 def netlist(folder):
     """The committed array schematic with the unit cell, as signoff hands it to the bench."""
     path = Path(folder) / "cells.spice"
-    path.write_text((ROOT / "cells" / "dac32.spice").read_text() + (ROOT / "cells" / "dac_unit.spice").read_text())
+    path.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("dac32", "dac_unit", "dac_dummy")))
     return path
 
 

@@ -1,6 +1,5 @@
 # Sizing tool and kit sweeps
 
-import ast
 import json
 import math
 import os
@@ -478,12 +477,9 @@ quit
 
 # The committed cell holds the tool's sizes
 
-def generator_sizes():
-    tree = ast.parse((ROOT / "cells" / "dac_unit.py").read_text())
-    for node in tree.body:
-        if isinstance(node, ast.Assign) and any(getattr(target, "id", "") == "DEFAULTS" for target in node.targets):
-            return ast.literal_eval(node.value)
-    raise AssertionError("cells/dac_unit.py has no DEFAULTS")
+def generator_sizes(path):
+    from tamdac.layout import unit
+    return unit.read_sizing(path)
 
 
 def schematic_sizes(path=ROOT / "cells" / "dac_unit.spice"):
@@ -494,11 +490,14 @@ def schematic_sizes(path=ROOT / "cells" / "dac_unit.spice"):
     return sizes
 
 
-def test_committed_cell_equals_the_tool(result):
+def test_committed_cell_equals_the_tool(result, tmp_path):
     unit, switch = result["unit"], result["switch"]
     expected = {"cap_w": unit["side_um"], "cap_l": unit["side_um"], "switch_wn": switch["wn_um"],
-                "switch_ln": switch["ln_um"], "switch_wp": switch["wp_um"], "switch_lp": switch["lp_um"]}
-    assert generator_sizes() == expected
+                "switch_ln": switch["ln_um"], "switch_wp": switch["wp_um"], "switch_lp": switch["lp_um"],
+                "driver_w": result["driver"]["width_um"]}
+    written = tmp_path / "dac32.json"
+    written.write_text(json.dumps(result))
+    assert generator_sizes(written) == expected
 
     sizes = schematic_sizes()
     assert sizes["XCP"] == sizes["XCN"] == ("cap_cmim", unit["side_um"], unit["side_um"])
@@ -518,10 +517,7 @@ def test_committed_driver_equals_the_tool(result):
     assert len(off_plate) == 18
     assert set(off_plate.values()) == {driver["width_um"]}
 
-    # the layout generator draws the driver at the kit's minimum, which must be the tool's choice
-    generator = (ROOT / "cells" / "dac_unit.py").read_text()
-    assert 'wn_min, ln_min = limits["nmosHV_minW"], limits["nmosHV_minL"]' in generator
-    assert 'wp_min, lp_min = limits["pmosHV_minW"], limits["pmosHV_minL"]' in generator
+    # the layout generator draws the driver at the tool's width, which is the kit's minimum
     assert driver["at_minimum"]
 
 

@@ -1,6 +1,7 @@
 # Element weights from the array netlist
 
 import math
+import re
 import time
 from pathlib import Path
 
@@ -93,7 +94,7 @@ GARBLED = [
     ("weights_garbled_value.spice", "garbled value '8.9q'"),
     ("weights_third_net.spice", "top plate of xe2.xcn is on vss"),
     ("weights_garbled_line.spice", "garbled line"),
-    ("weights_flat.spice", "flat netlists are not read yet"),
+    ("weights_flat.spice", "a flat netlist needs the array's schematic"),
     ("weights_empty.spice", "is empty"),
     ("weights_absent.spice", "cannot read"),
     ("weights_include.spice", "not followed"),
@@ -119,6 +120,52 @@ def test_reader_refuses_wrong_wiring(cell, message):
     with pytest.raises(WeightError, match=message) as caught:
         read_capacitors(CASES / "weights_wiring.spice", cell=cell)
     print(f"{cell}: {caught.value}")
+
+
+# Extracted arrays
+
+SCHEMATIC8 = [ROOT / "cells" / "dac8.spice", ROOT / "cells" / "dac_unit.spice"]
+
+
+def placed_elements(path=ROOT / "cells" / "dac8.spice"):
+    return {instance: int(element) for instance, element
+            in re.findall(r"^(xr\d+c\d+) d\[(\d+)\]", path.read_text(), re.MULTILINE)}
+
+
+def test_reader_takes_an_extracted_array_through_its_schematic():
+    capacitors = read_capacitors(CASES / "weights_extracted_dac8.spice", cell="dac8", schematic=SCHEMATIC8)
+    placed = placed_elements()
+    text = (CASES / "weights_extracted_dac8.spice").read_text()
+    print(f"{len(capacitors)} capacitors, the dummies left out")
+    assert len(capacitors) == 16
+    for item in capacitors:
+        line = next(line for line in text.splitlines() if line.split()[0].lower() == item.path)
+        instance = re.search(r"(xr\d+c\d+)_bot([pn])", line)
+        assert item.element == placed[instance.group(1)] and item.side == instance.group(2), line
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("xr1c1_botp__a_100_200t3", "xr9c9_botp"), "xr9c9, which the schematic"),
+    (lambda text: text.replace("topp__label16xt0 xr1c1_botp", "topp__label16xt0 xr1c1_botn"),
+     "joins topp__label16xt0 to the n bottom plate of xr1c1"),
+    (lambda text: text.replace("topn__label17xt0 xr1c1_botn", "vdrv__label17xt0 xr1c1_botn"),
+     "not on a top-plate bus and the bottom plate of a unit"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "xr1c2_botn cap_cmim" not in line) + "\n",
+     "element 4 has 0 capacitors on side n"),
+    (lambda text: text.replace("xr1c2_botn cap_cmim l=8.86u w=8.86u", "xr1c2_botn cap_cmim l=8.86u"),
+     "needs two nodes, w and l"),
+])
+def test_reader_refuses_a_bad_extracted_array(tmp_path, change, message):
+    path = tmp_path / "extracted.spice"
+    path.write_text(change((CASES / "weights_extracted_dac8.spice").read_text()))
+    with pytest.raises(WeightError, match=message) as caught:
+        read_capacitors(path, cell="dac8", schematic=SCHEMATIC8)
+    print(caught.value)
+
+
+def test_reader_refuses_a_schematic_without_the_unit():
+    with pytest.raises(WeightError, match="has no unit with a d pin"):
+        read_capacitors(CASES / "weights_extracted_dac8.spice", cell="dac8", schematic=SCHEMATIC8[:1])
 
 
 def test_reader_refuses_a_missing_cell():

@@ -1,47 +1,58 @@
-# dac_unit layout
-#
-# Run with: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-#   klayout -zz -r cells/dac_unit.py -rd out=build/gds/dac_unit.gds
-# Sizes may be given as -rd cap_w=8.9 -rd cap_l=8.9 -rd switch_wn=0.3 ... in um.
-# The bounds on them come from the kit's technology parameters under $PDK_ROOT,
-# or from the file given as -rd tech=FILE.
+# Unit cell
 
 import json
 import math
-import os
-import sys
-import tempfile
+from dataclasses import dataclass
 
-import pya
+import klayout.db as db
 
-# Sizes of the switches and the capacitor, in um
-DEFAULTS = {
-    "cap_w": 8.86, "cap_l": 8.86,
-    "switch_wn": 0.345, "switch_ln": 0.45,
-    "switch_wp": 0.345, "switch_lp": 0.4,
-}
+from tamdac.layout import pcells
+from tamdac.layout.draw import CONT, LAYERS, LINE, PAD, TRACK, TRACK_PITCH, VIA, Drawing, snap
 
-# Technology parameters that bound the sizes, read from the kit's sg13g2_tech.json
-TECH_FILE = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+NAME = "dac_unit"
+
+# Technology parameters that bound the sizes
 TECH_KEYS = ("Mim_a", "Mim_f", "Mim_g", "nmosHV_minW", "nmosHV_maxW", "nmosHV_minL", "nmosHV_maxL",
              "pmosHV_minW", "pmosHV_maxW", "pmosHV_minL", "pmosHV_maxL")
+
+# Sizes of the sizing tool's output, in um
+SIZING_KEYS = {
+    "cap_w": ("unit", "side_um"), "cap_l": ("unit", "side_um"),
+    "switch_wn": ("switch", "wn_um"), "switch_ln": ("switch", "ln_um"),
+    "switch_wp": ("switch", "wp_um"), "switch_lp": ("switch", "lp_um"),
+    "driver_w": ("driver", "width_um"),
+}
 
 
 class SizeError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class Unit:
+    width: float
+    height: float
+    stripes: dict
+    d_row: float
+    d_stub: tuple
+    vss_rail: float
+    plates: dict
+    plate: float
+    plate_low: float
+    mim_margin: float
+    cap: tuple
+    cap_cell: object
+
+
 def read_limits(path):
     """The kit's bounds in um (areas in um2); a missing, unreadable or garbled file is an error."""
-    if not path:
-        raise SizeError("PDK_ROOT is not set, so the kit's technology parameters cannot be read")
     try:
         with open(path) as handle:
             params = json.load(handle)["techParams"]
     except OSError as error:
-        raise SizeError(f"cannot read the kit's technology parameters {path}: {error.strerror}")
+        raise SizeError(f"cannot read the kit's technology parameters {path}: {error.strerror}") from None
     except (ValueError, KeyError, TypeError):
-        raise SizeError(f"the kit's technology parameters {path} have no readable techParams")
+        raise SizeError(f"the kit's technology parameters {path} have no readable techParams") from None
     limits = {}
     for key in TECH_KEYS:
         value = params.get(key) if isinstance(params, dict) else None
@@ -56,22 +67,29 @@ def read_limits(path):
     return limits
 
 
-def read_sizes(given, limits):
+def read_sizing(path):
+    """Sizes in um from the sizing tool's JSON output; a missing or garbled file is an error."""
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except OSError as error:
+        raise SizeError(f"cannot read the sizing file {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise SizeError(f"the sizing file {path} is not JSON ({error})") from None
     sizes = {}
-    for key, default in DEFAULTS.items():
-        text = given.get(key)
-        if text is None or text == "":
-            sizes[key] = default
-            continue
+    for key, (group, name) in SIZING_KEYS.items():
         try:
-            value = float(str(text).strip().removesuffix("u"))
-        except ValueError:
-            raise SizeError(f"{key}={text!r} is not a number of um")
-        if not math.isfinite(value):
-            raise SizeError(f"{key}={text!r} is not a finite number of um")
-        sizes[key] = value
+            value = data[group][name]
+        except (KeyError, TypeError):
+            raise SizeError(f"the sizing file {path} has no {group}.{name}") from None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizeError(f"the sizing file {path} gives {group}.{name} = {value!r}, not a number of um")
+        sizes[key] = float(value)
+    return sizes
 
-    # refuse anything the kit cannot draw, naming the rule or the PCell and the technology parameter
+
+def check_sizes(sizes, limits):
+    """Refuse anything the kit cannot draw, naming the rule or the PCell and the technology parameter."""
     bounds = (
         ("cap_w", "the MIM width", "rule MIM.a", "Mim_a", None, None),
         ("cap_l", "the MIM width", "rule MIM.a", "Mim_a", None, None),
@@ -79,6 +97,8 @@ def read_sizes(given, limits):
         ("switch_wp", "the kit's sg13_hv_pmos width", "PCell", "pmosHV_minW", "PCell", "pmosHV_maxW"),
         ("switch_ln", "the 3.3 V NFET gate length", "rule Gat.a3", "nmosHV_minL", "PCell", "nmosHV_maxL"),
         ("switch_lp", "the 3.3 V PFET gate length", "rule Gat.a4", "pmosHV_minL", "PCell", "pmosHV_maxL"),
+        ("driver_w", "the kit's sg13_hv_nmos width", "PCell", "nmosHV_minW", "PCell", "nmosHV_maxW"),
+        ("driver_w", "the kit's sg13_hv_pmos width", "PCell", "pmosHV_minW", "PCell", "pmosHV_maxW"),
     )
     for key, what, low_rule, low, high_rule, high in bounds:
         if sizes[key] < limits[low]:
@@ -93,72 +113,21 @@ def read_sizes(given, limits):
     return sizes
 
 
-# layers
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0),
-}
-LABEL_LAYERS = {"Metal3": (30, 25), "Metal4": (50, 25), "TopMetal1": (126, 25)}
-
-VIA = 0.19              # Via1..Via4 width
-LINE = 0.21             # M1 line that holds a Via1
-TRACK = 0.20            # M2 track
-TRACK_PITCH = 0.41
-PAD = 0.38              # M2..M4 pad under a stacked via (Mn.d)
-CONT = 0.16
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.index[layer]).insert(
-            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        index = self.layout.layer(*LABEL_LAYERS[layer])
-        self.cell.shapes(index).insert(pya.DText(text, x, y))
-
-    def stack(self, x, y, low, high):
-        """Vias from Metal<low> up to Metal<high> at one point, with pads between."""
-        for level in range(low, high):
-            self.square(f"Via{level}", x, y, VIA)
-            if level > low:
-                self.square(f"Metal{level}", x, y, PAD)
-
-    def poly_contact(self, x, y):
-        self.square("Cont", x, y, CONT)
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def build(sizes, limits):
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
-    top = layout.create_cell("dac_unit")
+def build(layout, sizes, limits):
+    """Draw dac_unit into layout; return the cell and the places that the array wires to."""
+    top = layout.create_cell(NAME)
     draw = Drawing(layout, top)
 
     wn, ln = sizes["switch_wn"], sizes["switch_ln"]
     wp, lp = sizes["switch_wp"], sizes["switch_lp"]
     cap_w, cap_l = sizes["cap_w"], sizes["cap_l"]
-    # the gates and inverters of the local driver use the kit's smallest devices
-    wn_min, ln_min = limits["nmosHV_minW"], limits["nmosHV_minL"]
-    wp_min, lp_min = limits["pmosHV_minW"], limits["pmosHV_minL"]
+    # the gates and inverters of the local driver take the sized width at the kit's shortest gates
+    wn_min, ln_min = sizes["driver_w"], limits["nmosHV_minL"]
+    wp_min, lp_min = sizes["driver_w"], limits["pmosHV_minL"]
 
     # device masters
     def device(name, w, l):
-        return layout.create_cell(name, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1})
+        return pcells.device(layout, name, w=float(w), l=float(l), ng=1)
 
     masters = {
         ("n", "switch"): (device("nmosHV", wn, ln), wn, ln),
@@ -166,16 +135,13 @@ def build(sizes, limits):
         ("n", "logic"): (device("nmosHV", wn_min, ln_min), wn_min, ln_min),
         ("p", "logic"): (device("pmosHV", wp_min, lp_min), wp_min, lp_min),
     }
-    for master, _, _ in masters.values():
-        if master is None or master.bbox().empty():
-            raise SizeError("the kit's PCell library SG13_dev did not draw a device (is KLAYOUT_PATH set?)")
 
     # source, gate and drain positions from the PCells' own contacts
     def geometry(master):
         cont = layout.layer(*LAYERS["Cont"])
         activ = layout.layer(*LAYERS["Activ"])
         xs = sorted({round(s.dbbox().center().x, 3) for s in master.shapes(cont).each()})
-        box = pya.DBox()
+        box = db.DBox()
         for s in master.shapes(activ).each():
             box += s.dbbox()
         return xs[0], xs[-1], box.width(), box.height()
@@ -276,8 +242,8 @@ def build(sizes, limits):
         pmaster, pw, pl = masters[("p", role)]
         ns, nd, _, _ = geo[("n", role)]
         ps, pd, _, _ = geo[("p", role)]
-        top.insert(pya.DCellInstArray(nmaster.cell_index(), pya.DTrans(xc, yn)))
-        top.insert(pya.DCellInstArray(pmaster.cell_index(), pya.DTrans(xc + pmos_shift, yp)))
+        top.insert(db.DCellInstArray(nmaster.cell_index(), db.DTrans(xc, yn)))
+        top.insert(db.DCellInstArray(pmaster.cell_index(), db.DTrans(xc + pmos_shift, yp)))
 
         # line centres shared by both devices of the column
         xs = xc + snap((min(ns, ps + pmos_shift) + max(ns, ps + pmos_shift)) / 2)
@@ -375,44 +341,16 @@ def build(sizes, limits):
         draw.box("Metal2", min(points) - 0.15, y - TRACK / 2, max(points) + 0.15, y + TRACK / 2)
 
     # capacitors, top plate on TopMetal1
-    cap = layout.create_cell("cmim", "SG13_dev", {"w": f"{cap_w:g}u", "l": f"{cap_l:g}u"})
-    if cap is None or cap.bbox().empty():
-        raise SizeError("the kit's PCell library SG13_dev did not draw cap_cmim")
+    cap = pcells.device(layout, "cmim", w=float(cap_w), l=float(cap_l))
     for net, x_plate in (("topp", plate_left), ("topn", plate_right)):
         x_mim, y_mim = x_plate + mim_margin, plate_low + mim_margin
-        top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(x_mim, y_mim)))
+        top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(x_mim, y_mim)))
         draw.label("TopMetal1", net, x_mim + cap_w / 2, y_mim + cap_l / 2)
+    draw.box("prBoundary", 0, 0, width, height)
 
-    return layout, top, width, height
-
-
-def main():
-    given = {key: globals().get(key) for key in DEFAULTS}
-    out = globals().get("out") or "build/gds/dac_unit.gds"
-    pdk_root = os.environ.get("PDK_ROOT")
-    tech = globals().get("tech") or (pdk_root and os.path.join(pdk_root, TECH_FILE))
-    try:
-        limits = read_limits(tech)
-        sizes = read_sizes(given, limits)
-        layout, top, width, height = build(sizes, limits)
-    except SizeError as error:
-        print(f"dac_unit: {error}", file=sys.stderr)
-        if os.path.exists(out):
-            os.remove(out)
-        sys.exit(2)
-
-    # write through a temporary file so no partial GDS is left behind
-    folder = os.path.dirname(os.path.abspath(out))
-    os.makedirs(folder, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(suffix=".gds", dir=folder)
-    os.close(handle)
-    try:
-        layout.write(temporary)
-        os.replace(temporary, out)
-    finally:
-        if os.path.exists(temporary):
-            os.remove(temporary)
-    print(f"dac_unit: {width:.3f} um x {height:.3f} um, {width * height:.1f} um2, written to {out}")
+    return top, Unit(
+        width=width, height=height, stripes=stripes, d_row=row_y["d"], d_stub=(7.9, 11.1),
+        vss_rail=vss_mid, plates={"topp": plate_left, "topn": plate_right}, plate=plate, plate_low=plate_low,
+        mim_margin=mim_margin, cap=(cap_w, cap_l), cap_cell=cap)
 
 
-main()
