@@ -230,7 +230,7 @@ These figures come from ``signoff sim signoff/dac32.toml settle --schematic``, r
      - 0.9
      - 8.92
 
-The rows allow 97 ns and 20 %. The prediction includes the 12.2 fF of bottom-plate wiring of the extracted unit cell, which the schematic lacks, and that is most of the difference at ``tt`` and ``ss_hot``. Until the array is drawn, signoff holds both rows on the schematic only. A run of the deck takes 80 to 90 s per corner on one core. The deck keeps its time steps near 0.13 ns only in the first 100 ns of each held phase 2, where a reading could meet the row, and its readings lie within 0.07 % of a run whose steps are all limited to 0.05 ns.
+The rows allow 97 ns and 20 %. The prediction includes the 12.2 fF of bottom-plate wiring of the extracted unit cell, which the schematic lacks, and that is most of the difference at ``tt`` and ``ss_hot``. On the extracted ``dac32`` the deck does not finish within the 3 minutes a corner that ``signoff/dac32.toml`` allows it, so both rows stay open in ``signoff/pending``. A run at ``tt`` with KLU stopped at its first time step (timestep too small), and without KLU the operating point of the extracted array alone took 240 s at ``tt``. A run of the deck takes 80 to 90 s per corner on one core. The deck keeps its time steps near 0.13 ns only in the first 100 ns of each held phase 2, where a reading could meet the row, and its readings lie within 0.07 % of a run whose steps are all limited to 0.05 ns.
 
 ``tests/test_settle_bench.py`` runs the deck on a stand-in array of ideal switches and capacitors. With 20 kOhm switches it reads 16.33 ns against R C ln(2 V / 2 mV) = 16.30 ns. Stand-ins aimed just past and just inside 97 ns read 97.54 ns and 96.54 ns, and an open switch reads the hold length. A clocked run of the same deck, with phase 2 no longer held, shows what the hold is for (design review R1). A stand-in with a 25 ns time constant reads 173 ns held, but its clocked output is still 47 mV short when the top-plate switch opens. On the schematic at ``ss_hot``, the clocked output at that instant lies within 1 uV of the held output for both codes.
 
@@ -282,6 +282,30 @@ These figures come from ``signoff sim signoff/dac32.toml noise --schematic``, ru
      - -132.44
 
 The rows allow -100 dBFS for both noise figures and 20 % for the prediction. The sampled noise is kT/C noise, so it does not depend on the switches' resistance, and the tool's prediction from the unit capacitance alone lies within 0.7 %. The in-band figure is the switches' white noise, 4 kT R_on / N of each side, and it is largest at ``ss_hot``, where the gates are weakest. A run of the deck takes 10 to 17 s per corner on one core. At ``ff_cold`` the devices that are off leave pivots below ngspice's default pivot tolerance, and the sparse solver then reordered its matrix on most iterations and took 123 s. The deck sets ``pivtol`` to 1e-20, and the printed figures agree with the slower run to every digit. KLU is not used because the noise analyses printed no totals with it.
+
+On the extracted ``dac32``, ``signoff run signoff/dac32.toml`` at commit ``6d0b8f3`` measured these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``noise_dbfs``
+     - ``noise_error_pct``
+     - ``band_dbfs``
+   * - ``tt``
+     - -108.06
+     - 8.7
+     - -129.64
+   * - ``ss_hot``
+     - -107.20
+     - 7.5
+     - -125.41
+   * - ``ff_cold``
+     - -108.76
+     - 10.1
+     - -132.19
+
+All three rows are met. The measured gain from the held phase's terminals rises from 1.000 on the schematic to 1.0053 to 1.0070, because the wiring adds capacitance at the bottom plates, and the sizing tool's prediction does not hold the wiring yet, so its error grows from 0.6 % to 10.1 %. A run of the deck on the extracted array takes about 12 minutes a corner on one core, most of it in the two operating points.
 
 Note that the ideal integrator passes the noise of the 55 mOhm that the PDK's ``cap_cmim`` holds in series with each feedback unit up to the 100 GHz end of the sweep. That adds 5.6e-12 V2 to each phase at ``tt``, 0.26 % of the sampled noise.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, a review of the plan listed nine failing cases (Design review of the architecture). A review of the changed plan after the first build steps added R10 and R11, and a later one added R12 to R14. Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. The unit cell, the encoder with its closed-loop test, the behavioural loop, the sizing tool, the settle, noise and ripple testbenches and the array's placement and schematic are built today. Every other test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
+Before any design work, a review of the plan listed nine failing cases (Design review of the architecture). A review of the changed plan after the first build steps added R10 and R11, and a later one added R12 to R14. Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. The unit cell, the encoder with its closed-loop test, the behavioural loop, the sizing tool, the settle, noise and ripple testbenches and the array compiler with the layouts of the 8-, 16- and 32-element arrays are built today. Every other test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -39,9 +39,9 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - A first-order encoder is 51 to 65 dB below fixed order and passes the 30 dB in-band row. The first second-order rule is no better in band than first order.
      - high
      - Faults ``first_order_order`` on ``shaping_order`` and ``first_order_inband`` on the project row ``inband_margin``, the mean of ``below_first_order_db`` over CI's 40 samples at 3 dB or more (R17 of the review of the changed plan), because no per-sample row can catch the in-band fault. The loop testbench prints first-order figures, and the encoder study compares every rule with first order.
-     - Loop testbench and both fault runs in ``signoff run``, encoder study (``doc/encoder_study.md``). Both faults are caught on the schematic. Over the 500 samples of ``make mc500`` at commit ``1a50f4e`` first order reaches 67.1 dB below fixed order and the parity-keeping product rule falls to 52.8 dB, so no per-sample row lies between them (R11). The mean of ``below_first_order_db`` is 5.88 dB over the 500 samples and lies from 4.99 to 6.57 dB over every window of 40 consecutive seeds. On CI's 40 samples ``inband_margin`` reads 6.21 dB, and 0 dB with the first-order patch. ``tests/test_loop_bench.py`` holds the mean that signoff prints to the mean of the bench's 40 printed values.
+     - Loop testbench and both fault runs in ``signoff run``, encoder study (``doc/encoder_study.md``). Both faults are caught on the extracted array. Over the 500 samples of ``make mc500`` at commit ``1a50f4e`` first order reaches 67.1 dB below fixed order and the parity-keeping product rule falls to 52.8 dB, so no per-sample row lies between them (R11). The mean of ``below_first_order_db`` is 5.88 dB over the 500 samples and lies from 4.99 to 6.57 dB over every window of 40 consecutive seeds. On CI's 40 samples ``inband_margin`` reads 6.21 dB, and 0 dB with the first-order patch. ``tests/test_loop_bench.py`` holds the mean that signoff prints to the mean of the bench's 40 printed values.
      - Encoder and loop
-     - ``dac32:spec:inband_margin`` until the array is drawn
+     - None
    * - R5
      - The error was taken against the nominal LSB, so each sample's gain error put a tone near -82 dBFS in band and hid the shaping.
      - medium
@@ -74,9 +74,9 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - Mirroring the tree halves about one axis leaves a pair's centroid up to 3.5 pitches from the centre.
      - medium
      - The two halves of every switching block are placed point-symmetric about the centre.
-     - Placement test in ``tests/test_compiler.py``, which passes: every group's centroid lies exactly at the centre for the 8-, 16- and 32-element placements. The tiler that draws the placement is not built yet.
+     - Placement test in ``tests/test_compiler.py``, and ``tests/test_array_layout.py``, which finds each element's unit in the GDS that ``tamdac compile`` writes by following its ``d[k]`` lane and holds every group's centroid and the centroids of the positive and negative top plates within half a pitch of the centre. Both pass: every centroid lies at the centre for the 8-, 16- and 32-element arrays, and a placement with one pair mirrored instead of turned puts six groups up to 3.5 pitches off.
      - Array compiler
-     - ``tamdac:cell:dac32``
+     - None
    * - R10
      - The product rule of the first build took ``s = +2`` or ``-2`` on even inputs from 2 to 2^k - 2. On 65,536 codes of a -6 dBFS sine, ``tamdac encode`` split an even input unequally in 35,413 block-cycles, while number conservation held.
      - high

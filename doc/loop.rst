@@ -51,7 +51,7 @@ The bench ``loop`` in ``signoff/dac32.toml`` is a command that signoff runs once
 
 The bench stops with a message and a non-zero exit when a capacitor is missing or doubled, the netlist cannot be read, ngspice fails, or an output is missing. The weights are written to ``weights.txt`` in the sample's folder.
 
-Until the array is drawn, ``$SIGNOFF_NETLIST`` is the schematic ``cells/dac32.spice``, which ``make netlist`` writes from the placement ``cells/dac32.placement``. signoff therefore reports the rows as met on the schematic and keeps them open until the layout exists.
+Since the array is drawn, ``$SIGNOFF_NETLIST`` is the flat netlist that signoff extracts from the layout of ``dac32``. The extraction names every piece of a bottom plate after the unit instance that LVS matched it to (``xr4c4_botp``), so the bench takes each capacitor's element from the ``d[k]`` pin of that instance in the schematic ``cells/dac32.spice``, and its side from the bus on its top plate. It measures each capacitor at its drawn size, as on the schematic. The wiring that the extraction adds to the plates is not part of the weights yet. The schematic ``cells/dac32.spice`` is written by ``make netlist`` from the placement ``cells/dac32.placement``. A flat netlist whose capacitors name no unit of the schematic, or join a top plate to the other side's bottom plate, is refused (``tests/test_weights.py``).
 
 With the kit's typical capacitance of 1.5 fF/um2 and 40 aF/um of edge, one 8.86 um square unit is 1.5 fF x 78.4996 + 0.04 fF x 35.44 = 119.167 fF. ngspice gives 119.167 fF for the same unit at ``cap_typ`` without mismatch (``tests/test_weights.py``). The kit's mismatch model gives each unit a spread of 1 % over the square root of its area in um2, 0.113 %, so an element of two units has 0.080 %.
 
@@ -89,8 +89,8 @@ The figures below are those of the loop bench on the schematic at the typical co
      - 3.1 / 6.3 / 8.8 dB, mean 6.21 dB
      - -1.2 / 5.9 / 10.2 dB, mean 5.88 dB
 
-The three rows are met on the 40 samples, and ``inband`` and ``shaping_order`` on every one of the 500. ``doc/loop_mc500.md`` gives each row's figure on every window of 40 consecutive seeds of the 500: the least slope lies from 35.1 to 37.0 dB/dec, so the row ``shaping_order`` has a margin of at least 5 dB/dec on any window of 40 samples, and no sample lies under 33 dB/dec. The mean of ``below_first_order_db`` lies from 4.99 to 6.57 dB, so ``inband_margin`` has a margin of at least 2 dB on any window of 40 samples.
+The three rows are met on the 40 samples, and ``inband`` and ``shaping_order`` on every one of the 500. On the extracted array, in ``signoff run`` at commit ``6d0b8f3``, the 40 samples read 52.4 dB at the least for ``inband``, 35.3 dB/dec at the least for ``shaping_order`` and a mean of 5.97 dB for ``inband_margin``. The mismatch of each capacitor is drawn at random in the weight run, and the extracted netlist lists the capacitors in another order than the schematic, so each sample's weights differ from those of the schematic with the same seed. ``doc/loop_mc500.md`` gives each row's figure on every window of 40 consecutive seeds of the 500: the least slope lies from 35.1 to 37.0 dB/dec, so the row ``shaping_order`` has a margin of at least 5 dB/dec on any window of 40 samples, and no sample lies under 33 dB/dec. The mean of ``below_first_order_db`` lies from 4.99 to 6.57 dB, so ``inband_margin`` has a margin of at least 2 dB on any window of 40 samples.
 
 On CI's 40 samples ``signoff sim signoff/dac32.toml loop --schematic`` printed ``row inband_margin, met on the schematic: 6.20633 dB (at least 3) at tt, mean of 40 samples``. ``tests/test_loop_bench.py`` runs that command and holds the mean that signoff prints to the mean of the 40 values of ``below_first_order_db`` that the bench printed in its samples' logs, within the six figures that signoff prints.
 
-The planted fault ``first_order_order`` (``tests/faults/first_order.patch``, which gives the product generator the first-order rule) fails ``shaping_order``, because a first-order encoder rises at about 20 dB/dec. The same patch would not be caught by ``inband``, because the first-order encoder is still more than 45 dB below thermometer order, and no tighter per-sample row could catch it: under the parity restriction the product rule's least sample (52.8 dB) lies below first order's greatest (67.1 dB). With the patch the product rule is the first-order rule, so ``below_first_order_db`` is exactly 0 dB on every sample, and the same patch as ``first_order_inband`` fails ``inband_margin`` instead. In ``signoff run`` at commit ``1a50f4e`` the fault run printed ``caught by spec:inband_margin/schematic: 0 dB (at least 3) at tt, mean of 40 samples``. signoff judges it on the schematic item of the row until the array is drawn.
+The planted fault ``first_order_order`` (``tests/faults/first_order.patch``, which gives the product generator the first-order rule) fails ``shaping_order``, because a first-order encoder rises at about 20 dB/dec. The same patch would not be caught by ``inband``, because the first-order encoder is still more than 45 dB below thermometer order, and no tighter per-sample row could catch it: under the parity restriction the product rule's least sample (52.8 dB) lies below first order's greatest (67.1 dB). With the patch the product rule is the first-order rule, so ``below_first_order_db`` is exactly 0 dB on every sample, and the same patch as ``first_order_inband`` fails ``inband_margin`` instead. In ``signoff run`` at commit ``1a50f4e`` the fault run printed ``caught by spec:inband_margin/schematic: 0 dB (at least 3) at tt, mean of 40 samples``. On the extracted array, in ``signoff run`` at commit ``6d0b8f3``, ``first_order_inband`` read 0 dB on ``inband_margin`` and ``first_order_order`` 17.2 dB/dec on ``shaping_order``, and both were caught.

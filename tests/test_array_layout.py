@@ -8,7 +8,7 @@ import pytest
 
 from tamdac import cli, compiler
 from tamdac.compiler import UNIT_HEIGHT, UNIT_WIDTH
-from tamdac.layout import check
+from tamdac.layout import check, floorplan
 from tamdac.layout.elements import ElementError, plate_centres, unit_elements
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -287,3 +287,24 @@ def test_missing_gds_is_named(tmp_path):
     with pytest.raises(ElementError, match="is missing") as error:
         unit_elements(tmp_path / "dac8.gds", "dac8")
     print(error.value)
+
+
+# Floor plan
+
+@ARRAYS_GROUP
+def test_floorplan_numbers_every_unit(arrays, tmp_path):
+    picture = tmp_path / "dac8.png"
+    result = floorplan.main([str(arrays / "gds" / "dac8.gds"), str(picture), "--command", "test"])
+    print(f"floor plan of dac8: {picture.stat().st_size} bytes")
+    assert result == 0 and picture.stat().st_size > 10000
+
+
+@pytest.mark.parametrize("content", [None, b"not a layout\n"])
+def test_floorplan_refuses_a_missing_or_garbled_file(tmp_path, content, capsys):
+    path = tmp_path / "dac8.gds"
+    if content is not None:
+        path.write_bytes(content)
+    assert floorplan.main([str(path), str(tmp_path / "dac8.png")]) == 2
+    message = capsys.readouterr().err
+    print(message)
+    assert "cannot read" in message and not (tmp_path / "dac8.png").exists()

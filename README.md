@@ -1,12 +1,12 @@
 # Tamdac
 
-Tamdac sizes and compiles the feedback DAC of a second-order, 33-level switched-capacitor delta-sigma modulator for audio (20 kHz band, 5.12 MHz clock, OSR 128). It targets the thick-oxide devices of IHP SG13G2 at 3.3 V. A tree encoder of second-order switching blocks turns the quantizer's code into 32 element selection lines. The finished tool will deliver that encoder in Python and Verilog, the sizing equations with their predictions beside ngspice measurements, the array compiler and a sign-off flow that runs on every change. The sign-off flow, the unit cell, the encoder and the sizing tool exist today.
+Tamdac sizes and compiles the feedback DAC of a second-order, 33-level switched-capacitor delta-sigma modulator for audio (20 kHz band, 5.12 MHz clock, OSR 128). It targets the thick-oxide devices of IHP SG13G2 at 3.3 V. A tree encoder of second-order switching blocks turns the quantizer's code into 32 element selection lines. The finished tool will deliver that encoder in Python and Verilog, the sizing equations with their predictions beside ngspice measurements, the array compiler and a sign-off flow that runs on every change. The sign-off flow, the unit cell, the encoder, the sizing tool and the array compiler exist today.
 
 The block that is signed off is `dac32`, the 32-element differential DAC. Every element has one `cap_cmim` unit capacitor on each side, with transmission gates on the bottom plates and a local driver. In phase 1 the bottom plates sample `inp` and `inn`, and in phase 2 they are switched to `vrefp` or `vrefn` as the element's selection line decides. The top plates of each side are joined on a bus that goes to the first integrator. The ports, the unit cell and the timing rules are described in `doc/dac32.rst`.
 
 ## State of the work
 
-Today the project contains the unit cell `dac_unit`, its layout generator, its schematic and a bench that shows its function after extraction. The cell is 21.33 um by 18.945 um (404.1 um2, from `signoff run signoff/dac32.toml`). The sizing tool (`doc/sizing.rst`) chose its 8.86 um unit capacitors from the noise allocation and its 0.345 um transmission gates from the settling time, using its own ngspice sweeps of the PDK's devices. It keeps the local driver at the kit's minimum width because every gate edge finishes inside the 2 ns non-overlap, and it predicts the settling time, the sampled noise and the error from ripple on the driver supply at every corner. The generator takes the bounds of every size from the kit's technology parameters and refuses a size past one of them. Signoff runs DRC, LVS and extraction of the wiring's resistance and capacitance on it, plants two layout faults in it (a shorted capacitor and a Metal2 spacing below its rule), and holds the bench to the project's rows `unit_level` and `unit_settling` at the three corners. The tree encoder exists as a Python model and as Verilog that agrees with the model on every line in every cycle of its test cases in Icarus Verilog (`doc/encoder.rst`), and the Verilog also runs inside the modulator loop under the block's timing rule. Every switching block keeps the parity restriction of the reference paper, and the encoder study (`doc/encoder_study.md`) chose the product rule among the rules that keep it, by the slope of the DAC error spectrum over 500 mismatch samples. The loop bench measures the element weights of the array's schematic in ngspice for each mismatch sample and holds the encoder to the rows `inband` and `shaping_order` and to the project row `inband_margin`, the mean in-band advantage of the encoder over a first-order one (`doc/loop.rst`). The placement of the 8-, 16- and 32-element arrays and their schematics are written by the first part of the array compiler, but no array is drawn yet, so signoff holds those rows on the schematic only. The settle, noise and ripple benches hold the array's schematic to the rows `settling`, `settling_prediction`, `noise`, `noise_band`, `noise_prediction` and `ripple` (`doc/dac32.rst`). The transfer bench and the array layouts are later steps of the work. Every row, cell and fault that is not built or not met yet is listed in `signoff/pending`, and `doc/design_review.rst` shows which step will close each finding of the design review.
+Today the project contains the unit cell `dac_unit` with its schematic and a bench that shows its function after extraction, and the array compiler. `tamdac compile` draws the unit, a capacitor-only dummy cell and the 8-, 16- and 32-element arrays from one common-centroid placement, with a ring of dummies, a closed substrate guard ring and the wiring of every port, and writes the array's netlist and a placement report from the same placement (`doc/dac32.rst`). `dac32` is 217.3 um by 134.37 um (29,199 um2 of the 30,000 um2 allowed), and signoff runs DRC, LVS and extraction of wire resistance and capacitance on all five cells. The project's layout check fails an array whose guard ring is open or missing or whose edge lacks a dummy. The sizing tool (`doc/sizing.rst`) chose the 8.86 um unit capacitors from the noise allocation and the 0.345 um transmission gates from the settling time, using its own ngspice sweeps of the PDK's devices, and the layout generators take their sizes from its output and their bounds from the kit's technology parameters. The tree encoder exists as a Python model and as Verilog that agrees with the model on every line in every cycle of its test cases in Icarus Verilog (`doc/encoder.rst`), and the Verilog also runs inside the modulator loop under the block's timing rule. Every switching block keeps the parity restriction of the reference paper, and the encoder study (`doc/encoder_study.md`) chose the product rule among the rules that keep it. On the extracted `dac32`, signoff holds the loop bench to the rows `inband` and `shaping_order` and to the project row `inband_margin`, the mean in-band advantage of the encoder over a first-order one (`doc/loop.rst`), and the noise bench to `noise`, `noise_band` and `noise_prediction`, and all of them are met. The settle and ripple transients do not finish on the extracted array within CI's budget, so `settling`, `settling_prediction` and `ripple` stay open, and the transfer bench is a later step of the work. Every row, cell and fault that is not built or not met yet is listed in `signoff/pending`, and `doc/design_review.rst` shows which step will close each finding of the design review.
 
 ## Getting started
 
@@ -17,7 +17,7 @@ make
 make check
 ```
 
-`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib, pytest and pytest-xdist) and the `tamdac` command, runs the sizing tool (`tamdac characterise` and `tamdac size`, into `build/sizing/`) and builds every layout from source (today the layout of `dac_unit`, in `build/gds/`). The array schematics are generated files kept in the repository, and a test fails when they differ from what `make netlist` writes. `make check` runs the tests and then `signoff run signoff/dac32.toml`, and it fails when either of them fails. The smaller targets are `make install`, `make sizing`, `make gds`, `make test`, `make signoff` and `make clean`. `make sweeps` rewrites the committed copies of the sizing tool's sweeps in `tests/cases/`, which the tests read. A test fails when any of the twelve tables that `make` writes into `build/sizing/sweeps` differs from its committed copy, is missing or is older than its sources, so `make test` builds them first. `make test` runs the tests with one pytest-xdist worker for each core that the process may use (`TEST_JOBS=1` runs them one at a time). Every worker writes under its own temporary folder and keeps its own numba cache in `build/cache/tests/`, and the tests that share a compiled testbench or a loop run go to one worker, so each of those is built once. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`. `make netlist` rewrites the placements `cells/dac*.placement` and the array schematics `cells/dac*.spice` from `tamdac/compiler.py`. `make mc500` runs the loop bench on 500 mismatch samples and writes `doc/loop_mc500.md`. It took 4 min 5 s on eight cores at commit b842c03. `make study` then runs the encoder study on the element weights of that run and writes `doc/encoder_study.md`. `make ripple-transient` runs the second simulation of the ripple figure, a clocked transient of one extracted unit cell with a sine on `vdrv`, and writes `doc/ripple_transient.md`.
+`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib, pytest and pytest-xdist) and the `tamdac` command, runs the sizing tool (`tamdac characterise` and `tamdac size`, into `build/sizing/`) and builds every layout from source with `tamdac compile` (`dac_unit`, `dac_dummy` and the arrays `dac8`, `dac16` and `dac32`, in `build/gds/`). The array schematics are generated files kept in the repository, and a test fails when they differ from what `make netlist` writes. `make check` runs the tests, the layout check of the arrays' guard ring and dummies (`make layout-check`) and then `signoff run signoff/dac32.toml`, and it fails when any of them fails. The smaller targets are `make install`, `make sizing`, `make gds`, `make layout-check`, `make test`, `make signoff` and `make clean`. `make layouts` rebuilds the layouts from the present sizes without their other prerequisites, which the planted layout faults use, and `make floorplan` draws `doc/dac32_floorplan.png` from the layout of `dac32`. `make sweeps` rewrites the committed copies of the sizing tool's sweeps in `tests/cases/`, which the tests read. A test fails when any of the twelve tables that `make` writes into `build/sizing/sweeps` differs from its committed copy, is missing or is older than its sources, so `make test` builds them first. `make test` runs the tests with one pytest-xdist worker for each core that the process may use (`TEST_JOBS=1` runs them one at a time). Every worker writes under its own temporary folder and keeps its own numba cache in `build/cache/tests/`, and the tests that share a compiled testbench or a loop run go to one worker, so each of those is built once. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`. `make netlist` rewrites the placements `cells/dac*.placement` and the array schematics `cells/dac*.spice` from `tamdac/compiler.py`. `make mc500` runs the loop bench on 500 mismatch samples and writes `doc/loop_mc500.md`. It took 4 min 5 s on eight cores at commit b842c03. `make study` then runs the encoder study on the element weights of that run and writes `doc/encoder_study.md`. `make ripple-transient` runs the second simulation of the ripple figure, a clocked transient of one extracted unit cell with a sine on `vdrv`, and writes `doc/ripple_transient.md`.
 
 To see the selection lines of a few codes, run `.venv/bin/tamdac encode` and type the codes, or give it a file of codes.
 
@@ -31,7 +31,7 @@ The project needs these programs on the `PATH`:
 |---|---|
 | `python3` (3.11 or later) | The `tamdac` package and the tests |
 | `make` | The build |
-| `klayout` | Layout generation with the PDK's PCells |
+| `klayout` | The PDK's DRC deck, run by signoff (the layouts are drawn with the `klayout` Python module) |
 | `ngspice` | The benches |
 | `magic`, `netgen` | Extraction and LVS, run by signoff |
 | `iverilog`, `vvp` | The Verilog encoder against the model |
@@ -45,9 +45,9 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is s
 
 | Folder | Contents |
 |---|---|
-| `tamdac/` | Python package: the encoder, the behavioural loop, the encoder study, the sizing tool, the placement and netlister of the array compiler, the loop bench, the post scripts of the settle, noise and ripple benches, the ripple transient and the `tamdac` command |
+| `tamdac/` | Python package: the encoder, the behavioural loop, the encoder study, the sizing tool, the array compiler (placement, netlister and, in `tamdac/layout/`, the layout generators, the layout check and the floor plan), the loop bench, the post scripts of the settle, noise and ripple benches, the ripple transient and the `tamdac` command |
 | `rtl/` | Verilog encoder, its generated limits and its synthesis script |
-| `cells/` | Unit-cell generator and schematic, array placements and schematics |
+| `cells/` | Schematics of the unit and dummy cells, array placements and schematics |
 | `benches/` | ngspice testbenches |
 | `signoff/` | `dac32.toml`, the locked `dac32.limits.toml` and the open items in `pending` |
 | `tests/` | pytest tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for the fault patches |
