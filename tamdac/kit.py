@@ -71,20 +71,27 @@ def number(text, where):
 
 def tech_params(root, keys):
     """Values of the technology parameters in um (PCell sizes) or um2 (areas)."""
-    path = root / TECH_FILE
+    return read_tech_file(root / TECH_FILE, keys)
+
+
+def read_tech_file(path, keys):
+    """Values of the technology parameters in a sg13g2_tech.json file."""
     try:
-        params = json.loads(path.read_text())["techParams"]
+        params = json.loads(Path(path).read_text())["techParams"]
     except OSError as error:
         raise KitError(f"cannot read the kit's technology parameters {path}: {error.strerror}") from None
     except (ValueError, KeyError, TypeError):
         raise KitError(f"the kit's technology parameters {path} have no readable techParams") from None
+    if not isinstance(params, dict):
+        raise KitError(f"the kit's technology parameters {path} have no readable techParams")
     values = {}
     for key in keys:
         if key not in params:
-            raise KitError(f"the kit's technology parameters have no {key}")
+            raise KitError(f"the kit's technology parameters {path} have no {key}")
         # the PCell sizes carry a unit suffix in um
         text = str(params[key]).strip()
-        values[key] = number(text[:-1] if text.endswith("u") else text, f"technology parameter {key}")
+        values[key] = number(text[:-1] if text.endswith("u") else text,
+                             f"the kit's technology parameters {path}: {key}")
     return values
 
 

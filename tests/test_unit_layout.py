@@ -255,13 +255,19 @@ def garbled_value(kit):
     return json.dumps(kit)
 
 
+def zero_value(kit):
+    kit["techParams"]["Mim_a"] = "0"
+    return json.dumps(kit)
+
+
 @pytest.mark.parametrize("make, message", [
     (None, "cannot read the kit's technology parameters"),
     (lambda kit: json.dumps(kit)[:200], "no readable techParams"),
     (lambda kit: json.dumps({"Layers": kit["Layers"]}), "no readable techParams"),
-    (without_mim_g, "no positive number for Mim_g"),
-    (garbled_value, "no positive number for pmosHV_minL"),
-], ids=["missing", "truncated", "no_params", "no_mim_g", "garbled_value"])
+    (without_mim_g, "have no Mim_g"),
+    (garbled_value, "pmosHV_minL: 'four' is not a number"),
+    (zero_value, "no positive number for Mim_a"),
+], ids=["missing", "truncated", "no_params", "no_mim_g", "garbled_value", "zero_value"])
 def test_bad_technology_file_is_refused(tmp_path, capsys, make, message):
     tech = tmp_path / "tech.json"
     if make:

@@ -2,9 +2,10 @@
 
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
+
+from tamdac.layout.check import UnreadableLayout, read
 
 UNIT = "dac_unit"
 METAL4 = (50, 0)
@@ -33,15 +34,10 @@ def open_layout(path_or_layout):
     """The layout itself, or the layout read from a GDS file."""
     if isinstance(path_or_layout, db.Layout):
         return path_or_layout
-    path = Path(path_or_layout)
-    if not path.is_file():
-        raise ElementError(f"{path} is missing")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ElementError(f"cannot read {path}: {error}") from None
-    return layout
+        return read(path_or_layout)
+    except UnreadableLayout as error:
+        raise ElementError(str(error)) from None
 
 
 def top_cell(layout, name):

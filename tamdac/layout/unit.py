@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from tamdac.kit import KitError, read_tech_file
 from tamdac.layout import pcells
 from tamdac.layout.draw import CONT, LAYERS, LINE, PAD, TRACK, TRACK_PITCH, VIA, Drawing, snap
 
@@ -47,23 +48,12 @@ class Unit:
 def read_limits(path):
     """The kit's bounds in um (areas in um2); a missing, unreadable or garbled file is an error."""
     try:
-        with open(path) as handle:
-            params = json.load(handle)["techParams"]
-    except OSError as error:
-        raise SizeError(f"cannot read the kit's technology parameters {path}: {error.strerror}") from None
-    except (ValueError, KeyError, TypeError):
-        raise SizeError(f"the kit's technology parameters {path} have no readable techParams") from None
-    limits = {}
-    for key in TECH_KEYS:
-        value = params.get(key) if isinstance(params, dict) else None
-        text = str(value).strip() if value is not None else ""
-        try:
-            number = float(text.removesuffix("u"))
-        except ValueError:
-            number = math.nan
-        if not math.isfinite(number) or number <= 0:
+        limits = read_tech_file(path, TECH_KEYS)
+    except KitError as error:
+        raise SizeError(str(error)) from None
+    for key, value in limits.items():
+        if value <= 0:
             raise SizeError(f"the kit's technology parameters {path} give no positive number for {key} ({value!r})")
-        limits[key] = number
     return limits
 
 
