@@ -21,7 +21,7 @@ install: .venv/.installed
 
 # Kit sweeps and sizes, ahead of the layouts
 SWEEPS := build/sizing/sweeps
-SIZING_INPUTS := tamdac/characterise.py tamdac/kit.py cells/dac_unit.spice signoff/dac32.limits.toml
+SIZING_INPUTS := tamdac/characterise.py tamdac/bench.py tamdac/kit.py cells/dac_unit.spice signoff/dac32.limits.toml
 
 sizing: build/sizing/dac32.json
 

@@ -2,15 +2,14 @@
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from tamdac.kit import KIT, MODELS, SPICEINIT, KitError, kit_root, number, read_corners, tech_params
+from tamdac.bench import BenchError, deck_header, run_ngspice
+from tamdac.kit import KIT, KitError, kit_root, number, read_corners, tech_params
 
 SPEC = "signoff/dac32.limits.toml"
 UNIT_CELL = "cells/dac_unit.spice"
@@ -77,7 +76,6 @@ def tran_line(halves):
 
 
 def gate_deck(root, corner, width, lengths):
-    models = root / MODELS
     vrefn, vrefp = corner.param("vrefn"), corner.param("vrefp")
     sweeps = []
     for index, drive in enumerate(gate_drives(corner)):
@@ -85,10 +83,9 @@ def gate_deck(root, corner, width, lengths):
                    f"dc Vplate {vrefn:g} {vrefp + SWEEP_STEP / 2:g} {SWEEP_STEP:g}",
                    f"let r = {SWEEP_DRAIN:g} / abs(i(Vdrain))", f"wrdata sweep{index}.txt r"]
     sweeps = "\n".join(sweeps)
+    head = deck_header(corner.process, after=[f".temp {corner.temp:g}"], capacitors=False, root=root)
     return f"""transmission gate on-resistance and overlap, {corner.name}, {width:g} um
-.lib {models}/cornerMOShv.lib {corner.mos_lib}
-.temp {corner.temp:g}
-Vdd vdd 0 {corner.vdd:g}
+{head}Vdd vdd 0 {corner.vdd:g}
 Vgn gn 0 {corner.vdd:g}
 Vgp gp 0 {corner.vdd:g}
 Vplate plate 0 {corner.param("vcm"):g}
@@ -114,14 +111,11 @@ def driver_half(corner):
 
 def driver_circuit(root, corner, cell, title):
     """One unit cell clocked through two periods, with d falling in the middle of the second phase 1."""
-    models = root / MODELS
+    head = deck_header(corner.process, corner.cap, after=[f".temp {corner.temp:g}"], root=root)
     vcm = corner.param("vcm")
     half = driver_half(corner)
     return f"""{title}, {corner.name}
-.lib {models}/cornerMOShv.lib {corner.mos_lib}
-.lib {models}/cornerCAP.lib {corner.cap_lib}
-.temp {corner.temp:g}
-.include {cell}
+{head}.include {cell}
 .param vdd={corner.vdd:g} half={half:g} tnov=2n tedge=0.5n
 Vdrv vdrv 0 {{vdd}}
 Vrefp vrefp 0 {corner.param("vrefp"):g}
@@ -223,29 +217,13 @@ def edge_finishes(path, vdd, half):
 def time_edges(root, corner, cell, width, folder):
     folder.mkdir(parents=True, exist_ok=True)
     copy = driver_cell(cell, width, folder.resolve() / f"dac_unit_driver_{width:g}.spice")
-    run_ngspice(root, folder, edge_deck(root, corner, copy))
+    run_ngspice(folder, edge_deck(root, corner, copy), root=root)
     return edge_finishes(folder / "edges.txt", corner.vdd, 0.5 / corner.param("fclk"))
-
-
-def run_ngspice(root, folder, deck):
-    """Run one deck in its own folder on one thread, beside the kit's .spiceinit."""
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise SweepError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(root / SPICEINIT, folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck)
-    env = dict(os.environ, PDK=root.name, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.IGNORECASE | re.MULTILINE):
-        raise SweepError(f"ngspice failed in {folder} (see run.log)")
-    return result.stdout
 
 
 def sweep_gate(root, corner, width, lengths, folder):
     """On-resistance against plate voltage at each gate drive, and the overlap capacitances on the plate side."""
-    output = run_ngspice(root, folder, gate_deck(root, corner, width, lengths))
+    output = run_ngspice(folder, gate_deck(root, corner, width, lengths), root=root)
     overlap = re.findall(r"^@n\.x([np])\.nsg13_hv_[np]mos\[cgsol\]\s*=\s*(\S+)", output, re.MULTILINE)
     if sorted(device for device, _ in overlap) != ["n", "p"]:
         raise SweepError(f"{folder}: the overlap capacitances were not printed (see run.log)")
@@ -265,7 +243,7 @@ def sweep_gate(root, corner, width, lengths, folder):
 
 
 def measure_driver(root, corner, cell, folder):
-    output = run_ngspice(root, folder, driver_deck(root, corner, cell))
+    output = run_ngspice(folder, driver_deck(root, corner, cell), root=root)
     found = dict(re.findall(r"^(phase\w+)\s*=\s*(\S+)", output, re.MULTILINE))
     delays = {}
     for name in GATE_SIGNALS:
@@ -391,7 +369,7 @@ def main(arguments):
     try:
         characterise(out, spec=arguments.spec, cell=arguments.cell, kit=arguments.kit, jobs=arguments.jobs,
                      names=arguments.corner, runs=arguments.runs, command=arguments.command_line)
-    except (KitError, SweepError) as error:
+    except (BenchError, KitError, SweepError) as error:
         print(f"tamdac characterise: {error}", file=sys.stderr)
         return 2
     print(f"characterise: tables written to {out}")

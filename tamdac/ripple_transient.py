@@ -2,10 +2,7 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -14,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from tamdac.bench import BenchError, logged_figures
+from tamdac.bench import BenchError, deck_header, logged_figures, run_ngspice
+from tamdac.kit import KitError
 from tamdac.weights import hand_capacitance
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -70,14 +68,10 @@ def row_limit():
 
 def header(entry, fripple):
     params = dict(entry["params"], fripple=fripple)
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    cap = {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(entry.get("cap"), "cap_typ")
-    return "\n".join([
+    return deck_header(entry["process"], entry.get("cap", "typ"), before=[
         f".param vdd={entry['vdd']} " + " ".join(f"{name}={value}" for name, value in params.items()),
         f".temp {entry['temp']}",
-        f".lib {models / 'cornerMOShv.lib'} mos_{entry['process']}",
-        f".lib {models / 'cornerCAP.lib'} {cap}",
-    ]) + "\n"
+    ])
 
 
 def standin():
@@ -114,23 +108,10 @@ def replaced(text, name, value):
 
 def simulate(folder, deck, head, cell):
     """One ngspice run in its own folder on one thread, logged to run.log; its run time in seconds."""
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise BenchError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copyfile(kit / ".spiceinit", folder / ".spiceinit")
     title, body = deck.split("\n", 1)
-    (folder / "run.sp").write_text(title + "\n" + head + cell + body)
-
     start = time.monotonic()
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    run_ngspice(folder, title + "\n" + head + cell + body)
     seconds = time.monotonic() - start
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.search(r"\berror\b", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}): " + "; ".join(errors[:3]))
     progress(f"{folder.name} took {seconds:.0f} s")
     return seconds
 
@@ -304,7 +285,7 @@ def main(argv=None):
             transients = dict(zip(cells, pool.map(
                 lambda name: transient(out / f"{name}_transient", head, cells[name], levels[name], samples, cycles),
                 cells)))
-    except BenchError as error:
+    except (BenchError, KitError) as error:
         print(f"ripple-transient: {error}", file=sys.stderr)
         return 1
 

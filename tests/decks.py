@@ -2,39 +2,27 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
+from tamdac.bench import deck_header, run_ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = {
-    "tt": {"vdd": 3.3, "temp": 27, "mos": "mos_tt", "cap": "cap_typ"},
-    "ss_hot": {"vdd": 3.0, "temp": 125, "mos": "mos_ss", "cap": "cap_wcs"},
-    "ff_cold": {"vdd": 3.6, "temp": -40, "mos": "mos_ff", "cap": "cap_bcs"},
+    "tt": {"vdd": 3.3, "temp": 27, "process": "tt", "cap": "typ"},
+    "ss_hot": {"vdd": 3.0, "temp": 125, "process": "ss", "cap": "wcs"},
+    "ff_cold": {"vdd": 3.6, "temp": -40, "process": "ff", "cap": "bcs"},
 }
 PARAMETERS = "vcm=1.65 vrefp=2.65 vrefn=0.65 fclk=5.12e6 fband=20e3 fullscale=2.0 ripple=0.05 fripple=1e3"
-
-
-def kit():
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    folder = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    assert (folder / ".spiceinit").is_file(), f"no .spiceinit in {folder}"
-    return folder
 
 
 def header(corner):
     """The corner's parameters, temperature and model sections, as signoff gives them to a deck."""
     values = CORNERS[corner]
-    models = kit() / "models"
-    return "\n".join([
-        f".param vdd={values['vdd']} {PARAMETERS}",
-        f".temp {values['temp']}",
-        f".lib {models / 'cornerMOShv.lib'} {values['mos']}",
-        f".lib {models / 'cornerCAP.lib'} {values['cap']}",
-    ]) + "\n"
+    return deck_header(values["process"], values["cap"],
+                       before=[f".param vdd={values['vdd']} {PARAMETERS}", f".temp {values['temp']}"])
 
 
 def schematic():
@@ -43,37 +31,21 @@ def schematic():
 
 def run_deck(folder, deck, cells, figures, corner="tt", timeout=1800):
     """Run a bench deck on the given cells at one corner on one thread, and read each figure exactly once."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit() / ".spiceinit", folder / ".spiceinit")
     title, body = Path(deck).read_text().split("\n", 1) if isinstance(deck, Path) else deck.split("\n", 1)
-    (folder / "run.sp").write_text(title + "\n" + header(corner) + cells + body)
-
-    # run one thread
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     start = time.monotonic()
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True, timeout=timeout)
+    output = run_ngspice(folder, title + "\n" + header(corner) + cells + body, timeout=timeout)
     seconds = time.monotonic() - start
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode} in {folder}:\n{output[-2000:]}")
-    errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if errors:
-        raise RuntimeError("ngspice reported errors:\n" + "\n".join(errors[:10]))
 
     # read every figure exactly once
     found = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         if match := re.fullmatch(r"(\w+) = (\S+)", line.strip()):
             if match.group(1) in found:
                 raise RuntimeError(f"{match.group(1)} printed twice")
             found[match.group(1)] = float(match.group(2))
     missing = [name for name in figures if name not in found]
     if missing:
-        raise RuntimeError(f"ngspice printed no {', '.join(missing)}:\n{result.stdout[-2000:]}")
+        raise RuntimeError(f"ngspice printed no {', '.join(missing)}:\n{output[-2000:]}")
     print(f"{folder.name} at {corner}: {seconds:.1f} s, " + ", ".join(f"{name} {found[name]:.6g}" for name in figures),
           flush=True)
     return found

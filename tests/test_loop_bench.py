@@ -121,6 +121,28 @@ def test_report_names_the_command_and_the_seeds(tmp_path):
     assert "| `inband` | least `inband_gain_db` of 2 samples | at least 30 dB | 10 | 10 |" in text
 
 
+def test_report_labels_each_figure_and_its_unit(tmp_path):
+    write_sample(tmp_path, 1, 1, inband_gain_db=31.0)
+    write_sample(tmp_path, 2, 2, inband_gain_db=45.0)
+    seeds, values = report.summarize(tmp_path, 2)
+    ranges = report.windows(values, [("inband", "inband_gain_db", "every", 30, 2, "dB")])
+    text = report.markdown(seeds, values, ranges, "make mc500", "It ran here.")
+
+    # read the figure table
+    lines = text.splitlines()
+    start = lines.index("| Figure | Least | Median | Mean | Greatest | Unit |") + 2
+    rows = lines[start:start + len(LOOP_FIGURES)]
+    print("\n".join(rows))
+
+    # check the first row in full, then each label and unit
+    label, unit = report.ABOUT["inband_gain_db"]
+    assert unit == "dB"
+    assert rows[0] == f"| {label} | 31 | 38 | 38 | 45 | dB |"
+    for row, name in zip(rows, LOOP_FIGURES):
+        cells = [cell.strip() for cell in row.strip("|").split("|")]
+        assert (cells[0], cells[-1]) == report.ABOUT[name]
+
+
 ROWS = [("inband", "inband_gain_db", "every", 30, 3, "dB"),
         ("inband_margin", "below_first_order_db", "mean", 3, 3, "dB")]
 

@@ -761,7 +761,8 @@ def test_table_check_fails_on_a_missing_stale_or_changed_table(tmp_path):
 
 def test_sizing_inputs_are_the_makefiles(tmp_path):
     names = [path.relative_to(ROOT).as_posix() for path in sizing_inputs()]
-    assert names == ["tamdac/characterise.py", "tamdac/kit.py", "cells/dac_unit.spice", "signoff/dac32.limits.toml"]
+    assert names == ["tamdac/characterise.py", "tamdac/bench.py", "tamdac/kit.py", "cells/dac_unit.spice",
+                     "signoff/dac32.limits.toml"]
     assert all(path.is_file() for path in sizing_inputs())
     makefile = tmp_path / "Makefile"
     makefile.write_text((ROOT / "Makefile").read_text().replace("SIZING_INPUTS :=", "SIZING_SOURCES :="))
