@@ -57,4 +57,4 @@ Everything that `make` and signoff generate is written to `build/` and `spec/`, 
 
 ## Continuous integration
 
-CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. It prints the time of `make`, of the tests and of signoff as each ends, and the time of every signoff group at the end. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 17 min 1 s on 2026-12-21 at commit 9cebc7c. `make` took 97 s, the tests 255 s on two pytest-xdist workers, and signoff 667 s, of which 72 s on DRC, 465 s on the specification's benches and 201 s on the four planted faults. The settle bench takes about 80 s per corner on one core, the noise bench 10 to 17 s and the ripple bench 71 to 78 s, and the loop bench runs 40 mismatch samples.
+CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. It prints the time of `make`, of the tests and of signoff as each ends, and the time of every signoff group at the end. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 37 min 36 s on 2026-12-22 at commit f24072f, the first run with the arrays drawn and extracted. `make` took 72 s, the tests 172 s on two pytest-xdist workers, and signoff 2011 s, of which 17 s on DRC of the five cells, 16 s on LVS and extraction, 1829 s on the specification's benches and 181 s on the six planted faults. On the extracted `dac32` the noise bench takes about 12 minutes a corner on one core, and the settle and ripple benches are stopped after 3 minutes a corner (see `signoff/pending`). The loop bench runs 40 mismatch samples.
