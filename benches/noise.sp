@@ -40,7 +40,10 @@ En outn cm cm topn 1e6
 * accept the small pivots of the devices that are off at ff_cold
 * Without this the sparse solver reorders its matrix on most iterations there and the deck takes 123 s instead
 * of 17 s. The printed figures agree to every digit at ff_cold.
-.option pivtol=1e-20
+* Go straight to 20 steps of gmin for each operating point: on the extracted dac32 the plain Newton start fails,
+* and at tt ngspice's dynamic stepping took about 5 minutes an operating point and 20 steps about 3.5, with the
+* same printed figures.
+.option pivtol=1e-20 noopiter gminsteps=20
 
 .csparam share = {2 * fband / fclk}
 .csparam fullscale_v = {fullscale}
@@ -50,27 +53,38 @@ En outn cm cm topn 1e6
 .control
 set num_threads=1
 
-* run each phase in turn
-* Each analysis opens a new plot, so every figure is printed before the next one runs.
-* The whole-spectrum integral runs far past the plates' corner near 100 MHz. The band
-* is swept more densely because its end falls between the points of a coarse sweep.
+* run each phase in turn, with one operating point and one noise sweep a phase
+* The operating point of the extracted dac32 is most of the run, so the gain and the band are taken from the
+* sweep's spectra instead of from an AC run and a second sweep of their own. The sweep runs far past the
+* plates' corner near 100 MHz.
 foreach phase 1 2
   if $phase eq 2
     alterparam held1 = 0
     reset
   end
 
-  * measure the differential gain
-  ac lin 1 1k 1k
-  let gain_phase{$phase} = abs(v(outn) - v(outp))
-  print gain_phase{$phase}
-
-  * integrate the output noise over the whole spectrum and over the band, as rms values
+  * integrate the output noise over the whole spectrum, as an rms value
   noise v(outn, outp) vin dec 10 1 100G
   let total_phase{$phase} = onoise_total
   print total_phase{$phase}
-  noise v(outn, outp) vin dec 20 $&band_low $&band_high
-  let band_phase{$phase} = onoise_total
+
+  * take the spectra of the same sweep and the points from band_low to band_high
+  setplot previous
+  let f = frequency
+  let s = onoise_spectrum * onoise_spectrum
+  let first = length(f) - mean(f ge band_low) * length(f)
+  let last = mean(f le band_high) * length(f) - 1
+
+  * the differential gain is the output over the input-referred spectrum, taken over the band
+  let g = onoise_spectrum[$&first,$&last] / inoise_spectrum[$&first,$&last]
+  let gain_phase{$phase} = mean(g)
+  print gain_phase{$phase}
+
+  * integrate the in-band spectrum by trapezoids over linear frequency
+  * The spectrum is flat in the band, so each partial step at the band's two ends takes its in-band point's level.
+  let inner = (s[$&first,$&last - 1] + s[$&first + 1,$&last]) / 2 * (f[$&first + 1,$&last] - f[$&first,$&last - 1])
+  let ends = s[$&first] * (f[$&first] - band_low) + s[$&last] * (band_high - f[$&last])
+  let band_phase{$phase} = sqrt(mean(inner) * length(inner) + ends)
   print band_phase{$phase}
 end
 

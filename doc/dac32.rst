@@ -232,7 +232,7 @@ These figures come from ``signoff sim signoff/dac32.toml settle --schematic``, r
      - 0.9
      - 8.92
 
-The rows allow 97 ns and 20 %. The prediction includes the 12.2 fF of bottom-plate wiring of the extracted unit cell, which the schematic lacks, and that is most of the difference at ``tt`` and ``ss_hot``. On the extracted ``dac32`` the deck does not finish within the 3 minutes a corner that ``signoff/dac32.toml`` allows it, so both rows stay open in ``signoff/pending``. A run at ``tt`` with KLU stopped at its first time step (timestep too small), and without KLU the operating point of the extracted array alone took 240 s at ``tt``. A run of the deck takes 80 to 90 s per corner on one core. The deck keeps its time steps near 0.13 ns only in the first 100 ns of each held phase 2, where a reading could meet the row, and its readings lie within 0.07 % of a run whose steps are all limited to 0.05 ns.
+The rows allow 97 ns and 20 %. The prediction includes the 12.2 fF of bottom-plate wiring of the extracted unit cell, which the schematic lacks, and that is most of the difference at ``tt`` and ``ss_hot``. On the extracted ``dac32`` the deck does not finish within CI's budget, so ``signoff/dac32.toml`` stops each run after 1 minute and both rows stay open in ``signoff/pending``. In runs of the deck at ``tt`` outside signoff on 2026-12-22, KLU's operating point did not converge in 10 minutes, and without KLU the operating point took about 6 minutes and the transient reached 207 ns of its 1.3 us in 25 minutes. In shorter KLU runs 40 to 70 Newton iterations went into each time point, against about 3 on the schematic. A run of the deck takes 80 to 90 s per corner on one core. The deck keeps its time steps near 0.13 ns only in the first 100 ns of each held phase 2, where a reading could meet the row, and its readings lie within 0.07 % of a run whose steps are all limited to 0.05 ns.
 
 ``tests/test_settle_bench.py`` runs the deck on a stand-in array of ideal switches and capacitors. With 20 kOhm switches it reads 16.33 ns against R C ln(2 V / 2 mV) = 16.30 ns. Stand-ins aimed just past and just inside 97 ns read 97.54 ns and 96.54 ns, and an open switch reads the hold length. A clocked run of the same deck, with phase 2 no longer held, shows what the hold is for (design review R1). A stand-in with a 25 ns time constant reads 173 ns held, but its clocked output is still 47 mV short when the top-plate switch opens. On the schematic at ``ss_hot``, the clocked output at that instant lies within 1 uV of the held output for both codes.
 
@@ -241,7 +241,7 @@ Noise
 
 The noise testbench (``benches/noise.sp``) holds the switches of one phase closed with static gate levels and runs ngspice's ``.noise`` at the differential output of an ideal integrator. Both sides' top plates sit on the summing nodes in both phases and the integrator's reset is open, so each phase's sampled noise reaches the output. The feedback capacitor of each side is 32 unit ``cap_cmim`` in parallel, and a 1 TOhm resistor with ``noisy=0`` sets the operating point. Phase 1 puts the bottom plates on ``inp`` and ``inn`` (both on ``vcm``). Phase 2 puts them on the references at code 32. The deck runs one phase, then changes the held phase with ``alterparam`` and runs the other.
 
-For each phase the deck measures the differential gain from the held phase's terminals to the output at 1 kHz (AC analysis), and the rms output noise integrated from 1 Hz to 100 GHz and from 10 Hz to 20 kHz. The post script ``python -m tamdac.noise`` squares each rms value and divides it by the square of the same phase's gain, so the capacitor corner of the feedback capacitor drops out. It then reports these figures:
+For each phase the deck runs one noise sweep from 1 Hz to 100 GHz, ten points a decade, on one operating point. It takes the rms output noise over the whole sweep, the differential gain from the held phase's terminals to the output as the mean ratio of the output to the input-referred spectrum from 10 Hz to 20 kHz, and the in-band rms noise by integrating the output spectrum over linear frequency from 10 Hz to 20 kHz, with the partial steps at both ends taken at the level of their in-band point, which is exact for the flat spectrum in the band. The post script ``python -m tamdac.noise`` squares each rms value and divides it by the square of the same phase's gain, so the capacitor corner of the feedback capacitor drops out. It then reports these figures:
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +307,7 @@ On the extracted ``dac32``, ``signoff run signoff/dac32.toml`` at commit ``6d0b8
      - 10.1
      - -132.19
 
-All three rows are met. The measured gain from the held phase's terminals rises from 1.000 on the schematic to 1.0053 to 1.0070, because the wiring adds capacitance at the bottom plates, and the sizing tool's prediction does not hold the wiring yet, so its error grows from 0.6 % to 10.1 %. A run of the deck on the extracted array takes about 12 minutes a corner on one core, most of it in the two operating points.
+All three rows are met. The measured gain from the held phase's terminals rises from 1.000 on the schematic to 1.0053 to 1.0070, because the wiring adds capacitance at the bottom plates, and the sizing tool's prediction does not hold the wiring yet, so its error grows from 0.6 % to 10.1 %. Until commit 1ed4db9 the deck ran an AC analysis and two noise sweeps a phase, each with its own operating point, and the band sweep, twenty points a decade from 10 Hz, ended at its last point below 20 kHz, 19,953 Hz. On this machine on 2026-12-22 that deck took 26 to 30 minutes a corner on the extracted array, at ``tt`` just past signoff's 30 minutes. The deck now takes one operating point and one sweep a phase, and goes straight to 20 steps of gmin for each operating point, and on the extracted array it took 11 minutes at ``tt`` and ``ss_hot`` and 19 minutes at ``ff_cold``, each corner on one core with the three side by side. At every corner it printed the same whole-spectrum noise within 1e-9 on the extracted array, the gain within 1e-6, and the in-band noise 0.12 % higher in rms, 0.01 dB, because the band now runs to 20 kHz. The in-band figures in the tables above come from the older deck.
 
 Note that the ideal integrator passes the noise of the 55 mOhm that the PDK's ``cap_cmim`` holds in series with each feedback unit up to the 100 GHz end of the sweep. That adds 5.6e-12 V2 to each phase at ``tt``, 0.26 % of the sampled noise.
 
