@@ -40,10 +40,10 @@ En outn cm cm topn 1e6
 * accept the small pivots of the devices that are off at ff_cold
 * Without this the sparse solver reorders its matrix on most iterations there and the deck takes 123 s instead
 * of 17 s. The printed figures agree to every digit at ff_cold.
-* Go straight to 20 steps of gmin for each operating point: on the extracted dac32 the plain Newton start fails,
-* and at tt ngspice's dynamic stepping took about 5 minutes an operating point and 20 steps about 3.5, with the
-* same printed figures.
-.option pivtol=1e-20 noopiter gminsteps=20
+* On the extracted dac32 each operating point needs ngspice's dynamic gmin stepping, which converged in every run
+* so far. Going straight to 20 fixed steps was faster at tt but failed at ff_cold on one extraction, whose
+* elements Magic had numbered in another order.
+.option pivtol=1e-20
 
 .csparam share = {2 * fband / fclk}
 .csparam fullscale_v = {fullscale}

@@ -307,7 +307,7 @@ On the extracted ``dac32``, ``signoff run signoff/dac32.toml`` at commit ``6d0b8
      - 10.1
      - -132.19
 
-All three rows are met. The measured gain from the held phase's terminals rises from 1.000 on the schematic to 1.0053 to 1.0070, because the wiring adds capacitance at the bottom plates, and the sizing tool's prediction does not hold the wiring yet, so its error grows from 0.6 % to 10.1 %. Until commit 1ed4db9 the deck ran an AC analysis and two noise sweeps a phase, each with its own operating point, and the band sweep, twenty points a decade from 10 Hz, ended at its last point below 20 kHz, 19,953 Hz. On this machine on 2026-12-22 that deck took 26 to 30 minutes a corner on the extracted array, at ``tt`` just past signoff's 30 minutes. The deck now takes one operating point and one sweep a phase, and goes straight to 20 steps of gmin for each operating point, and on the extracted array it took 11 minutes at ``tt`` and ``ss_hot`` and 19 minutes at ``ff_cold``, each corner on one core with the three side by side. At every corner it printed the same whole-spectrum noise within 1e-9 on the extracted array, the gain within 1e-6, and the in-band noise 0.12 % higher in rms, 0.01 dB, because the band now runs to 20 kHz. The in-band figures in the tables above come from the older deck.
+All three rows are met. The measured gain from the held phase's terminals rises from 1.000 on the schematic to 1.0053 to 1.0070, because the wiring adds capacitance at the bottom plates, and the sizing tool's prediction does not hold the wiring yet, so its error grows from 0.6 % to 10.1 %. Until commit 1ed4db9 the deck ran an AC analysis and two noise sweeps a phase, each with its own operating point, and the band sweep, twenty points a decade from 10 Hz, ended at its last point below 20 kHz, 19,953 Hz. On this machine on 2026-12-22 that deck took 26 to 30 minutes a corner on the extracted array, at ``tt`` just past signoff's 30 minutes. The deck now takes one operating point and one sweep a phase. Each operating point of the extracted array still needs ngspice's dynamic gmin stepping, which took 4 to 7.5 minutes in those runs, and each sweep about 100 s. Going straight to 20 fixed gmin steps (``noopiter gminsteps=20``) brought a corner to 11 minutes at ``tt`` and ``ss_hot`` and 19 at ``ff_cold`` in runs outside signoff, but in the CI run at commit 57fd7f2 the fixed steps failed at ``ff_cold`` on an extraction whose elements Magic had numbered in another order, and ngspice fell back to source stepping, which had not finished when the run was stopped 20 minutes after it began, so the deck keeps the dynamic stepping. With the fixed steps, at every corner the deck printed the same whole-spectrum noise within 1e-9 on the extracted array, the gain within 1e-6, and the in-band noise 0.12 % higher in rms, 0.01 dB, because the band now runs to 20 kHz. The in-band figures in the tables above come from the older deck.
 
 Note that the ideal integrator passes the noise of the 55 mOhm that the PDK's ``cap_cmim`` holds in series with each feedback unit up to the 100 GHz end of the sweep. That adds 5.6e-12 V2 to each phase at ``tt``, 0.26 % of the sampled noise.
 

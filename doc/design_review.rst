@@ -95,7 +95,7 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - The CI budget did not add up once the array is extracted, at 50 to 64 minutes against the 60-minute limit.
      - high
      - Layout faults that name one cell, both ripple levels in one transient, step limits chosen by one comparison outside CI, one corner of every extracted bench timed before its window is fixed, the tests under 5 minutes, and a budget of 50 minutes with both blocks.
-     - The CI time of each change, measured with ``taskset -c 0,1`` on a clean clone, in its closing note and in the README. The ripple testbench runs both supply levels in one transient. ``.ci/run`` prints the time of ``make``, of the tests and of every signoff group. The tests run on both cores with pytest-xdist. In the clean-clone run at commit f24072f, the first with the arrays drawn and extracted, the whole script took 37 min 36 s: the tests 172 s, DRC, LVS and extraction of the five cells 33 s, the specification's benches 1829 s and the six faults 181 s. The settle and ripple benches on the extracted array are stopped after 1 minute a corner and stay open. The noise bench took about 12 minutes a corner there in that run; on the slower machine of 2026-12-22 it passed signoff's 30 minutes at ``tt``, and with one operating point and one sweep a phase it took 11 minutes at ``tt`` and 19 at ``ff_cold``.
+     - The CI time of each change, measured with ``taskset -c 0,1`` on a clean clone, in its closing note and in the README. The ripple testbench runs both supply levels in one transient. ``.ci/run`` prints the time of ``make``, of the tests and of every signoff group. The tests run on both cores with pytest-xdist. In the clean-clone run at commit f24072f, the first with the arrays drawn and extracted, the whole script took 37 min 36 s: the tests 172 s, DRC, LVS and extraction of the five cells 33 s, the specification's benches 1829 s and the six faults 181 s. The settle and ripple benches on the extracted array are stopped after 1 minute a corner and stay open. The noise bench took about 12 minutes a corner there in that run; on the slower machine of 2026-12-22 it passed signoff's 30 minutes at ``tt``, and it now takes one operating point and one sweep a phase instead of three.
      - Extracted array
      - None
    * - R13

@@ -57,4 +57,4 @@ Everything that `make` and signoff generate is written to `build/` and `spec/`, 
 
 ## Continuous integration
 
-CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. It prints the time of `make`, of the tests and of signoff as each ends, and the time of every signoff group at the end. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 37 min 36 s on 2026-12-22 at commit f24072f, the first run with the arrays drawn and extracted. `make` took 72 s, the tests 172 s on two pytest-xdist workers, and signoff 2011 s, of which 17 s on DRC of the five cells, 16 s on LVS and extraction, 1829 s on the specification's benches and 181 s on the six planted faults. On the extracted `dac32` the noise bench took about 12 minutes a corner on one core in that run. On the machine of 2026-12-22, where that deck ran about 2.5 times slower, it passed signoff's 30 minutes at `tt`, so the noise bench now takes one operating point and one noise sweep a phase instead of three (11 minutes at `tt` and 19 at `ff_cold` there, see `doc/dac32.rst`). The settle and ripple benches are stopped after 1 minute a corner (see `signoff/pending`). The loop bench runs 40 mismatch samples.
+CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. It prints the time of `make`, of the tests and of signoff as each ends, and the time of every signoff group at the end. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 37 min 36 s on 2026-12-22 at commit f24072f, the first run with the arrays drawn and extracted. `make` took 72 s, the tests 172 s on two pytest-xdist workers, and signoff 2011 s, of which 17 s on DRC of the five cells, 16 s on LVS and extraction, 1829 s on the specification's benches and 181 s on the six planted faults. On the extracted `dac32` the noise bench took about 12 minutes a corner on one core in that run. On the machine of 2026-12-22, where that deck ran about 2.5 times slower, it passed signoff's 30 minutes at `tt`, so the noise bench now takes one operating point and one noise sweep a phase instead of three (see `doc/dac32.rst`). The settle and ripple benches are stopped after 1 minute a corner (see `signoff/pending`). The loop bench runs 40 mismatch samples.
