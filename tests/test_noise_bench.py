@@ -62,23 +62,26 @@ def kt(corner="tt"):
 
 
 # Stand-ins of resistors and capacitors
+# Every comparison of a variance in V2 sets abs=0: pytest.approx allows 1e-12 by default, more than a band of 1e-13 V2.
 
 def test_one_phase_of_one_side_is_kt_over_c(tmp_path):
     # 120 fF units at 27 C: kT / (32 x 120 fF) = 1.08e-9 V2
     hand = kt() / (ELEMENTS * 120e-15)
     sampled, band, *_ = run_noise(tmp_path / "one_side", standin(noisy=("p1",)))
     print(f"phase 1 of the positive side {sampled['phase1']:.5g} V2, kT/C_tot {hand:.5g} V2")
-    assert hand == pytest.approx(1.08e-9, rel=0.01)
-    assert sampled["phase1"] == pytest.approx(hand, rel=0.01)
+    assert hand == pytest.approx(1.08e-9, rel=0.01, abs=0)
+    assert sampled["phase1"] == pytest.approx(hand, rel=0.01, abs=0)
 
     # The quiet phase still reads the 55 mOhm in series with each of the 64 feedback units, which the ideal
     # integrator passes up to the sweep's 100 GHz end.
     series = 2 * 4 * kt() * 55e-3 / ELEMENTS * 100e9 / (ELEMENTS * 120e-15 / feedback()) ** 2
     print(f"quiet phase {sampled['phase2']:.4g} V2, feedback series resistance {series:.4g} V2")
-    assert sampled["phase2"] == pytest.approx(series, rel=0.05)
+    assert sampled["phase2"] == pytest.approx(series, rel=0.05, abs=0)
 
-    # the band holds the resistors' white noise, 4kTR/N of the side
-    assert band["phase1"] == pytest.approx(4 * kt() * 10e3 / ELEMENTS * BAND, rel=0.01)
+    # the band holds the resistors' white noise, 4kTR/N of the side, from 10 Hz to 20 kHz
+    # The deck's integral read it within 2e-5 at commit 8b4d18b. A band that stopped at the sweep's last point below
+    # 20 kHz, 19,953 Hz, would read 0.24 % low.
+    assert band["phase1"] == pytest.approx(4 * kt() * 10e3 / ELEMENTS * BAND, rel=1e-3, abs=0)
 
 
 def test_half_the_capacitance_reads_3_db_more(tmp_path):
@@ -94,11 +97,11 @@ def test_both_phases_and_the_larger_band(tmp_path, r1, r2, larger):
     # both sides and both phases: 4 kT / C_tot in all, and the band of the slower path is 6 dB above the other
     sampled, band, noise_dbfs, band_dbfs, picked = run_noise(tmp_path / "both", standin(r1=r1, r2=r2))
     total = 4 * kt() / (ELEMENTS * 120e-15)
-    assert sum(sampled.values()) == pytest.approx(total, rel=0.01)
+    assert sum(sampled.values()) == pytest.approx(total, rel=0.01, abs=0)
     assert noise_dbfs == pytest.approx(10 * math.log10(total * SHARE / (FULLSCALE ** 2 / 2)), abs=0.05)
     assert picked == larger
     hand = 2 * 4 * kt() * max(r1, r2) / ELEMENTS * BAND
-    assert band_dbfs == pytest.approx(10 * math.log10(hand / (FULLSCALE ** 2 / 2)), abs=0.05)
+    assert band_dbfs == pytest.approx(10 * math.log10(hand / (FULLSCALE ** 2 / 2)), abs=0.004)
 
 
 # Real schematic
@@ -110,7 +113,7 @@ def test_schematic_reads_kt_over_c_in_both_phases(tmp_path):
     sampled, band, noise_dbfs, band_dbfs, _ = run_noise(tmp_path / "schematic", schematic())
     print(f"hand 2kT/C_tot {hand:.5g} V2 for each phase with {unit * 1e15:.2f} fF units")
     for phase in ("phase1", "phase2"):
-        assert sampled[phase] == pytest.approx(hand, rel=0.02), phase
+        assert sampled[phase] == pytest.approx(hand, rel=0.02, abs=0), phase
     assert noise_dbfs < LIMIT_DBFS
     assert band_dbfs < LIMIT_DBFS
 
@@ -152,7 +155,7 @@ def test_post_matches_hand_calculation(tmp_path):
     # phase 1: (4e-5 / 1)^2 = 1.6e-9, phase 2: (1.5e-5 / 0.5)^2 = 9e-10, sum 2.5e-9 V2, in band 1.953125e-11 V2
     # band: phase 1 9e-14, phase 2 (2e-7 / 0.5)^2 = 1.6e-13 V2
     values = printed(run_post(tmp_path, log_text(GOOD), sizing_text(2.0e-11)))
-    assert values["noise_v2"] == pytest.approx(1.953125e-11, rel=1e-5)
+    assert values["noise_v2"] == pytest.approx(1.953125e-11, rel=1e-5, abs=0)
     assert values["noise_dbfs"] == pytest.approx(-110.1030, abs=1e-3)
     assert values["band_dbfs"] == pytest.approx(-130.9691, abs=1e-3)
     assert values["noise_error_pct"] == pytest.approx(2.4, abs=1e-3)
