@@ -84,7 +84,7 @@ def test_corner_noise_and_capacitance(result):
         unit = (scale * 1.5 * side ** 2 + 0.16 * side) * factor
         noise = 4 * 1.380649e-23 * (temp + 273.15) / (32 * unit * 1e-15) / 128
         assert item["unit_ff"] == pytest.approx(unit, rel=1e-6), name
-        assert item["noise_v2"] == pytest.approx(noise, rel=1e-6), name
+        assert item["noise_v2"] == pytest.approx(noise, rel=1e-6, abs=0), name
         assert item["noise_dbfs"] == pytest.approx(10 * math.log10(noise / 2), abs=1e-6), name
 
 
@@ -341,7 +341,7 @@ def test_ripple_against_closed_form(raised, lowered):
     sign, log = sizing.ripple_error(curves, capacitance, 1.65, 2.65, 0.65, time)
     hand = math.exp(-time / (lowered * capacitance)) - math.exp(-time / (raised * capacitance))
     print(f"raised {raised:g}, lowered {lowered:g} ohm: {sign * math.exp(log):.6e} V, hand {hand:.6e} V")
-    assert sign * math.exp(log) == pytest.approx(hand, rel=1e-3)
+    assert sign * math.exp(log) == pytest.approx(hand, rel=1e-3, abs=0)
 
 
 def test_ripple_kick_against_closed_form():
@@ -361,7 +361,7 @@ def test_ripple_kick_against_closed_form():
 
     hand = (shortfall(kicks[-1], 1.05) - shortfall(kicks[1], 1.0)) / 2
     print(f"with the kick: {sign * math.exp(log):.6e} V, hand {hand:.6e} V")
-    assert sign * math.exp(log) == pytest.approx(hand, rel=0.01)
+    assert sign * math.exp(log) == pytest.approx(hand, rel=0.01, abs=0)
 
 
 def test_residue_below_the_floor_is_analytic():
@@ -401,8 +401,8 @@ def test_ripple_of_the_tool_against_closed_form(tmp_path):
         hand = math.exp(-time / (22e3 * plate)) - math.exp(-time / (20e3 * plate))
         print(f"{name}: {item['ripple_signed_v']:.6e} V, hand {hand:.6e} V, {item['ripple_dbfs']:.2f} dBFS, "
               f"overlap share {item['ripple_overlap_v']:.2e} V")
-        assert item["ripple_signed_v"] == pytest.approx(hand, rel=1e-4)
-        assert item["ripple_v"] == pytest.approx(hand, rel=1e-4)
+        assert item["ripple_signed_v"] == pytest.approx(hand, rel=1e-4, abs=0)
+        assert item["ripple_v"] == pytest.approx(hand, rel=1e-4, abs=0)
         assert item["ripple_dbfs"] == pytest.approx(20 * math.log10(hand / 2), abs=1e-3)
         assert abs(item["ripple_overlap_v"]) < 1e-6 * hand
 
