@@ -5,8 +5,8 @@ ARRAYS := dac8 dac16 dac32
 GDS := $(ARRAYS:%=build/gds/%.gds)
 LAYOUT_SOURCES := $(wildcard tamdac/layout/*.py) tamdac/compiler.py
 
-.PHONY: all install sizing sweeps gds layouts layout-check floorplan test signoff check clean rtl-params synth netlist \
-	mc500 study ripple-transient
+.PHONY: all install sizing sweeps gds layouts layout-check floorplan wiring test signoff check clean rtl-params synth \
+	netlist mc500 study ripple-transient
 .DELETE_ON_ERROR:
 
 all: install sizing gds
@@ -56,6 +56,20 @@ layout-check:
 floorplan: build/gds/dac32.gds
 	$(PYTHON) -m tamdac.layout.floorplan build/gds/dac32.gds doc/dac32_floorplan.png --command "make floorplan"
 
+# Wiring of the drawn dac32 from a fresh extraction of its GDS, which the sizing tool reads from cells/dac32.wiring
+WIRING_INPUTS := build/gds/dac32.gds tamdac/wiring.py tamdac/weights.py cells/dac32.spice cells/dac_unit.spice \
+	signoff/dac32.toml
+EXTRACT_WIRING = started=$$(date +%s) && signoff extract signoff/dac32.toml dac32 && \
+	echo "wiring: signoff extract took $$(($$(date +%s) - started)) s"
+
+build/wiring/dac32.wiring: $(WIRING_INPUTS) | install
+	$(EXTRACT_WIRING)
+	$(PYTHON) -m tamdac.wiring build/extracted/dac32.spice --out $@ --command "make $@"
+
+wiring: build/gds/dac32.gds install
+	$(EXTRACT_WIRING)
+	$(PYTHON) -m tamdac.wiring build/extracted/dac32.spice --out cells/dac32.wiring --command "make wiring"
+
 # Encoder parameters, written from the model's limits
 rtl-params: install
 	$(PYTHON) -m tamdac.encoder > rtl/tree_encoder_params.vh.new
@@ -104,10 +118,10 @@ ripple-transient: install $(GDS)
 	mv doc/ripple_transient.md.new doc/ripple_transient.md
 
 # Tests and sign-off
-# The tests compare the kit's tables that make sizing writes, and run one worker a core.
+# The tests compare the kit's tables that make sizing writes and the wiring table, and run one worker a core.
 TEST_JOBS ?= $(shell nproc)
 
-test: install $(SWEEPS)/.done $(GDS)
+test: install $(SWEEPS)/.done $(GDS) build/wiring/dac32.wiring
 	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadgroup --durations=10 tests
 
 signoff: gds
