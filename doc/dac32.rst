@@ -232,7 +232,7 @@ These figures come from ``signoff sim signoff/dac32.toml settle --schematic``, r
      - 0.9
      - 8.92
 
-The rows allow 97 ns and 20 %. The prediction includes the 12.2 fF of bottom-plate wiring of the extracted unit cell, which the schematic lacks, and that is most of the difference at ``tt`` and ``ss_hot``. On the extracted ``dac32`` the deck does not finish within CI's budget, so ``signoff/dac32.toml`` stops each run after 1 minute and both rows stay open in ``signoff/pending``. In runs of the deck at ``tt`` outside signoff on 2026-12-22, KLU's operating point did not converge in 10 minutes, and without KLU the operating point took about 6 minutes and the transient reached 207 ns of its 1.3 us in 25 minutes. In shorter KLU runs 40 to 70 Newton iterations went into each time point, against about 3 on the schematic. A run of the deck takes 80 to 90 s per corner on one core. The deck keeps its time steps near 0.13 ns only in the first 100 ns of each held phase 2, where a reading could meet the row, and its readings lie within 0.07 % of a run whose steps are all limited to 0.05 ns.
+The rows allow 97 ns and 20 %. The prediction includes the 12.2 fF of bottom-plate wiring of the extracted unit cell, which the schematic lacks, and that is most of the difference at ``tt`` and ``ss_hot``. In the drawn array each bottom plate carries 12.11 to 14.73 fF of wiring, and the wiring in series with a switch reaches 576 ohm (``cells/dac32.wiring`` from ``make wiring`` on 2026-12-22, see Sizing), which the prediction does not hold yet. On the extracted ``dac32`` the deck does not finish within CI's budget, so ``signoff/dac32.toml`` stops each run after 1 minute and both rows stay open in ``signoff/pending``. In runs of the deck at ``tt`` outside signoff on 2026-12-22, KLU's operating point did not converge in 10 minutes, and without KLU the operating point took about 6 minutes and the transient reached 207 ns of its 1.3 us in 25 minutes. In shorter KLU runs 40 to 70 Newton iterations went into each time point, against about 3 on the schematic. A run of the deck takes 80 to 90 s per corner on one core. The deck keeps its time steps near 0.13 ns only in the first 100 ns of each held phase 2, where a reading could meet the row, and its readings lie within 0.07 % of a run whose steps are all limited to 0.05 ns.
 
 ``tests/test_settle_bench.py`` runs the deck on a stand-in array of ideal switches and capacitors. With 20 kOhm switches it reads 16.33 ns against R C ln(2 V / 2 mV) = 16.30 ns. Stand-ins aimed just past and just inside 97 ns read 97.54 ns and 96.54 ns, and an open switch reads the hold length. A clocked run of the same deck, with phase 2 no longer held, shows what the hold is for (design review R1). A stand-in with a 25 ns time constant reads 173 ns held, but its clocked output is still 47 mV short when the top-plate switch opens. On the schematic at ``ss_hot``, the clocked output at that instant lies within 1 uV of the held output for both codes.
 

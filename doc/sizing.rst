@@ -37,9 +37,63 @@ A bottom plate settles through one transmission gate. For the width, the tool bo
 
    t_bound = t_driver + ln(2 V / 2 mV) x R_on x (C_u + C_wiring)
 
-where R_on is the largest on-resistance over the plate's range from ``vrefn`` to ``vrefp`` at that corner. C_u is the unit at the corner's capacitor corner and temperature. C_wiring is the 12.2 fF of wiring on the bottom plate ``botp`` of ``dac_unit`` as extracted with resistance and capacitance by ``signoff run`` on 2026-12-21 (12.23 fF summed over the capacitors on ``botp`` in that run's netlist). The tool keeps it as a constant and writes it to the JSON as ``plate_wiring_ff``, which a test holds to 12.2 fF and to the difference between each corner's plate and unit capacitance. Neither the tool nor a test reads it again from an extraction. The bound must stay within the charge-transfer window with a margin of 3 at every corner. The window is the half period less the 2 ns of non-overlap and the 1 ns by which the top-plate switch opens early, 94.66 ns at 5.12 MHz, so the bound is 31.55 ns. The tool starts at the PCell's minimum width and widens the NMOS and the PMOS together in grid steps until every corner meets the bound. Between two swept widths, the conductance is interpolated linearly in width.
+where R_on is the largest on-resistance over the plate's range from ``vrefn`` to ``vrefp`` at that corner. C_u is the unit at the corner's capacitor corner and temperature. C_wiring is the 12.2 fF of wiring on the bottom plate ``botp`` of ``dac_unit`` as extracted with resistance and capacitance by ``signoff run`` on 2026-12-21 (12.23 fF summed over the capacitors on ``botp`` in that run's netlist). The tool keeps it as a constant and writes it to the JSON as ``plate_wiring_ff``, which a test holds to 12.2 fF and to the difference between each corner's plate and unit capacitance. The tool does not read the wiring of the drawn array yet. Its table (see Drawn wiring) gives up to 14.73 fF on a bottom plate and up to 576 ohm of wiring in series with a switch, which the bound does not hold today. The bound must stay within the charge-transfer window with a margin of 3 at every corner. The window is the half period less the 2 ns of non-overlap and the 1 ns by which the top-plate switch opens early, 94.66 ns at 5.12 MHz, so the bound is 31.55 ns. The tool starts at the PCell's minimum width and widens the NMOS and the PMOS together in grid steps until every corner meets the bound. Between two swept widths, the conductance is interpolated linearly in width.
 
 At the minimum width of 0.3 um, the gate reaches 36.05 kOhm at 2.05 V at ``ss_hot``. At that voltage the NMOS is nearly off and the PMOS is not fully on, and the bound is 35.6 ns. The tool therefore widens both devices to 0.345 um.
+
+Drawn wiring
+------------
+
+``make wiring`` extracts the drawn ``dac32`` with ``signoff extract signoff/dac32.toml dac32`` (Magic, with wire resistance and capacitance) and writes ``cells/dac32.wiring`` from the flat netlist with ``python -m tamdac.wiring``. It needs the layout of ``make gds``. The table has one row for each element and side and one line for each top-plate bus:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Column
+     - Meaning
+   * - ``element``, ``instance``
+     - Element k and its ``dac_unit`` instance, whose ``d`` pin is on ``d[k]`` in ``cells/dac32.spice``. The extraction names the pieces of the instance's bottom plates ``xrRcC_botp`` and ``xrRcC_botn``, optionally followed by ``__`` and Magic's own suffix.
+   * - ``side``
+     - ``p`` for ``botp`` or ``n`` for ``botn``
+   * - ``plate_ff``
+     - Every extracted capacitor with one end on the bottom plate and the other on another net, in fF. A coupling is counted whole, as if the other net stood still. Capacitors between two pieces of the plate and the unit's ``cap_cmim`` are left out.
+   * - ``vrefp_ohm``, ``vrefn_ohm``
+     - Wiring in series with the switch to that reference: the reference bus from its port to the switch, and the plate from the switch to the ``cap_cmim``
+   * - ``bus topp``, ``bus topn``
+     - Every extracted capacitor with one end on the top-plate bus, in fF, the ``cap_cmim`` devices left out
+
+The resistances are solved from each net's resistor network with the port or the capacitor's terminal held at 0 V. In phase 2 every element has one plate on each reference, and on the bus all of them are taken to draw the same current at once, as in a full-scale step. A plate's current divides between its NMOS and PMOS by their on-resistance, so each element is counted at whichever of its switch terminals on that reference gives the largest drop. This bounds every code. On the plate side the larger of the two devices' paths is taken.
+
+The run of ``make wiring`` on 2026-12-22, on the layout that ``make`` built at commit ec94d0c and committed at 4df4d4a, gave these figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Least
+     - Largest
+   * - ``plate_ff`` on ``botp``
+     - 13.135
+     - 14.728 (elements 7, 27 and 31)
+   * - ``plate_ff`` on ``botn``
+     - 12.112
+     - 13.114
+   * - ``vrefp_ohm``
+     - 156.6
+     - 576.3 (element 1, ``botn``)
+   * - ``vrefn_ohm``
+     - 160.1
+     - 558.7
+
+The top-plate buses carry 185.979 fF (``topp``) and 167.685 fF (``topn``). In the array a bottom plate also couples to its neighbours, the ``d`` lanes and the other plate of its element, so it carries more than the 12.23 fF of ``dac_unit`` extracted alone. An element alone would see 59 to 103 ohm of reference bus and 56 ohm of plate wiring, and the bus shared by all 32 elements adds up to about 520 ohm at the far elements. Note that the coupling between the two plates of an element (0.85 fF on element 1) loads each plate twice over in a full-scale step, because the plates move apart, and the table counts it once. The extraction took 12 to 16 s on two cores and the reader about 6 s.
+
+``make test`` builds ``build/wiring/dac32.wiring`` from a fresh extraction whenever the layout of ``dac32`` or one of the sources listed in the Makefile (``WIRING_INPUTS``) is newer. ``tests/test_wiring.py`` fails when that copy is missing, older than its sources, or differs from ``cells/dac32.wiring`` by more than 0.01 fF or 1 ohm in any figure. Magic numbers the nets of two extractions of one GDS differently, so the figures are compared, not the text, and two such extractions gave the same printed figures. After a layout change, run ``make wiring`` and commit the table.
+
+``tests/test_wiring.py`` also runs the reader on a hand-written extraction of two elements (``tests/cases/wiring_extracted_dac2.spice``) whose element 1 carries 3.5 fF on ``botp`` and 1.5 fF on ``botn``, 300 and 240 ohm from ``botp`` to ``vrefp`` and ``vrefn``, and 320 and 270 ohm from ``botn``, all summed by hand in the file's comments. It picks the worst plate and the worst series wiring with the worse element placed first and last in the table.
+
+``python -m tamdac.wiring`` exits with status 2, prints one line and leaves no table when the netlist has no wiring resistors (an extraction with capacitance only), when a bottom plate lacks its ``cap_cmim``, one NMOS and one PMOS to each reference or any of the six switch terminals of a unit, when a switch terminal is not joined to its port through the wiring, or when a line is not a wiring resistor or capacitor or a device. The reader of the committed table refuses a missing table, a garbled line, a value that is not finite and positive, a missing or repeated element or side, and a missing bus line.
 
 Settling prediction
 -------------------

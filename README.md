@@ -17,7 +17,7 @@ make
 make check
 ```
 
-`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib, pytest and pytest-xdist) and the `tamdac` command, runs the sizing tool (`tamdac characterise` and `tamdac size`, into `build/sizing/`) and builds every layout from source with `tamdac compile` (`dac_unit`, `dac_dummy` and the arrays `dac8`, `dac16` and `dac32`, in `build/gds/`). The array schematics are generated files kept in the repository, and a test fails when they differ from what `make netlist` writes. `make check` runs the tests, the layout check of the arrays' guard ring and dummies (`make layout-check`) and then `signoff run signoff/dac32.toml`, and it fails when any of them fails. The smaller targets are `make install`, `make sizing`, `make gds`, `make layout-check`, `make test`, `make signoff` and `make clean`. `make layouts` rebuilds the layouts from the present sizes without their other prerequisites, which the planted layout faults use, and `make floorplan` draws `doc/dac32_floorplan.png` from the layout of `dac32`. `make sweeps` rewrites the committed copies of the sizing tool's sweeps in `tests/cases/`, which the tests read. A test fails when any of the twelve tables that `make` writes into `build/sizing/sweeps` differs from its committed copy, is missing or is older than its sources, so `make test` builds them first. `make test` runs the tests with one pytest-xdist worker for each core that the process may use (`TEST_JOBS=1` runs them one at a time). Every worker writes under its own temporary folder and keeps its own numba cache in `build/cache/tests/`, and the tests that share a compiled testbench or a loop run go to one worker, so each of those is built once. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`. `make netlist` rewrites the placements `cells/dac*.placement` and the array schematics `cells/dac*.spice` from `tamdac/compiler.py`. `make mc500` runs the loop bench on 500 mismatch samples and writes `doc/loop_mc500.md`. It took 4 min 5 s on eight cores at commit b842c03. `make study` then runs the encoder study on the element weights of that run and writes `doc/encoder_study.md`. `make ripple-transient` runs the second simulation of the ripple figure, a clocked transient of one extracted unit cell with a sine on `vdrv`, and writes `doc/ripple_transient.md`.
+`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib, pytest and pytest-xdist) and the `tamdac` command, runs the sizing tool (`tamdac characterise` and `tamdac size`, into `build/sizing/`) and builds every layout from source with `tamdac compile` (`dac_unit`, `dac_dummy` and the arrays `dac8`, `dac16` and `dac32`, in `build/gds/`). The array schematics are generated files kept in the repository, and a test fails when they differ from what `make netlist` writes. `make check` runs the tests, the layout check of the arrays' guard ring and dummies (`make layout-check`) and then `signoff run signoff/dac32.toml`, and it fails when any of them fails. The smaller targets are `make install`, `make sizing`, `make gds`, `make layout-check`, `make test`, `make signoff` and `make clean`. `make layouts` rebuilds the layouts from the present sizes without their other prerequisites, which the planted layout faults use, and `make floorplan` draws `doc/dac32_floorplan.png` from the layout of `dac32`. `make sweeps` rewrites the committed copies of the sizing tool's sweeps in `tests/cases/`, which the tests read. `make wiring` extracts the layout of `dac32` and rewrites `cells/dac32.wiring`, the wiring of every element's bottom plates and reference path and of the top-plate buses, and a test fails when a fresh extraction that `make test` runs differs from it (`doc/sizing.rst`). A test fails when any of the twelve tables that `make` writes into `build/sizing/sweeps` differs from its committed copy, is missing or is older than its sources, so `make test` builds them first. `make test` runs the tests with one pytest-xdist worker for each core that the process may use (`TEST_JOBS=1` runs them one at a time). Every worker writes under its own temporary folder and keeps its own numba cache in `build/cache/tests/`, and the tests that share a compiled testbench or a loop run go to one worker, so each of those is built once. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`. `make netlist` rewrites the placements `cells/dac*.placement` and the array schematics `cells/dac*.spice` from `tamdac/compiler.py`. `make mc500` runs the loop bench on 500 mismatch samples and writes `doc/loop_mc500.md`. It took 4 min 5 s on eight cores at commit b842c03. `make study` then runs the encoder study on the element weights of that run and writes `doc/encoder_study.md`. `make ripple-transient` runs the second simulation of the ripple figure, a clocked transient of one extracted unit cell with a sine on `vdrv`, and writes `doc/ripple_transient.md`.
 
 To see the selection lines of a few codes, run `.venv/bin/tamdac encode` and type the codes, or give it a file of codes.
 
@@ -47,7 +47,7 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is s
 |---|---|
 | `tamdac/` | Python package: the encoder, the behavioural loop, the encoder study, the sizing tool, the array compiler (placement, netlister and, in `tamdac/layout/`, the layout generators, the layout check and the floor plan), the loop bench, the post scripts of the settle, noise and ripple benches, the ripple transient and the `tamdac` command |
 | `rtl/` | Verilog encoder, its generated limits and its synthesis script |
-| `cells/` | Schematics of the unit and dummy cells, array placements and schematics |
+| `cells/` | Schematics of the unit and dummy cells, array placements and schematics, and the wiring table of `dac32` |
 | `benches/` | ngspice testbenches |
 | `signoff/` | `dac32.toml`, the locked `dac32.limits.toml` and the open items in `pending` |
 | `tests/` | pytest tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for the fault patches |
