@@ -135,7 +135,7 @@ The wiring of the array is drawn in its top cell:
 
 In ``signoff run signoff/dac32.toml`` at commit ``6d0b8f3`` the five cells had no DRC violation, every cell matched its schematic in LVS (1,080 devices and 42 ports in ``dac32``, its 56 dummy capacitors included), and the extraction with wire resistance gave ``dac32`` 3,343 fF and 8,020 resistors of wiring. ``dac32`` measured 217.30 um by 134.37 um, 29,198.6 um2 against the 30,000 um2 of the row ``area``. The arrays ``dac8`` and ``dac16`` measured 12,733 um2 and 17,734 um2.
 
-The layout check (``make layout-check``, ``python -m tamdac.layout.check``) reads each array's GDS and never its placement. It fails when the guard ring is missing, open or not covered by Metal1, when any edge position of the array, corners included, lacks its ``dac_dummy``, or when a cell is off its grid position, and it fails on a file that it cannot read. ``tests/test_layout_check.py`` holds it to a ring with a gap, a gap of one database unit, a missing corner, a missing corner or side dummy and a dummy shifted by one database unit, and the clean arrays of all three sizes pass. The planted faults ``no_guard_ring`` and ``no_dummies`` (``tests/faults/``) take the ring or the dummies out of the compiler, and signoff holds the check to catching both.
+The layout check (``make layout-check``, ``python -m tamdac.layout.check``) reads each array's GDS and never its placement. It fails when the guard ring is missing, open, short of the array on any side or not covered by Metal1, when any edge position of the array, corners included, lacks its ``dac_dummy``, when a ``dac_dummy`` sits on an active position, or when a cell is off its grid position, and it fails on a file that it cannot read. ``tests/test_layout_check.py`` holds it to a ring with a gap, a gap of one database unit, a missing corner, a closed ring around only half of ``dac16`` (short on each of the four sides in turn), a missing corner or side dummy, a dummy stacked on an active unit and a dummy shifted by one database unit, and the clean arrays of all three sizes pass. ``tests/test_array_layout.py`` stacks a ``dac_dummy`` on the unit at row 2 column 1 of the compiled ``dac16`` and requires the check to name that position. The planted faults ``no_guard_ring`` and ``no_dummies`` (``tests/faults/``) take the ring or the dummies out of the compiler, and signoff holds the check to catching both.
 
 Timing of the selection lines
 -----------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, a review of the plan listed nine failing cases (Design review of the architecture). A review of the changed plan after the first build steps added R10 and R11, and a later one added R12 to R14. Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. The unit cell, the encoder with its closed-loop test, the behavioural loop, the sizing tool, the settle, noise and ripple testbenches and the array compiler with the layouts of the 8-, 16- and 32-element arrays are built today. Every other test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
+Before any design work, a review of the plan listed nine failing cases (Design review of the architecture). A review of the changed plan after the first build steps added R10 and R11, and a later one added R12 to R14. Of the findings of later reviews, only R19 is in this table so far. R15 to R18 and R20 to R23 are given in the Design review of the architecture. Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. The unit cell, the encoder with its closed-loop test, the behavioural loop, the sizing tool, the settle, noise and ripple testbenches and the array compiler with the layouts of the 8-, 16- and 32-element arrays are built today. Every other test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -111,6 +111,13 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - The transient runs on one extracted unit cell with a feedback capacitor of one unit and an estimate of its share of the bus load, and is compared with the quasi-static reading of the same cell.
      - ``make ripple-transient`` and its report (``doc/ripple_transient.md``), run at 10 kHz because 1 kHz would take about 17 hours on the extracted cell. The stand-in with a known path reads within 0.15 dB of its quasi-static figure. On the extracted cell the transient's floor of several uV lies above the 3.4 uV quasi-static figure, so there it bounds the error at about -110 dBFS without resolving it.
      - Sizing and schematic testbenches
+     - None
+   * - R19
+     - Two mutants of the layout check survived its tests, because no test drew a ``dac_dummy`` on an active position or a guard ring around part of the array.
+     - medium
+     - Both cases become tests of the layout check.
+     - ``tests/test_layout_check.py`` stacks a dummy on an active unit of ``dac16`` at row 2 column 1 and of ``dac32`` at row 3 column 6, and draws a closed ring short of the array on each of the four sides in turn. ``tests/test_array_layout.py`` stacks a dummy on row 2 column 1 of the compiled ``dac16``. The tests pass. Applied to a copy of the check at commit ``f75e167`` with these tests, each of the two mutants fails the new tests, and so does each of the four mutants that drops one comparison of the surround test.
+     - Array compiler
      - None
 
 Second review

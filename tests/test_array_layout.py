@@ -91,6 +91,28 @@ def test_layout_check_passes(arrays, count):
 
 
 @ARRAYS_GROUP
+def test_layout_check_names_a_dummy_on_an_active_position(arrays, tmp_path):
+    layout = read_gds(arrays / "gds" / "dac16.gds")
+    top = layout.cell("dac16")
+    units = [instance for instance in top.each_inst() if instance.cell.name == "dac_unit"]
+    left = min(instance.bbox().left for instance in units)
+    bottom = min(instance.bbox().bottom for instance in units)
+
+    # Stack a dummy on the unit at row 2 column 1
+    width, height = units[0].bbox().width(), units[0].bbox().height()
+    target = db.Point(left + width, bottom + 2 * height)
+    found = [instance for instance in units if instance.bbox().p1 == target]
+    assert len(found) == 1, f"{len(found)} dac_unit instances at row 2 column 1"
+    top.insert(db.CellInstArray(layout.cell("dac_dummy").cell_index(), found[0].cplx_trans))
+    path = tmp_path / "dac16.gds"
+    layout.write(str(path))
+
+    problems = check.check(path)
+    print("layout check of dac16 with a dummy on row 2 column 1:", "; ".join(problems) or "clean")
+    assert problems == ["dac_dummy sits on the active position row 2 column 1"]
+
+
+@ARRAYS_GROUP
 @pytest.mark.parametrize("count", ARRAYS)
 def test_lanes_lead_to_the_placed_units(arrays, count):
     name = f"dac{count}"

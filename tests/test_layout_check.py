@@ -184,6 +184,50 @@ def test_shifted_dummy_fails(tmp_path):
                   "dac_dummy at row 4 column 3 is off its grid box by (0.001, 0.000) um")
 
 
+@pytest.mark.parametrize("elements, row, column", [(16, 2, 1), (32, 3, 6)])
+def test_dummy_on_active_position_fails(tmp_path, elements, row, column):
+    print(f"checking dac{elements} with a dac_dummy stacked on the unit at row {row} column {column}")
+    layout, top = array(elements)
+    unit = instance_at(top, row, column)
+    top.insert(db.CellInstArray(layout.cell("dac_dummy").cell_index(), unit.trans))
+    assert_single(problems_of(write(layout, tmp_path / f"dac{elements}.gds")),
+                  f"dac_dummy sits on the active position row {row} column {column}")
+
+
+def partial_ring(layout, top, elements, side):
+    """Replace the guard ring by a closed ring whose one side runs through the middle of the array."""
+    rows, columns = GRIDS[elements]
+    outer = ring_box(elements)
+    cut(layout, top, outer)
+    middle_x, middle_y = columns // 2 * WIDTH, rows // 2 * HEIGHT
+    left, bottom, right, top_edge = outer.left, outer.bottom, outer.right, outer.top
+    if side == "left":
+        left = middle_x
+    elif side == "right":
+        right = middle_x
+    elif side == "bottom":
+        bottom = middle_y
+    else:
+        top_edge = middle_y
+    short = db.Box(left, bottom, right, top_edge)
+    ring = db.Region(short) - db.Region(short.enlarged(-RING_WIDTH, -RING_WIDTH))
+    for layer in (ACTIV, PSD, METAL1):
+        top.shapes(layout.layer(*layer)).insert(ring)
+    return short
+
+
+@pytest.mark.parametrize("side", ["right", "top", "left", "bottom"])
+def test_ring_around_part_of_the_array_fails(tmp_path, side):
+    print(f"checking dac16 whose closed guard ring is short on the {side} side and misses half the array")
+    layout, top = array(16)
+    short = partial_ring(layout, top, 16, side)
+    rows, columns = GRIDS[16]
+    instances = db.Box(-WIDTH, -HEIGHT, (columns + 1) * WIDTH, (rows + 1) * HEIGHT)
+    assert_single(problems_of(write(layout, tmp_path / "dac16.gds")),
+                  f"guard ring does not surround the array: ring spans {short.to_dtype(0.001)} um, "
+                  f"instances {instances.to_dtype(0.001)} um")
+
+
 def test_missing_file_fails(tmp_path, capsys):
     print("checking a file that does not exist")
     path = tmp_path / "dac16.gds"
