@@ -62,12 +62,15 @@ def array(elements):
                 trans = db.Trans(x, y)
             top.insert(db.CellInstArray(cell.cell_index(), trans))
 
-    # Draw the guard ring
-    outer = ring_box(elements)
+    draw_ring(layout, top, ring_box(elements))
+    return layout, top
+
+
+def draw_ring(layout, top, outer):
+    """A closed guard ring of Activ, pSD and Metal1 inside the box outer."""
     ring = db.Region(outer) - db.Region(outer.enlarged(-RING_WIDTH, -RING_WIDTH))
     for layer in (ACTIV, PSD, METAL1):
         top.shapes(layout.layer(*layer)).insert(ring)
-    return layout, top
 
 
 def instance_at(top, row, column):
@@ -199,20 +202,10 @@ def partial_ring(layout, top, elements, side):
     rows, columns = GRIDS[elements]
     outer = ring_box(elements)
     cut(layout, top, outer)
-    middle_x, middle_y = columns // 2 * WIDTH, rows // 2 * HEIGHT
-    left, bottom, right, top_edge = outer.left, outer.bottom, outer.right, outer.top
-    if side == "left":
-        left = middle_x
-    elif side == "right":
-        right = middle_x
-    elif side == "bottom":
-        bottom = middle_y
-    else:
-        top_edge = middle_y
-    short = db.Box(left, bottom, right, top_edge)
-    ring = db.Region(short) - db.Region(short.enlarged(-RING_WIDTH, -RING_WIDTH))
-    for layer in (ACTIV, PSD, METAL1):
-        top.shapes(layout.layer(*layer)).insert(ring)
+    edges = {"left": outer.left, "bottom": outer.bottom, "right": outer.right, "top": outer.top}
+    edges[side] = columns // 2 * WIDTH if side in ("left", "right") else rows // 2 * HEIGHT
+    short = db.Box(edges["left"], edges["bottom"], edges["right"], edges["top"])
+    draw_ring(layout, top, short)
     return short
 
 
