@@ -3,7 +3,7 @@
 PYTHON := .venv/bin/python
 ARRAYS := dac8 dac16 dac32
 GDS := $(ARRAYS:%=build/gds/%.gds)
-LAYOUT_SOURCES := $(wildcard tamdac/layout/*.py) tamdac/compiler.py
+LAYOUT_SOURCES := $(wildcard tamdac/layout/*.py) tamdac/placement.py
 
 .PHONY: all install sizing sweeps gds layouts layout-check floorplan wiring test signoff check clean rtl-params synth \
 	netlist mc500 study ripple-transient
@@ -75,13 +75,13 @@ rtl-params: install
 	$(PYTHON) -m tamdac.encoder > rtl/tree_encoder_params.vh.new
 	mv rtl/tree_encoder_params.vh.new rtl/tree_encoder_params.vh
 
-# Array placements and schematics, written from the compiler
+# Array placements and schematics, written by the placer and netlister
 netlist: install
 	set -e; for elements in 8 16 32; do \
 		cell=cells/dac$$elements; \
-		$(PYTHON) -m tamdac.compiler place $$elements > $$cell.placement.new || { rm -f $$cell.placement.new; exit 1; }; \
+		$(PYTHON) -m tamdac.placement place $$elements > $$cell.placement.new || { rm -f $$cell.placement.new; exit 1; }; \
 		mv $$cell.placement.new $$cell.placement; \
-		$(PYTHON) -m tamdac.compiler netlist $$cell.placement > $$cell.spice.new || { rm -f $$cell.spice.new; exit 1; }; \
+		$(PYTHON) -m tamdac.placement netlist $$cell.placement > $$cell.spice.new || { rm -f $$cell.spice.new; exit 1; }; \
 		mv $$cell.spice.new $$cell.spice; \
 	done
 

@@ -117,7 +117,7 @@ The thick-oxide and n-well regions run to the left and right edges of the cell a
 Array
 -----
 
-``tamdac compile --elements 8|16|32`` writes every view of an array from one placement, ``cells/dacN.placement``, and the sizing tool's output. It draws ``dac_unit``, ``dac_dummy`` and the array with the ``klayout`` Python module and the kit's PCells, and writes one GDS file for each cell to ``build/gds``, the array's SPICE netlist and a placement report to ``build/compile``. ``make gds`` runs it for the three arrays, and ``make netlist`` writes the committed placements and schematics (``cells/dacN.spice``) with the same netlister, so LVS compares two views of one description. An element count other than 8, 16 or 32, a placement that names an element twice or leaves one out, and a missing or garbled sizing file are refused with exit status 2, and no file is written.
+``tamdac compile --elements 8|16|32`` writes every view of an array from one placement, ``cells/dacN.placement``, and the sizing tool's output. It draws ``dac_unit``, ``dac_dummy`` and the array with the ``klayout`` Python module and the kit's PCells, and writes one GDS file for each cell to ``build/gds``, the array's SPICE netlist and a placement report to ``build/compile``. ``make gds`` runs it for the three arrays, and ``make netlist`` writes the committed placements and schematics (``cells/dacN.spice``) with the same netlister (``tamdac/placement.py``), so LVS compares two views of one description. ``tests/test_placement.py`` fails when a committed placement or schematic differs from what ``make netlist`` writes, so rerun it after you change the placement or the netlister. An element count other than 8, 16 or 32, a placement that names an element twice or leaves one out, and a missing or garbled sizing file are refused with exit status 2, and no file is written.
 
 The placement is a grid of positions with an element, a role and an orientation for each. The units fill 2 by 4, 4 by 4 or 4 by 8 positions inside one ring of dummy positions. Element ``2j`` sits in the left half and element ``2j+1`` at the position turned by 180 degrees about the array's centre, so every group of elements that one switching block drives has its centroid exactly at the centre (design review R9). The right half of the columns is drawn turned by 180 degrees, so the positive and the negative capacitors of the array share that centre too. ``tests/test_array_layout.py`` finds each element's unit in the written GDS from the wiring alone, following the ``d[k]`` pin down its lane to the via on the unit's stub, and holds the centroid of every switching group and of the positive and negative top plates within half a pitch of the centre. All of them lie at the centre, and a placement with one pair mirrored instead of turned puts six groups up to 3.5 pitches off.
 

@@ -74,7 +74,7 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - Mirroring the tree halves about one axis leaves a pair's centroid up to 3.5 pitches from the centre.
      - medium
      - The two halves of every switching block are placed point-symmetric about the centre.
-     - Placement test in ``tests/test_compiler.py``, and ``tests/test_array_layout.py``, which finds each element's unit in the GDS that ``tamdac compile`` writes by following its ``d[k]`` lane and holds every group's centroid and the centroids of the positive and negative top plates within half a pitch of the centre. Both pass: every centroid lies at the centre for the 8-, 16- and 32-element arrays, and a placement with one pair mirrored instead of turned puts six groups up to 3.5 pitches off.
+     - Placement test in ``tests/test_placement.py``, and ``tests/test_array_layout.py``, which finds each element's unit in the GDS that ``tamdac compile`` writes by following its ``d[k]`` lane and holds every group's centroid and the centroids of the positive and negative top plates within half a pitch of the centre. Both pass: every centroid lies at the centre for the 8-, 16- and 32-element arrays, and a placement with one pair mirrored instead of turned puts six groups up to 3.5 pitches off.
      - Array compiler
      - None
    * - R10

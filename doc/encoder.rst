@@ -109,6 +109,8 @@ Verilog
      - output
      - Element selection lines, combinational in ``code`` and the state registers
 
+The product rule's constants and the register widths are in ``rtl/tree_encoder_params.vh``, which ``make rtl-params`` writes from the model in ``tamdac/encoder.py``. ``tests/test_encoder.py`` fails when the header differs from what the model gives, so rerun the target after you change a limit or a weight of the model.
+
 The lines follow the code without a register, as the block description requires (dac32 feedback DAC, Timing of the selection lines). A code above 2^LAYERS is outside the encoder's range, and the Verilog does not check for it.
 
 ``make synth`` maps the encoder onto the PDK's ``sg13g2_stdcell`` library with Yosys (``rtl/tree_encoder_synth.tcl``, typical 1.2 V library) and writes the statistics to ``build/synth/tree_encoder.stat``. Its run on 2026-12-21 with Yosys 0.69 gave these figures for the product rule:

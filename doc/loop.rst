@@ -58,7 +58,7 @@ With the kit's typical capacitance of 1.5 fF/um2 and 40 aF/um of edge, one 8.86 
 Results
 -------
 
-The figures below are those of the loop bench on the schematic at the typical corner with the product rule ``second``. The 40 samples are the seeds 1 to 40 that ``signoff run`` uses, and they are the first 40 of the 500 samples of ``make mc500`` (``doc/loop_mc500.md``), which ran on 2026-12-21 at commit ``1a50f4e``. The 40-sample column is read from the same run. The least, median and greatest of every figure equal those of the earlier run at commit ``b842c03``.
+The figures below are those of the loop bench on the schematic at the typical corner with the product rule ``second``. The 40 samples are the seeds 1 to 40 that ``signoff run`` uses, and they are the first 40 of the 500 samples of ``make mc500`` (``doc/loop_mc500.md``), which ran on 2026-12-21 at commit ``1a50f4e``. The 40-sample column is read from the same run. The least, median and greatest of every figure equal those of the earlier run at commit ``b842c03``. That earlier run of ``make mc500`` took 4 min 5 s on eight cores. ``make study`` runs the encoder study (``doc/encoder_study.md``) on the element weights of the last ``make mc500``, which it reads from ``build/signoff/dac32.sim.loop/spec/loop``.
 
 .. list-table::
    :header-rows: 1

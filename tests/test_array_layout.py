@@ -6,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from tamdac import cli, compiler
-from tamdac.compiler import UNIT_HEIGHT, UNIT_WIDTH
+from tamdac import cli
+from tamdac.placement import UNIT_HEIGHT, UNIT_WIDTH, centroids, read_placement, tree_groups
 from tamdac.layout import check, floorplan
 from tamdac.layout.elements import ElementError, plate_centres, unit_elements
 
@@ -66,7 +66,7 @@ def group_offsets(layout, name, count):
     found = unit_elements(layout, name)
     _, centre = grid_of(layout, name)
     offsets = {}
-    for group in compiler.tree_groups(count):
+    for group in tree_groups(count):
         x, y = centroid([(found[element].x, found[element].y) for element in group])
         offsets[group[0], group[-1]] = pitches(x, y, centre)
     return offsets
@@ -126,7 +126,7 @@ def test_lanes_lead_to_the_placed_units(arrays, count):
         column = math.floor((unit.x - left) / UNIT_WIDTH)
         row = math.floor((unit.y - bottom) / UNIT_HEIGHT)
         drawn[element] = (row, column, unit.rotation)
-    placement = compiler.read_placement(ROOT / "cells" / f"{name}.placement")
+    placement = read_placement(ROOT / "cells" / f"{name}.placement")
     placed = {site.element: (site.row, site.column, ROTATION[site.orient]) for site in placement.units}
     print(f"{name}: {len(found)} lanes each reach one unit; row, column, rotation of element 0 to 3:",
           [drawn[element] for element in range(4)])
@@ -187,7 +187,7 @@ def test_mirrored_pair_is_seen_off_centre(tmp_path):
         print(f"off centre: elements {group[0]:>2} to {group[1]:>2} at x {x:+.3f}, y {y:+.3f} pitches")
 
     # compare with the placement's own centroids
-    expected = {(item.first, item.last) for item in compiler.centroids(compiler.read_placement(placement))
+    expected = {(item.first, item.last) for item in centroids(read_placement(placement))
                 if item.off_centre(0.5)}
     assert {(0, 1), (14, 15)} <= off
     assert off == expected

@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 from tamdac import cli
-from tamdac.compiler import UNIT_HEIGHT, UNIT_WIDTH
+from tamdac.placement import UNIT_HEIGHT, UNIT_WIDTH
 from tamdac.layout import pcells, unit
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from tamdac import compiler
+from tamdac.placement import GRIDS, UNIT_HEIGHT, UNIT_WIDTH, PlacementError, netlist, read_placement
 from tamdac.layout import array, dummy, pcells, unit
 
 DEFAULT_SIZING = "build/sizing/dac32.json"
@@ -27,9 +27,9 @@ def draw(placement, sizes, limits):
     layout = db.Layout()
     layout.dbu = 0.001
     unit_cell, geometry = unit.build(layout, sizes, limits)
-    if abs(geometry.width - compiler.UNIT_WIDTH) > 1e-6 or abs(geometry.height - compiler.UNIT_HEIGHT) > 1e-6:
+    if abs(geometry.width - UNIT_WIDTH) > 1e-6 or abs(geometry.height - UNIT_HEIGHT) > 1e-6:
         raise CompileError(f"the unit is drawn {geometry.width:.3f} um by {geometry.height:.3f} um, but the "
-                           f"placement's pitch is {compiler.UNIT_WIDTH} um by {compiler.UNIT_HEIGHT} um")
+                           f"placement's pitch is {UNIT_WIDTH} um by {UNIT_HEIGHT} um")
     dummy_cell = dummy.build(layout, geometry)
     drawn = array.build(layout, placement, unit_cell, geometry, dummy_cell)
     return layout, drawn
@@ -95,7 +95,7 @@ def text_writer(text):
 def run(arguments):
     elements = arguments.elements
     placement_path = arguments.placement or f"cells/dac{elements}.placement"
-    placement = compiler.read_placement(placement_path)
+    placement = read_placement(placement_path)
     if placement.elements != elements:
         raise CompileError(f"{placement_path} places {placement.elements} elements, not {elements}")
     limits = unit.read_limits(arguments.tech or pcells.tech_file())
@@ -107,7 +107,7 @@ def run(arguments):
     out = Path(arguments.out)
     files = [(gds / f"{cell.name}.gds", gds_writer(layout, cell))
              for cell in (layout.cell(unit.NAME), layout.cell(dummy.NAME), drawn.cell)]
-    files.append((out / f"{placement.name}.spice", text_writer(compiler.netlist(placement, command))))
+    files.append((out / f"{placement.name}.spice", text_writer(netlist(placement, command))))
     files.append((out / f"{placement.name}.txt", text_writer(grid_picture(placement, drawn, command))))
     write_all(files)
     print(f"tamdac compile: {placement.name} {drawn.width:.3f} um x {drawn.height:.3f} um "
@@ -132,10 +132,10 @@ def add_arguments(parser):
 
 def run_safely(arguments):
     try:
-        if arguments.elements not in compiler.GRIDS:
-            raise CompileError(f"an array has {', '.join(map(str, compiler.GRIDS))} elements, not {arguments.elements}")
+        if arguments.elements not in GRIDS:
+            raise CompileError(f"an array has {', '.join(map(str, GRIDS))} elements, not {arguments.elements}")
         run(arguments)
-    except (CompileError, compiler.PlacementError, unit.SizeError, pcells.KitError) as error:
+    except (CompileError, PlacementError, unit.SizeError, pcells.KitError) as error:
         print(f"tamdac compile: {error}", file=sys.stderr)
         return 2
     return 0

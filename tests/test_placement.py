@@ -1,4 +1,4 @@
-# Array compiler: placement, placement files and netlists
+# Array placement, placement files and netlists
 
 import functools
 import itertools
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from tamdac.compiler import (
+from tamdac.placement import (
     DUMMY, GRIDS, SHARED_PORTS, UNIT, UNIT_HEIGHT, UNIT_WIDTH, Centroid, PlacementError, centroids,
     check_centroids, netlist, parse_placement, place, read_placement, write_placement,
 )
@@ -24,7 +24,7 @@ MIRRORED = CASES / "placement_mirrored_pair.txt"
 
 
 def generated_text(elements):
-    return write_placement(place(elements), f"python -m tamdac.compiler place {elements}")
+    return write_placement(place(elements), f"python -m tamdac.placement place {elements}")
 
 
 def positions(placement):
@@ -528,30 +528,30 @@ def test_netlist_follows_the_placement(elements):
 def test_committed_files_are_current(elements):
     placement_path = ROOT / "cells" / f"dac{elements}.placement"
     netlist_path = ROOT / "cells" / f"dac{elements}.spice"
-    print(f"comparing {placement_path.name} and {netlist_path.name} with the compiler's output")
+    print(f"comparing {placement_path.name} and {netlist_path.name} with what make netlist writes")
     assert placement_path.read_text() == generated_text(elements), \
         f"{placement_path.name} is stale; run make netlist"
-    command = f"python -m tamdac.compiler netlist cells/dac{elements}.placement"
+    command = f"python -m tamdac.placement netlist cells/dac{elements}.placement"
     assert netlist_path.read_text() == netlist(read_placement(placement_path), command), \
         f"{netlist_path.name} is stale; run make netlist"
 
 
 def test_command_line_writes_both_files(tmp_path):
     python = sys.executable
-    placement = subprocess.run([python, "-m", "tamdac.compiler", "place", "16"], cwd=ROOT, capture_output=True,
+    placement = subprocess.run([python, "-m", "tamdac.placement", "place", "16"], cwd=ROOT, capture_output=True,
                                text=True, check=True).stdout
     assert placement == generated_text(16)
     path = tmp_path / "dac16.placement"
     path.write_text(placement)
-    spice = subprocess.run([python, "-m", "tamdac.compiler", "netlist", str(path)], cwd=ROOT, capture_output=True,
+    spice = subprocess.run([python, "-m", "tamdac.placement", "netlist", str(path)], cwd=ROOT, capture_output=True,
                            text=True, check=True).stdout
-    assert spice == netlist(place(16), f"python -m tamdac.compiler netlist {path}")
+    assert spice == netlist(place(16), f"python -m tamdac.placement netlist {path}")
 
     # a bad placement stops the command with no output
-    refused = subprocess.run([python, "-m", "tamdac.compiler", "netlist", str(MIRRORED) + ".absent"], cwd=ROOT,
+    refused = subprocess.run([python, "-m", "tamdac.placement", "netlist", str(MIRRORED) + ".absent"], cwd=ROOT,
                              capture_output=True, text=True)
     assert refused.returncode == 2 and refused.stdout == ""
-    checked = subprocess.run([python, "-m", "tamdac.compiler", "centroids", str(MIRRORED)], cwd=ROOT,
+    checked = subprocess.run([python, "-m", "tamdac.placement", "centroids", str(MIRRORED)], cwd=ROOT,
                              capture_output=True, text=True)
     assert checked.returncode == 2 and "off centre" in checked.stderr
     print(f"place and netlist agree with the library; a missing file and {MIRRORED.name} exit with status 2")

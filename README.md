@@ -10,18 +10,38 @@ Today the project contains the unit cell `dac_unit` with its schematic and a ben
 
 ## Getting started
 
-On a fresh machine you need only two commands, run from the repository root:
+You need the programs listed under Tools and `PDK_ROOT` set to the folder that contains `ihp-sg13g2`. From the repository root, two commands build and check the whole project:
 
 ```
 make
 make check
 ```
 
-`make` creates a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, numba, klayout, matplotlib, pytest and pytest-xdist) and the `tamdac` command, runs the sizing tool (`tamdac characterise` and `tamdac size`, into `build/sizing/`) and builds every layout from source with `tamdac compile` (`dac_unit`, `dac_dummy` and the arrays `dac8`, `dac16` and `dac32`, in `build/gds/`). The array schematics are generated files kept in the repository, and a test fails when they differ from what `make netlist` writes. `make check` runs the tests, the layout check of the arrays' guard ring and dummies (`make layout-check`) and then `signoff run signoff/dac32.toml`, and it fails when any of them fails. The smaller targets are `make install`, `make sizing`, `make gds`, `make layout-check`, `make test`, `make signoff` and `make clean`. `make layouts` rebuilds the layouts from the present sizes without their other prerequisites, which the planted layout faults use, and `make floorplan` draws `doc/dac32_floorplan.png` from the layout of `dac32`. `make sweeps` rewrites the committed copies of the sizing tool's sweeps in `tests/cases/`, which the tests read. `make wiring` extracts the layout of `dac32` and rewrites `cells/dac32.wiring`, the wiring of every element's bottom plates and reference path and of the top-plate buses, and a test fails when a fresh extraction that `make test` runs differs from it (`doc/sizing.rst`). A test fails when any of the twelve tables that `make` writes into `build/sizing/sweeps` differs from its committed copy, is missing or is older than its sources, so `make test` builds them first. `make test` runs the tests with one pytest-xdist worker for each core that the process may use (`TEST_JOBS=1` runs them one at a time). Every worker writes under its own temporary folder and keeps its own numba cache in `build/cache/tests/`, and the tests that share a compiled testbench or a loop run go to one worker, so each of those is built once. `make synth` maps the Verilog encoder onto the PDK's standard cells with Yosys, and `make rtl-params` rewrites the encoder's limits for the Verilog after you change them in `tamdac/encoder.py`. `make netlist` rewrites the placements `cells/dac*.placement` and the array schematics `cells/dac*.spice` from `tamdac/compiler.py`. `make mc500` runs the loop bench on 500 mismatch samples and writes `doc/loop_mc500.md`. It took 4 min 5 s on eight cores at commit b842c03. `make study` then runs the encoder study on the element weights of that run and writes `doc/encoder_study.md`. `make ripple-transient` runs the second simulation of the ripple figure, a clocked transient of one extracted unit cell with a sine on `vdrv`, and writes `doc/ripple_transient.md`.
+`make` creates the Python environment in `.venv`, runs the sizing tool and draws every layout from source into `build/gds/`. `make check` runs the tests, the layout check and `signoff run signoff/dac32.toml`, and it fails when any of them fails.
 
-To see the selection lines of a few codes, run `.venv/bin/tamdac encode` and type the codes, or give it a file of codes.
+While you work on one part, you can build or run it alone:
 
-The layout build needs `PDK_ROOT` to point to the folder that contains `ihp-sg13g2`.
+| Target | What it builds or runs | When you need it |
+|---|---|---|
+| `make install` | The environment `.venv` with the `tamdac` command and its Python dependencies | After you change `pyproject.toml`. Most other targets run it first |
+| `make sizing` | The kit sweeps and the sizes in `build/sizing/` (`tamdac characterise`, `tamdac size`) | After you change the sizing tool, its decks or the unit cell's schematic (`doc/sizing.rst`) |
+| `make gds` | The layouts of `dac_unit`, `dac_dummy`, `dac8`, `dac16` and `dac32` in `build/gds/`, with each array's netlist and placement report in `build/compile/` | After you change a layout generator, a placement or the sizes (`doc/dac32.rst`) |
+| `make layouts` | The same layouts from the sizes already in `build/sizing/`, without checking whether they are current | When only the layout code has changed. The planted layout faults rebuild with it |
+| `make layout-check` | The check of every array's guard ring and dummies, read from `build/gds/` | After `make gds`, when you want the check without the tests |
+| `make test` | The tests, after building the tables and layouts that they compare (`doc/tests.rst`) | While you work on a change |
+| `make signoff` | `signoff run signoff/dac32.toml`, after `make gds` has brought the layouts up to date | When you want the sign-off without the tests |
+| `make netlist` | The committed placements `cells/dac*.placement` and array schematics `cells/dac*.spice`, from `tamdac/placement.py` | After you change the placement or the netlister. A test fails until you do |
+| `make sweeps` | The committed copies of the kit sweeps in `tests/cases/` | After a change to the sweep decks moves a figure. A test fails until you do (`doc/sizing.rst`) |
+| `make wiring` | `cells/dac32.wiring`, the wiring table of `dac32`, from a fresh extraction | After the layout of `dac32` changes. A test fails until you do (`doc/sizing.rst`) |
+| `make rtl-params` | `rtl/tree_encoder_params.vh`, the product rule's constants and register widths for the Verilog | After you change a limit or a weight in `tamdac/encoder.py`. A test fails until you do (`doc/encoder.rst`) |
+| `make synth` | The Verilog encoder mapped onto the kit's standard cells with Yosys, in `build/synth/` | When you want the encoder's cell count and area (`doc/encoder.rst`) |
+| `make floorplan` | `doc/dac32_floorplan.png` from the layout of `dac32` | After the array's layout changes (`doc/dac32.rst`) |
+| `make mc500` | The loop bench on 500 mismatch samples, and `doc/loop_mc500.md` | After a change to the encoder or the array, outside CI (`doc/loop.rst`) |
+| `make study` | The encoder study on the weights of the last `make mc500`, and `doc/encoder_study.md` | After `make mc500`, when you compare encoder rules |
+| `make ripple-transient` | A clocked transient of one extracted unit cell with a sine on `vdrv`, and `doc/ripple_transient.md` | When you want the second simulation of the ripple figure. Its run at commit 7eb6529 took 63 min (`doc/ripple_transient.md`) |
+| `make clean` | Removes `build/`, `spec/` and `tamdac.egg-info` | Before a build from scratch |
+
+To see the selection lines of a few codes, run `.venv/bin/tamdac encode` and type the codes, or give it a file of codes (`doc/encoder.rst`).
 
 ## Tools
 
@@ -45,13 +65,13 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is s
 
 | Folder | Contents |
 |---|---|
-| `tamdac/` | Python package: the encoder, the behavioural loop, the encoder study, the sizing tool, the array compiler (placement, netlister and, in `tamdac/layout/`, the layout generators, the layout check and the floor plan), the loop bench, the post scripts of the settle, noise and ripple benches, the ripple transient and the `tamdac` command |
+| `tamdac/` | Python package: the encoder, the behavioural loop, the encoder study, the sizing tool, the array compiler (the placement and netlister in `tamdac/placement.py` and, in `tamdac/layout/`, the layout generators, the layout check and the floor plan), the loop bench, the post scripts of the settle, noise and ripple benches, the ripple transient and the `tamdac` command |
 | `rtl/` | Verilog encoder, its generated limits and its synthesis script |
 | `cells/` | Schematics of the unit and dummy cells, array placements and schematics, and the wiring table of `dac32` |
 | `benches/` | ngspice testbenches |
 | `signoff/` | `dac32.toml`, the locked `dac32.limits.toml` and the open items in `pending` |
 | `tests/` | pytest tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for the fault patches |
-| `doc/` | Block description, sizing guide, encoder guide, encoder study, loop guide, 500-sample loop report, ripple transient report and design review table |
+| `doc/` | Block description, sizing guide, encoder guide, encoder study, loop guide, 500-sample loop report, ripple transient report, test guide and design review table |
 
 Everything that `make` and signoff generate is written to `build/` and `spec/`, which git ignores. Never edit `signoff/dac32.limits.toml`, because it is a locked copy of the specification.
 
