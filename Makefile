@@ -6,10 +6,10 @@ GDS := $(ARRAYS:%=build/gds/%.gds)
 LAYOUT_SOURCES := $(wildcard tamdac/layout/*.py) tamdac/placement.py
 
 .PHONY: all install sizing sweeps gds layouts layout-check floorplan wiring test signoff check clean rtl-params synth \
-	netlist mc500 study ripple-transient
+	netlist mc500 study ripple-transient lumped
 .DELETE_ON_ERROR:
 
-all: install sizing gds
+all: install sizing gds build/lumped/dac32.spice
 
 # Python environment
 install: .venv/.installed
@@ -56,19 +56,33 @@ layout-check:
 floorplan: build/gds/dac32.gds
 	$(PYTHON) -m tamdac.layout.floorplan build/gds/dac32.gds doc/dac32_floorplan.png --command "make floorplan"
 
-# Wiring of the drawn dac32 from a fresh extraction of its GDS, which the sizing tool reads from cells/dac32.wiring
-WIRING_INPUTS := build/gds/dac32.gds tamdac/wiring.py tamdac/weights.py cells/dac32.spice cells/dac_unit.spice \
-	signoff/dac32.toml
-EXTRACT_WIRING = started=$$(date +%s) && signoff extract signoff/dac32.toml dac32 && \
-	echo "wiring: signoff extract took $$(($$(date +%s) - started)) s"
+# Extraction of dac32 with R and C, which the wiring table and the lumped netlist read
+# The lumped netlist is the configuration's extraction of dac32, so signoff extract runs without it (-D lumped=).
+EXTRACT_INPUTS := build/gds/dac32.gds cells/dac32.spice cells/dac_unit.spice signoff/dac32.toml
+EXTRACT = started=$$(date +%s) && signoff extract signoff/dac32.toml dac32 -D lumped= && \
+	echo "extract: signoff extract took $$(($$(date +%s) - started)) s"
 
-build/wiring/dac32.wiring: $(WIRING_INPUTS) | install
-	$(EXTRACT_WIRING)
+build/extracted/dac32.spice: $(EXTRACT_INPUTS) | install
+	$(EXTRACT)
+
+# Wiring of the drawn dac32, which the sizing tool reads from cells/dac32.wiring
+build/wiring/dac32.wiring: build/extracted/dac32.spice tamdac/wiring.py tamdac/weights.py
 	$(PYTHON) -m tamdac.wiring build/extracted/dac32.spice --out $@ --command "make $@"
 
 wiring: build/gds/dac32.gds install
-	$(EXTRACT_WIRING)
+	$(EXTRACT)
 	$(PYTHON) -m tamdac.wiring build/extracted/dac32.spice --out cells/dac32.wiring --command "make wiring"
+
+# Netlist of dac32 that signoff simulates: the extraction with each net's coupling lumped on one node
+# Where the extraction attaches the coupling, the LU factors fill in, and a transient would take hours.
+LUMP = $(PYTHON) -m tamdac.lumping build/extracted/dac32.spice --layout build/gds/dac32.gds --out build/lumped/dac32.spice
+
+build/lumped/dac32.spice: build/extracted/dac32.spice tamdac/lumping.py
+	$(LUMP)
+
+lumped: build/gds/dac32.gds install
+	$(EXTRACT)
+	$(LUMP)
 
 # Encoder parameters, written from the model's limits
 rtl-params: install
@@ -95,7 +109,7 @@ synth:
 MC_RUN := build/signoff/dac32.sim.loop/spec/loop
 mc500: install
 	run="It ran on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- tamdac cells signoff || echo ', with local changes in tamdac, cells or signoff,') on $$(nproc) cores." && \
-	signoff sim signoff/dac32.toml loop --schematic --samples 500 && \
+	signoff sim signoff/dac32.toml loop --schematic --samples 500 -D lumped= && \
 	$(PYTHON) -m tamdac.report $(MC_RUN) --samples 500 --command "make mc500" --run "$$run" \
 		> doc/loop_mc500.md.new || { rm -f doc/loop_mc500.md.new; exit 1; }
 	mv doc/loop_mc500.md.new doc/loop_mc500.md
@@ -110,7 +124,7 @@ RIPPLE_RUN := build/ripple-transient
 ripple-transient: install $(GDS)
 	started=$$(date +%s) && \
 	run="It ran on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- tamdac cells benches signoff)" || echo ', with local changes in tamdac, cells, benches or signoff,') with one core for each simulation." && \
-	signoff sim signoff/dac32.toml unit --corner tt --out $(RIPPLE_RUN)/unit && \
+	signoff sim signoff/dac32.toml unit --corner tt --out $(RIPPLE_RUN)/unit -D lumped= && \
 	$(PYTHON) -m tamdac.ripple_transient --netlist $(RIPPLE_RUN)/unit/spec/unit/tt/cells.spice --out $(RIPPLE_RUN) \
 		--source "The extracted cell is the netlist with wire resistance and capacitance that \`signoff sim signoff/dac32.toml unit --corner tt\` writes from the layout of \`make gds\`." \
 		--fripple 10e3 --command "make ripple-transient" --run "$$run" --started $$started \
@@ -121,10 +135,10 @@ ripple-transient: install $(GDS)
 # The tests compare the kit's tables that make sizing writes and the wiring table, and run one worker a core.
 TEST_JOBS ?= $(shell nproc)
 
-test: install $(SWEEPS)/.done $(GDS) build/wiring/dac32.wiring
+test: install $(SWEEPS)/.done $(GDS) build/wiring/dac32.wiring build/lumped/dac32.spice
 	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadgroup --durations=10 tests
 
-signoff: gds
+signoff: gds build/lumped/dac32.spice
 	signoff run signoff/dac32.toml
 
 # Time each half, so that every CI log gives both

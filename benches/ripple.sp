@@ -83,7 +83,6 @@ SRmn minus_sumn minus_outn top1 0 ideal
 * Every reading falls where the plates have settled. On the schematic at tt a 5 ns step limit moves the readings by
 * 1.3 uV from a 0.05 ns limit and runs 16 times faster, and on a stand-in near -60 dBFS it moves the figure by 0.04 dB
 * from a 0.2 ns limit. The difference between the two arrays then has a floor near -144 dBFS at tt.
-.option klu
 .tran 5n {tstop} 0 5n
 
 .control

@@ -108,28 +108,32 @@ S1n topn cm top1 0 ideal
 S2p topp sump top2 0 ideal
 S2n topn sumn top2 0 ideal
 
-* integrate each side on a cap_cmim of one side's area, reset in phase 1
+* integrate each side on 32 unit capacitors, reset in phase 1
 Eintp outp cm cm sump 1e6
 Eintn outn cm cm sumn 1e6
-XCFP sump outp cap_cmim w={unit_side * sqrt(32)} l={unit_side * sqrt(32)}
-XCFN sumn outn cap_cmim w={unit_side * sqrt(32)} l={unit_side * sqrt(32)}
+XCFP sump outp cap_cmim w={unit_side} l={unit_side} m=32
+XCFN sumn outn cap_cmim w={unit_side} l={unit_side} m=32
 SRp sump outp top1 0 ideal
 SRn sumn outn top1 0 ideal
 .model ideal sw vt={vdd / 2} vh=0 ron=1 roff=1e15
 
 * pace the time step while each held step settles
-* A .tran has one step limit for the whole run. A 1 GHz sine on a spare capacitor, gated on for the first 100 ns
-* of each held phase 2, keeps the steps near 0.13 ns wherever a reading can pass the row, and the long holds step
-* at up to 5 ns. The reading stays within 0.07 % of a run limited to 0.05 ns at every corner, with a third of the
-* time points of a plain 0.2 ns limit. A plain 1 ns limit reads 1.7 % short at tt.
+* A .tran has one step limit for the whole run. A 1 GHz sine on a spare capacitor, gated on for the first 40 ns
+* of each held phase 2, keeps the steps near 0.13 ns where the readings fall, a 200 MHz sine keeps them near
+* 0.65 ns up to 100 ns, where a reading could still meet the row, and the long holds step at up to 5 ns.
+.param tfine = 40n
 .param tpace = 100n
-Vgate gate 0 PWL(0 0 {fall3} 0 {fall3 + tnov} 1 {fall3 + tnov + tpace} 1 {fall3 + tnov + tpace + 10n} 0
-+ {fall5} 0 {fall5 + tnov} 1 {fall5 + tnov + tpace} 1 {fall5 + tnov + tpace + 10n} 0)
-Bpace pace 0 V = v(gate) * sin(2 * pi * 1e9 * time)
+Vfine fine 0 PWL(0 0 {fall3} 0 {fall3 + tnov} 1 {fall3 + tnov + tfine} 1 {fall3 + tnov + tfine + 1n} 0
++ {fall5} 0 {fall5 + tnov} 1 {fall5 + tnov + tfine} 1 {fall5 + tnov + tfine + 1n} 0)
+Vcoarse coarse 0 PWL(0 0 {fall3 + tnov + tfine} 0 {fall3 + tnov + tfine + 1n} 1 {fall3 + tnov + tpace} 1
++ {fall3 + tnov + tpace + 10n} 0
++ {fall5 + tnov + tfine} 0 {fall5 + tnov + tfine + 1n} 1 {fall5 + tnov + tpace} 1 {fall5 + tnov + tpace + 10n} 0)
+Bpace pace 0 V = v(fine) * sin(2 * pi * 1e9 * time) + v(coarse) * sin(2 * pi * 2e8 * time)
 Cpace pace 0 1p
 
-* run on KLU, which reads the same as the sparse solver on this deck to 0.01 %
-.option klu
+* stay on the sparse solver
+* KLU cannot find the operating point of the extracted array, whose bottom plates and NAND middle nodes float
+* while their switches are off.
 .tran 0.2n {tstop} 0 5n
 
 .control

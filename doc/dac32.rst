@@ -137,6 +137,15 @@ In ``signoff run signoff/dac32.toml`` at commit ``6d0b8f3`` the five cells had n
 
 The layout check (``make layout-check``, ``python -m tamdac.layout.check``) reads each array's GDS and never its placement. It fails when the guard ring is missing, open, short of the array on any side or not covered by Metal1, when any edge position of the array, corners included, lacks its ``dac_dummy``, when a ``dac_dummy`` sits on an active position, or when a cell is off its grid position, and it fails on a file that it cannot read. ``tests/test_layout_check.py`` holds it to a ring with a gap, a gap of one database unit, a missing corner, a closed ring around only half of ``dac16`` (short on each of the four sides in turn), a missing corner or side dummy, a dummy stacked on an active unit and a dummy shifted by one database unit, and the clean arrays of all three sizes pass. ``tests/test_array_layout.py`` stacks a ``dac_dummy`` on the unit at row 2 column 1 of the compiled ``dac16`` and requires the check to name that position. The planted faults ``no_guard_ring`` and ``no_dummies`` (``tests/faults/``) take the ring or the dummies out of the compiler, and signoff holds the check to catching both.
 
+Extracted netlist of the benches
+--------------------------------
+
+Every bench of ``dac32`` (settle, noise, ripple and loop) runs on one netlist with wire resistance and capacitance, ``build/lumped/dac32.spice``, which ``make`` writes and ``signoff/dac32.toml`` names as the ``extracted`` netlist of ``dac32``. It is signoff's own extraction of the GDS, ``build/extracted/dac32.spice`` from ``signoff extract signoff/dac32.toml dac32 -D lumped=``, with each net's coupling lumped on one node. ``python -m tamdac.lumping`` keeps every device and every resistor line as extracted, in its order. The capacitors between each pair of nets are summed into one capacitor between the two nodes that carry the nets' own names, which Magic keeps for every net, and a capacitor between two pieces of one net would stay where it is. Two extractions of the present GDS on 2026-12-22 held 1,080 devices, 8,018 and 8,022 resistors and 23,759 and 23,544 capacitors, each between two nets, because Magic cuts the wiring into pieces a little differently from run to run. Both lumped netlists have 6,466 capacitors, one for each pair of nets, with 3,343 fF in all. signoff checks that the file matches the schematic and holds at least half of Magic's capacitance before it simulates it.
+
+The lumping is needed for time, not for accuracy. In signoff's extraction the coupling capacitors attach to the pieces of each net, and the sparse solver's LU factors fill in so much that one factorization takes 1.44 s, and a settle run would take about three hours a corner (design review R18). Without a shunt resistance on every node, KLU cannot find the operating point of either netlist, because the bottom plates and the NAND middle nodes float while their switches are off. With ``rshunt=1e9``, ``pivrel=0.1`` and the sparse solver's operating point as ``.nodeset``, KLU ran the lumped netlist and read within 0.001 mV of the sparse solver with the same ``rshunt``, but it took about twice as long, so the decks stay on the sparse solver.
+
+The lumped netlist records the GDS that it came from and its SHA-256 in its second line, and ``tamdac.lumping`` refuses an extraction that is older than the GDS. ``make lumped`` extracts and lumps again whatever the timestamps say, which the ``tenth_switch`` fault uses after it has drawn its patched layout. ``tests/test_lumping.py`` holds the netlist that ``make`` wrote to the extraction it came from: the same device and resistor lines and, for every pair of nets, the same capacitance within 1e-8. It sums a hand-written extraction by hand, leaves a netlist without coupling unchanged, and fails with a message on a missing file, a garbled capacitor or value, a missing subcircuit or ``.ends``, a net that has no node of its own name and an extraction older than its layout.
+
 Timing of the selection lines
 -----------------------------
 
@@ -204,9 +213,9 @@ The slowest transitions end near the upper reference, where only the PMOS of a g
 Settling
 --------
 
-The settle testbench (``benches/settle.sp``) runs the 32-element array with ``inp`` and ``inn`` on ``vcm``, as in the DAC-only use. Each side's top plates go to ``vcm`` in phase 1 and to the summing node of an ideal integrator in phase 2 (a voltage-controlled source with a gain of 1e6 and a ``cap_cmim`` feedback capacitor of one side's total area, reset in phase 1). The top-plate switches open 1 ns before the bottom-plate phase ends, and the phases have 2 ns of non-overlap. After a phase 2 at code 0 and a normal phase 1, phase 2 is held for 500 ns at code 32, and after another phase 1 it is held for 500 ns at code 0. The time runs from the 50 % point of ``phi2`` at the block's pin to the last exit from a 2 mV band around the differential output at the end of the hold. The later of the two steps is printed as ``settle_ns``. An output that never leaves the band, or is still outside it at the end of the hold, reads the hold length, so a switch that is open or far too slow fails the row. The post script ``python -m tamdac.settle`` prints ``settle_error_pct``, the difference from the sizing tool's prediction at the same corner in percent of the measured time.
+The settle testbench (``benches/settle.sp``) runs the 32-element array with ``inp`` and ``inn`` on ``vcm``, as in the DAC-only use. Each side's top plates go to ``vcm`` in phase 1 and to the summing node of an ideal integrator in phase 2 (a voltage-controlled source with a gain of 1e6 and a feedback capacitor of 32 unit ``cap_cmim`` in parallel, reset in phase 1). The top-plate switches open 1 ns before the bottom-plate phase ends, and the phases have 2 ns of non-overlap. After a phase 2 at code 0 and a normal phase 1, phase 2 is held for 500 ns at code 32, and after another phase 1 it is held for 500 ns at code 0. The time runs from the 50 % point of ``phi2`` at the block's pin to the last exit from a 2 mV band around the differential output at the end of the hold. The later of the two steps is printed as ``settle_ns``. An output that never leaves the band, or is still outside it at the end of the hold, reads the hold length, so a switch that is open or far too slow fails the row. The post script ``python -m tamdac.settle`` prints ``settle_error_pct``, the difference from the sizing tool's prediction at the same corner in percent of the measured time.
 
-These figures come from ``signoff sim signoff/dac32.toml settle --schematic``, run on 2026-12-21 on the schematic of the array, beside the predictions of ``tamdac size`` (see Sizing):
+These figures on the schematic of the array come from ``signoff sim signoff/dac32.toml settle --schematic``, run on 2026-12-22 on the deck of this page, beside the predictions of ``tamdac size`` (see Sizing):
 
 .. list-table::
    :header-rows: 1
@@ -217,24 +226,28 @@ These figures come from ``signoff sim signoff/dac32.toml settle --schematic``, r
      - ``settle_error_pct``
      - Sizing bound
    * - ``tt``
-     - 11.82
+     - 11.80
      - 12.52
-     - 6.0
+     - 6.1
      - 16.55
    * - ``ss_hot``
-     - 19.41
+     - 19.38
      - 21.21
-     - 9.3
+     - 9.5
      - 31.49
    * - ``ff_cold``
-     - 7.06
+     - 7.05
      - 7.12
      - 0.9
      - 8.92
 
-The rows allow 97 ns and 20 %. The prediction includes the 12.2 fF of bottom-plate wiring of the extracted unit cell, which the schematic lacks, and that is most of the difference at ``tt`` and ``ss_hot``. In the drawn array each bottom plate carries 12.11 to 14.73 fF of wiring, and the wiring in series with a switch reaches 576 ohm (``cells/dac32.wiring`` from ``make wiring`` on 2026-12-22, see Sizing), which the prediction does not hold yet. On the extracted ``dac32`` the deck does not finish within CI's budget, so ``signoff/dac32.toml`` stops each run after 1 minute and both rows stay open in ``signoff/pending``. In runs of the deck at ``tt`` outside signoff on 2026-12-22, KLU's operating point did not converge in 10 minutes, and without KLU the operating point took about 6 minutes and the transient reached 207 ns of its 1.3 us in 25 minutes. In shorter KLU runs 40 to 70 Newton iterations went into each time point, against about 3 on the schematic. A run of the deck takes 80 to 90 s per corner on one core. The deck keeps its time steps near 0.13 ns only in the first 100 ns of each held phase 2, where a reading could meet the row, and its readings lie within 0.07 % of a run whose steps are all limited to 0.05 ns.
+The rows allow 97 ns and 20 %. The prediction includes the 12.2 fF of bottom-plate wiring of the extracted unit cell, which the schematic lacks, and that is most of the difference at ``tt`` and ``ss_hot``. In the drawn array each bottom plate carries 12.11 to 14.73 fF of wiring, and the wiring in series with a switch reaches 576 ohm (``cells/dac32.wiring`` from ``make wiring`` on 2026-12-22, see Sizing), which the prediction does not hold yet.
 
-``tests/test_settle_bench.py`` runs the deck on a stand-in array of ideal switches and capacitors. With 20 kOhm switches it reads 16.33 ns against R C ln(2 V / 2 mV) = 16.30 ns. Stand-ins aimed just past and just inside 97 ns read 97.54 ns and 96.54 ns, and an open switch reads the hold length. A clocked run of the same deck, with phase 2 no longer held, shows what the hold is for (design review R1). A stand-in with a 25 ns time constant reads 173 ns held, but its clocked output is still 47 mV short when the top-plate switch opens. On the schematic at ``ss_hot``, the clocked output at that instant lies within 1 uV of the held output for both codes.
+On the extracted ``dac32`` (section Extracted netlist of the benches) the deck read 14.04 ns at ``tt`` and 22.40 ns at ``ss_hot`` in the clean copy of ``signoff run signoff/dac32.toml --only faults`` on 2026-12-22, against 11.80 ns and 19.38 ns on the schematic. The wiring adds about 14 fF to each bottom plate and up to 576 ohm in series with the switches.
+
+The deck keeps its time steps near 0.13 ns in the first 40 ns of each held phase 2, where the readings fall, and near 0.65 ns up to 100 ns, where a reading could still meet the row. On the schematic about 70 % of the time points lay in those two windows when the fine steps ran for the whole 100 ns. Shortening the fine window to 40 ns moved ``settle_ns`` by 0.004 ns at ``tt`` and ``ss_hot`` and by less than 0.0001 ns at ``ff_cold`` on the schematic, and by 0.00002 ns at ``tt`` on the lumped extraction, where ``settle_error_pct`` moved by 0.0001, against 0.97 ns and 0.2 that 1 % of the two rows allows (design review R12). The run on the lumped extraction took 401 s instead of 625 s on a machine loaded with other runs.
+
+``tests/test_settle_bench.py`` runs the deck on a stand-in array of ideal switches and capacitors. With 20 kOhm switches it reads 16.48 ns against R C ln(2 V / 2 mV) = 16.46 ns. Stand-ins aimed just past and just inside 97 ns read 97.52 ns and 96.52 ns, and an open switch reads the hold length. A clocked run of the same deck, with phase 2 no longer held, shows what the hold is for (design review R1). A stand-in with a 25 ns time constant reads 173 ns held, but its clocked output is still 47 mV short when the top-plate switch opens. On the schematic at ``ss_hot``, the clocked output at that instant lies within 1 uV of the held output for both codes.
 
 Noise
 -----

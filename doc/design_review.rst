@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, a review of the plan listed nine failing cases (Design review of the architecture). A review of the changed plan after the first build steps added R10 and R11, and a later one added R12 to R14. Of the findings of later reviews, only R19 is in this table so far. R15 to R18 and R20 to R23 are given in the Design review of the architecture. Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. The unit cell, the encoder with its closed-loop test, the behavioural loop, the sizing tool, the settle, noise and ripple testbenches and the array compiler with the layouts of the 8-, 16- and 32-element arrays are built today. Every other test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
+Before any design work, a review of the plan listed nine failing cases (Design review of the architecture). A review of the changed plan after the first build steps added R10 and R11, and a later one added R12 to R14. Of the findings of later reviews, R18 to R23 are in this table so far. R15 to R17 are given in the Design review of the architecture. Each finding has a fix in the plan, or a reason why there is none, and a test or run that must show the fix. The unit cell, the encoder with its closed-loop test, the behavioural loop, the sizing tool, the settle, noise and ripple testbenches and the array compiler with the layouts of the 8-, 16- and 32-element arrays are built today. Every other test below belongs to a later part of the work and stays open in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -18,16 +18,16 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - The integrator is reset in phase 1, so the output exists for only 94.7 ns. A slow switch freezes there and still reads within the window.
      - high
      - Phase 2 held (2 us in the review, 500 ns in the testbench, five times the row), timed from the 50 % point of ``phi2`` to the last exit from the 2 mV band. The hold length is printed when the band is never entered. Sizing budgets against 94.7 ns.
-     - Settle testbench with phase 2 held for 500 ns (``benches/settle.sp``). ``tests/test_settle_bench.py`` runs it on stand-ins: a 25 ns time constant reads 173 ns held while its clocked output is 47 mV short at the sampling instant, and on the schematic at ``ss_hot`` the clocked output at that instant lies within 1 uV of the held one. These tests pass. The ``tenth_switch`` fault run is still open.
+     - Settle testbench with phase 2 held for 500 ns (``benches/settle.sp``). ``tests/test_settle_bench.py`` runs it on stand-ins: a 25 ns time constant reads 173 ns held while its clocked output is 47 mV short at the sampling instant, and on the schematic at ``ss_hot`` the clocked output at that instant lies within 1 uV of the held one. These tests pass. signoff runs the deck on the extracted ``dac32`` at every corner, and the ``tenth_switch`` fault fails the row with the hold's last exit from the band (see R2).
      - Sizing and schematic testbenches, extracted array
-     - ``dac32:spec:settling``, ``tamdac:fault:tenth_switch``
+     - None
    * - R2
      - A tenth of the minimum gate (0.03 um) cannot be drawn, and a drawable switch of one finger in ten still settles in about 19 ns.
      - high
      - None to the design, because weakening the switch to catch a fault is not acceptable. The patch cuts the width below the minimum, and since the unit-cell generator refuses such a width, it takes that refusal out in its copy too. If the PCell or the extraction cannot produce that device, the fault stays listed as a miss.
-     - ``tenth_switch`` fault run
+     - ``tenth_switch`` fault run (``tests/faults/tenth_switch.patch``). The PCell draws a 0.03 um channel between full contact pads, the patch moves the generator's source and drain lines onto the PMOS pads and the array pitch to the wider unit, and Magic extracts the switches as ``w=30n``. In the fault run of 2026-12-22 the settle deck read 491.85 ns at ``tt``, with the output still moving at the end of the hold (1.779 V at code 32), so the fault fails ``settling``.
      - Extracted array
-     - ``tamdac:fault:tenth_switch``
+     - None
    * - R3
      - Phase 1 read no noise because its integrator was in reset, and a fixed ideal feedback capacitor scaled the variance with the capacitor corner. The prediction error came out near 50 %.
      - high
@@ -95,14 +95,14 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - The CI budget did not add up once the array is extracted, at 50 to 64 minutes against the 60-minute limit.
      - high
      - Layout faults that name one cell, both ripple levels in one transient, step limits chosen by one comparison outside CI, one corner of every extracted bench timed before its window is fixed, the tests under 5 minutes, and a budget of 50 minutes with both blocks.
-     - The CI time of each change, measured with ``taskset -c 0,1`` on a clean clone, in its closing note and in the README. The ripple testbench runs both supply levels in one transient. ``.ci/run`` prints the time of ``make``, of the tests and of every signoff group. The tests run on both cores with pytest-xdist. In the clean-clone run at commit f24072f, the first with the arrays drawn and extracted, the whole script took 37 min 36 s: the tests 172 s, DRC, LVS and extraction of the five cells 33 s, the specification's benches 1829 s and the six faults 181 s. The settle and ripple benches on the extracted array are stopped after 1 minute a corner and stay open. The noise bench took about 12 minutes a corner there in that run; on the slower machine of 2026-12-22 it passed signoff's 30 minutes at ``tt``, and it now takes one operating point and one sweep a phase instead of three.
+     - The CI time of each change, measured with ``taskset -c 0,1`` on a clean clone, in its closing note and in the README. The ripple testbench runs both supply levels in one transient. ``.ci/run`` prints the time of ``make``, of the tests and of every signoff group. The tests run on both cores with pytest-xdist. In the clean-clone run at commit f24072f, the first with the arrays drawn and extracted, the whole script took 37 min 36 s: the tests 172 s, DRC, LVS and extraction of the five cells 33 s, the specification's benches 1829 s and the six faults 181 s. The noise bench took about 12 minutes a corner there in that run; on the slower machine of 2026-12-22 it passed signoff's 30 minutes at ``tt``, and it now takes one operating point and one sweep a phase instead of three. Since the lumped extraction (R20), every bench of ``dac32`` runs on the extracted array at every corner, and the README gives the CI times.
      - Extracted array
      - None
    * - R13
      - One feedback capacitor of the array's area has 5.7 times less perimeter than 32 units, so the transfer gain reads 0.9 to 1.1 % high.
      - medium
      - Every testbench builds its feedback capacitor from 32 unit-size ``cap_cmim`` in parallel.
-     - The noise and ripple testbenches do, and the noise testbench reads a gain of 0.999998 on the schematic at every corner. The settle testbench still uses one capacitor of the same area, and the transfer testbench with its test of code 32 within 1 % of the hand value is not built yet.
+     - The noise, ripple and settle testbenches do, and the noise testbench reads a gain of 0.999998 on the schematic at every corner. The transfer testbench with its test of code 32 within 1 % of the hand value is not built yet.
      - Extracted array, transfer testbench
      - ``tamdac:transfer_bench``
    * - R14
@@ -118,6 +118,41 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - Both cases become tests of the layout check.
      - ``tests/test_layout_check.py`` stacks a dummy on an active unit of ``dac16`` at row 2 column 1 and of ``dac32`` at row 3 column 6, and draws a closed ring short of the array on each of the four sides in turn. ``tests/test_array_layout.py`` stacks a dummy on row 2 column 1 of the compiled ``dac16``. The tests pass. Applied to a copy of the check at commit ``f75e167`` with these tests, each of the two mutants fails the new tests, and so does each of the four mutants that drops one comparison of the surround test.
      - Array compiler
+     - None
+   * - R18
+     - On signoff's own extraction of ``dac32`` one factorization takes 1.44 s with the sparse solver, and KLU fails the operating point, so the settle deck would take about three hours a corner.
+     - high
+     - A deck or solver setting that finishes on signoff's netlist was tried first. Otherwise the fix is that of R20 to R23.
+     - KLU failed the operating point of the lumped netlist too unless every node had a shunt resistance. With ``rshunt=1e9``, ``pivrel=0.1`` and the sparse solver's operating point as ``.nodeset`` it ran, but about twice as slowly as the sparse solver (dac32 feedback DAC, Extracted netlist of the benches).
+     - Extracted array
+     - None
+   * - R20
+     - With the coupling lumped a net, settle and ripple at three corners and a fault that reruns its own command would bring CI to about 77 minutes.
+     - high
+     - signoff takes the lumped netlist (R23), a fault reruns one row, and every window is shortened only where the change moves its figure by less than 1 % of its row.
+     - The settle deck keeps its finest steps for 40 ns instead of 100 ns of each held phase 2, which moved ``settle_ns`` by at most 0.004 ns. Every bench of ``dac32`` was timed at ``tt`` on the lumped netlist before the windows were fixed, and the README gives the CI times.
+     - Extracted array
+     - None
+   * - R21
+     - A fault with its own command would check the unpatched extraction, so a missed ``tenth_switch`` could pass unseen.
+     - high
+     - ``tenth_switch`` is an ordinary fault on ``spec:settling``. Its build draws the patched layout and extracts and lumps it again, the lumped netlist records the GDS it came from, and an extraction older than its GDS is refused.
+     - The fault's build ``make layouts lumped`` and its run (R2). ``tests/test_lumping.py`` refuses an extraction older than its layout.
+     - Extracted array
+     - None
+   * - R22
+     - A comparison on settling alone passes a derivation that moves the outputs at codes 32 and 0 by 10 to 13 mV or drops the ripple path.
+     - high
+     - The lumped netlist is compared once with signoff's own netlist run to the end at ``tt``: ``settle_ns`` within 0.97 ns, ``final_up_v`` and ``final_down_v`` within 1 mV and the ripple within 1 dB.
+     - Runs of both netlists at ``tt`` outside CI (dac32 feedback DAC, Extracted netlist of the benches).
+     - Extracted array
+     - None
+   * - R23
+     - An own check that runs the decks and holds the figures to the limits would repeat signoff's ``spec`` check.
+     - medium
+     - ``make`` builds the lumped netlist from ``signoff extract``, and signoff takes it as the extraction of ``dac32`` through ``extracted``.
+     - signoff's runs of ``dac32`` name the netlist as extracted by the project, and signoff judges every row of ``dac32`` on it.
+     - Extracted array
      - None
 
 Second review

@@ -1,7 +1,7 @@
 Tests
 =====
 
-The tests are pytest files in ``tests/``. Run them with ``make test``, which first builds what they compare: the kit sweeps in ``build/sizing/sweeps``, the layouts in ``build/gds`` and the wiring table ``build/wiring/dac32.wiring`` from a fresh extraction of ``dac32``. ``make check`` runs the same target before the layout check and the sign-off.
+The tests are pytest files in ``tests/``. Run them with ``make test``, which first builds what they compare: the kit sweeps in ``build/sizing/sweeps``, the layouts in ``build/gds``, and the wiring table ``build/wiring/dac32.wiring`` and the lumped netlist ``build/lumped/dac32.spice`` from one fresh extraction of ``dac32``. ``make check`` runs the same target before the layout check and the sign-off.
 
 Workers
 -------

@@ -223,7 +223,8 @@ def test_signoff_mean_of_inband_margin_equals_the_mean_of_the_printed_values(tmp
     with open(ROOT / "signoff" / "dac32.toml", "rb") as stream:
         row = next(spec for spec in tomllib.load(stream)["spec"] if spec["name"] == "inband_margin")
     assert (row["figure"], row["statistic"], row["samples"]) == ("loop.below_first_order_db", "mean", 40)
-    result = subprocess.run(["signoff", "sim", "signoff/dac32.toml", "loop", "--schematic", "--out", str(tmp_path)],
+    result = subprocess.run(["signoff", "sim", "signoff/dac32.toml", "loop", "--schematic", "--out", str(tmp_path),
+                             "-D", "lumped="],
                             cwd=ROOT, capture_output=True, text=True)
     print(result.stdout[-2000:], result.stderr[-2000:])
     assert result.returncode == 0

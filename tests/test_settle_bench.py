@@ -51,9 +51,8 @@ def unit_side():
 
 
 def standin_capacitance():
-    """Unit capacitance that makes 32 units equal the deck's cap_cmim feedback capacitor at cap_typ."""
-    side = unit_side() * math.sqrt(32)
-    return hand_capacitance(side, side) / 32
+    """Unit capacitance equal to one of the deck's 32 cap_cmim feedback units at cap_typ."""
+    return hand_capacitance(unit_side(), unit_side())
 
 
 def standin(ron):

@@ -6,7 +6,7 @@ The block that is signed off is `dac32`, the 32-element differential DAC. Every 
 
 ## State of the work
 
-Today the project contains the unit cell `dac_unit` with its schematic and a bench that shows its function after extraction, and the array compiler. `tamdac compile` draws the unit, a capacitor-only dummy cell and the 8-, 16- and 32-element arrays from one common-centroid placement, with a ring of dummies, a closed substrate guard ring and the wiring of every port, and writes the array's netlist and a placement report from the same placement (`doc/dac32.rst`). `dac32` is 217.3 um by 134.37 um (29,199 um2 of the 30,000 um2 allowed), and signoff runs DRC, LVS and extraction of wire resistance and capacitance on all five cells. The project's layout check fails an array whose guard ring is open or missing or whose edge lacks a dummy. The sizing tool (`doc/sizing.rst`) chose the 8.86 um unit capacitors from the noise allocation and the 0.345 um transmission gates from the settling time, using its own ngspice sweeps of the PDK's devices, and the layout generators take their sizes from its output and their bounds from the kit's technology parameters. The tree encoder exists as a Python model and as Verilog that agrees with the model on every line in every cycle of its test cases in Icarus Verilog (`doc/encoder.rst`), and the Verilog also runs inside the modulator loop under the block's timing rule. Every switching block keeps the parity restriction of the reference paper, and the encoder study (`doc/encoder_study.md`) chose the product rule among the rules that keep it. On the extracted `dac32`, signoff holds the loop bench to the rows `inband` and `shaping_order` and to the project row `inband_margin`, the mean in-band advantage of the encoder over a first-order one (`doc/loop.rst`), and the noise bench to `noise`, `noise_band` and `noise_prediction`, and all of them are met. The settle and ripple transients do not finish on the extracted array within CI's budget, so `settling`, `settling_prediction` and `ripple` stay open, and the transfer bench is a later step of the work. Every row, cell and fault that is not built or not met yet is listed in `signoff/pending`, and `doc/design_review.rst` shows which step will close each finding of the design review.
+Today the project contains the unit cell `dac_unit` with its schematic and a bench that shows its function after extraction, and the array compiler. `tamdac compile` draws the unit, a capacitor-only dummy cell and the 8-, 16- and 32-element arrays from one common-centroid placement, with a ring of dummies, a closed substrate guard ring and the wiring of every port, and writes the array's netlist and a placement report from the same placement (`doc/dac32.rst`). `dac32` is 217.3 um by 134.37 um (29,199 um2 of the 30,000 um2 allowed), and signoff runs DRC, LVS and extraction of wire resistance and capacitance on all five cells. The project's layout check fails an array whose guard ring is open or missing or whose edge lacks a dummy. The sizing tool (`doc/sizing.rst`) chose the 8.86 um unit capacitors from the noise allocation and the 0.345 um transmission gates from the settling time, using its own ngspice sweeps of the PDK's devices, and the layout generators take their sizes from its output and their bounds from the kit's technology parameters. The tree encoder exists as a Python model and as Verilog that agrees with the model on every line in every cycle of its test cases in Icarus Verilog (`doc/encoder.rst`), and the Verilog also runs inside the modulator loop under the block's timing rule. Every switching block keeps the parity restriction of the reference paper, and the encoder study (`doc/encoder_study.md`) chose the product rule among the rules that keep it. On the extracted `dac32`, signoff holds the loop bench to the rows `inband` and `shaping_order` and to the project row `inband_margin`, the mean in-band advantage of the encoder over a first-order one (`doc/loop.rst`), the noise bench to `noise`, `noise_band` and `noise_prediction`, and the settle and ripple benches to `settling`, `settling_prediction` and `ripple`. signoff simulates `dac32` on its own extraction with each net's coupling lumped on one node, which `make` writes (`doc/dac32.rst`, section Extracted netlist of the benches). The transfer bench is a later step of the work. Every row, cell and fault that is not built or not met yet is listed in `signoff/pending`, and `doc/design_review.rst` shows which step will close each finding of the design review.
 
 ## Getting started
 
@@ -17,7 +17,7 @@ make
 make check
 ```
 
-`make` creates the Python environment in `.venv`, runs the sizing tool and draws every layout from source into `build/gds/`. `make check` runs the tests, the layout check and `signoff run signoff/dac32.toml`, and it fails when any of them fails.
+`make` creates the Python environment in `.venv`, runs the sizing tool, draws every layout from source into `build/gds/` and writes the netlist of `dac32` that signoff simulates, `build/lumped/dac32.spice`. `make check` runs the tests, the layout check and `signoff run signoff/dac32.toml`, and it fails when any of them fails.
 
 While you work on one part, you can build or run it alone:
 
@@ -32,6 +32,7 @@ While you work on one part, you can build or run it alone:
 | `make signoff` | `signoff run signoff/dac32.toml`, after `make gds` has brought the layouts up to date | When you want the sign-off without the tests |
 | `make netlist` | The committed placements `cells/dac*.placement` and array schematics `cells/dac*.spice`, from `tamdac/placement.py` | After you change the placement or the netlister. A test fails until you do |
 | `make sweeps` | The committed copies of the kit sweeps in `tests/cases/` | After a change to the sweep decks moves a figure. A test fails until you do (`doc/sizing.rst`) |
+| `make lumped` | `build/lumped/dac32.spice` from a fresh `signoff extract` of `build/gds/dac32.gds`, whatever the timestamps say | When you want the netlist of the benches again without a rebuild. The `tenth_switch` fault runs it after `make layouts` (`doc/dac32.rst`) |
 | `make wiring` | `cells/dac32.wiring`, the wiring table of `dac32`, from a fresh extraction | After the layout of `dac32` changes. A test fails until you do (`doc/sizing.rst`) |
 | `make rtl-params` | `rtl/tree_encoder_params.vh`, the product rule's constants and register widths for the Verilog | After you change a limit or a weight in `tamdac/encoder.py`. A test fails until you do (`doc/encoder.rst`) |
 | `make synth` | The Verilog encoder mapped onto the kit's standard cells with Yosys, in `build/synth/` | When you want the encoder's cell count and area (`doc/encoder.rst`) |
