@@ -79,6 +79,9 @@ SRmp minus_sump minus_outp top1 0 ideal
 SRmn minus_sumn minus_outn top1 0 ideal
 .model ideal sw vt={vdd / 2} vh=0 ron=1 roff=1e15
 
+* accept the small pivots of the devices that are off at ff_cold, as in the settle deck
+.option pivtol=1e-20
+
 * leave the step unpaced
 * Every reading falls where the plates have settled. On the schematic at tt a 5 ns step limit moves the readings by
 * 1.3 uV from a 0.05 ns limit and runs 16 times faster, and on a stand-in near -60 dBFS it moves the figure by 0.04 dB

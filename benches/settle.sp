@@ -131,9 +131,11 @@ Vcoarse coarse 0 PWL(0 0 {fall3 + tnov + tfine} 0 {fall3 + tnov + tfine + 1n} 1 
 Bpace pace 0 V = v(fine) * sin(2 * pi * 1e9 * time) + v(coarse) * sin(2 * pi * 2e8 * time)
 Cpace pace 0 1p
 
-* stay on the sparse solver
+* stay on the sparse solver and accept the small pivots of the devices that are off at ff_cold
 * KLU cannot find the operating point of the extracted array, whose bottom plates and NAND middle nodes float
-* while their switches are off.
+* while their switches are off. Without pivtol the sparse solver reorders its matrix on most iterations at
+* ff_cold, where a run of the extracted array took about 25 minutes instead of 6, reading the same to 0.0001 ns.
+.option pivtol=1e-20
 .tran 0.2n {tstop} 0 5n
 
 .control
