@@ -66,7 +66,10 @@ build/extracted/dac32.spice: $(EXTRACT_INPUTS) | install
 	$(EXTRACT)
 
 # Wiring of the drawn dac32, which the sizing tool reads from cells/dac32.wiring
-build/wiring/dac32.wiring: build/extracted/dac32.spice tamdac/wiring.py tamdac/weights.py
+WIRING_INPUTS := build/gds/dac32.gds tamdac/wiring.py tamdac/weights.py cells/dac32.spice cells/dac_unit.spice \
+	signoff/dac32.toml
+
+build/wiring/dac32.wiring: build/extracted/dac32.spice $(WIRING_INPUTS)
 	$(PYTHON) -m tamdac.wiring build/extracted/dac32.spice --out $@ --command "make $@"
 
 wiring: build/gds/dac32.gds install
