@@ -1,4 +1,4 @@
-dac32 driver-supply ripple at codes 0, 16 and 32
+dac32 driver-supply ripple at codes 0 and 32
 
 * take the unit side of the sizing tool
 .param unit_side = 8.86u
@@ -16,13 +16,11 @@ dac32 driver-supply ripple at codes 0, 16 and 32
 .param periods = 2
 .param fall1 = {tfirst}
 .param finish0 = {fall1 + (2 * periods - 1) * thalf}
-.param finish16 = {finish0 + 2 * periods * thalf}
-.param finish32 = {finish16 + 2 * periods * thalf}
+.param finish32 = {finish0 + 2 * periods * thalf}
 .param tstop = {finish32}
 .csparam tearly = {tearly}
 .csparam tedge = {tedge}
 .csparam finish_0 = {finish0}
-.csparam finish_16 = {finish16}
 .csparam finish_32 = {finish32}
 .csparam fullscale_v = {fullscale}
 
@@ -42,16 +40,17 @@ Vphi2 phi2 0 PULSE(0 {vdd} {fall1 + tnov - tedge / 2} {tedge} {tedge} {thalf - t
 Vtop1 top1 0 PULSE({vdd} 0 {fall1 - tearly - tedge / 2} {tedge} {tedge} {thalf + tnov + tearly - tedge} {2 * thalf})
 Vtop2 top2 0 PULSE(0 {vdd} {fall1 + tnov - tedge / 2} {tedge} {tedge} {thalf - tnov - tearly - tedge} {2 * thalf})
 
-* step the thermometer code from 0 to 16 to 32 in the middle of phase 1
-Vlower lower 0 PWL(0 0 {finish0 + thalf / 2} 0 {finish0 + thalf / 2 + tedge} {vdd})
-Vupper upper 0 PWL(0 0 {finish16 + thalf / 2} 0 {finish16 + thalf / 2 + tedge} {vdd})
+* step the code from 0 to 32 in the middle of phase 1
+* Mid-scale codes are not run. Code 16 moves as many plates up as down, and on the extracted array it read 2.6
+* to 9.2 dB below code 0 at every corner, so it only lengthened the run.
+Vcode code 0 PWL(0 0 {finish0 + thalf / 2} 0 {finish0 + thalf / 2 + tedge} {vdd})
 
 * place one array on each driver supply, phase-1 terminals on the common mode
-xplus lower lower lower lower lower lower lower lower lower lower lower lower lower lower lower lower
-+ upper upper upper upper upper upper upper upper upper upper upper upper upper upper upper upper
+xplus code code code code code code code code code code code code code code code code
++ code code code code code code code code code code code code code code code code
 + phi1 phi2 cm cm vrefp vrefn plus_topp plus_topn plus_vdrv vss dac32
-xminus lower lower lower lower lower lower lower lower lower lower lower lower lower lower lower lower
-+ upper upper upper upper upper upper upper upper upper upper upper upper upper upper upper upper
+xminus code code code code code code code code code code code code code code code code
++ code code code code code code code code code code code code code code code code
 + phi1 phi2 cm cm vrefp vrefn minus_topp minus_topn minus_vdrv vss dac32
 
 * switch the top plates to the common mode, then to the summing nodes
@@ -100,7 +99,7 @@ let plus = v(plus_outn) - v(plus_outp)
 let minus = v(minus_outn) - v(minus_outp)
 
 * read each code where the top-plate switch starts to open
-foreach code 0 16 32
+foreach code 0 32
   let tread = finish_$code - tearly - tedge / 2
   let ir = vecmax((t le tread) * index)
   let fraction = (tread - t[ir]) / (t[ir + 1] - t[ir])
@@ -109,7 +108,6 @@ foreach code 0 16 32
 end
 
 print plus_0 minus_0
-print plus_16 minus_16
 print plus_32 minus_32
 print fullscale_v
 .endc

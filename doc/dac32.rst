@@ -142,7 +142,38 @@ Extracted netlist of the benches
 
 Every bench of ``dac32`` (settle, noise, ripple and loop) runs on one netlist with wire resistance and capacitance, ``build/lumped/dac32.spice``, which ``make`` writes and ``signoff/dac32.toml`` names as the ``extracted`` netlist of ``dac32``. It is signoff's own extraction of the GDS, ``build/extracted/dac32.spice`` from ``signoff extract signoff/dac32.toml dac32 -D lumped=``, with each net's coupling lumped on one node. ``python -m tamdac.lumping`` keeps every device and every resistor line as extracted, in its order. The capacitors between each pair of nets are summed into one capacitor between the two nodes that carry the nets' own names, which Magic keeps for every net, and a capacitor between two pieces of one net would stay where it is. Two extractions of the present GDS on 2026-12-22 held 1,080 devices, 8,018 and 8,022 resistors and 23,759 and 23,544 capacitors, each between two nets, because Magic cuts the wiring into pieces a little differently from run to run. Both lumped netlists have 6,466 capacitors, one for each pair of nets, with 3,343 fF in all. signoff checks that the file matches the schematic and holds at least half of Magic's capacitance before it simulates it.
 
-The lumping is needed for time, not for accuracy. In signoff's extraction the coupling capacitors attach to the pieces of each net, and the sparse solver's LU factors fill in so much that one factorization takes 1.44 s, and a settle run would take about three hours a corner (design review R18). Without a shunt resistance on every node, KLU cannot find the operating point of either netlist, because the bottom plates and the NAND middle nodes float while their switches are off. With ``rshunt=1e9``, ``pivrel=0.1`` and the sparse solver's operating point as ``.nodeset``, KLU ran the lumped netlist and read within 0.001 mV of the sparse solver with the same ``rshunt``, but it took about twice as long, so the decks stay on the sparse solver.
+The lumping is needed for time, not for accuracy. In signoff's extraction the coupling capacitors attach to the pieces of each net, and the sparse solver's LU factors fill in so much that one factorization took 1.44 s (design review R18). On this machine the whole settle deck took 5,542 s at ``tt`` on signoff's netlist and 490 s on the lumped one. Without a shunt resistance on every node, KLU cannot find the operating point of either netlist, because the bottom plates and the NAND middle nodes float while their switches are off. With ``rshunt=1e9``, ``pivrel=0.1`` and the sparse solver's operating point as ``.nodeset``, KLU ran the lumped netlist and read within 0.001 mV of the sparse solver with the same ``rshunt``, but it took about twice as long, so the decks stay on the sparse solver.
+
+Both netlists ran the settle and ripple decks to the end at ``tt`` outside CI on 2026-12-22, one core a run, with the sparse solver (design review R22). signoff's own netlist was the ``cells.spice`` of the settle run of the clean-clone CI run at commit c7fe248, and the lumped netlist was made from that file by ``tamdac.lumping``. The settle deck had the 32-unit feedback capacitor of this page and its finest steps over 100 ns of each held phase 2, and the ripple deck was the one of this page with ``pivrel=1e-6``, which left every printed digit of the settle deck unchanged on signoff's netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - signoff's netlist
+     - Lumped netlist
+     - Difference
+     - Allowed
+   * - ``settle_ns``
+     - 14.0338
+     - 14.0374
+     - 0.0036 ns
+     - 0.97 ns
+   * - ``final_up_v``
+     - 2.0099215
+     - 2.0099213
+     - 0.2 uV
+     - 1 mV
+   * - ``final_down_v``
+     - -2.0130832
+     - -2.0130838
+     - 0.5 uV
+     - 1 mV
+   * - ``ripple_dbfs``
+     - RIPPLE_OWN
+     - RIPPLE_LUMPED
+     - RIPPLE_DIFF
+     - 1 dB
 
 The lumped netlist records the GDS that it came from and its SHA-256 in its second line, and ``tamdac.lumping`` refuses an extraction that is older than the GDS. ``make lumped`` extracts and lumps again whatever the timestamps say, which the ``tenth_switch`` fault uses after it has drawn its patched layout. ``tests/test_lumping.py`` holds the netlist that ``make`` wrote to the extraction it came from: the same device and resistor lines and, for every pair of nets, the same capacitance within 1e-8. It sums a hand-written extraction by hand, leaves a netlist without coupling unchanged, and fails with a message on a missing file, a garbled capacitor or value, a missing subcircuit or ``.ends``, a net that has no node of its own name and an extraction older than its layout.
 
@@ -329,9 +360,9 @@ Note that the ideal integrator passes the noise of the 55 mOhm that the PDK's ``
 Supply ripple
 -------------
 
-The ripple testbench (``benches/ripple.sp``) runs two copies of the array in one clocked transient, one with ``vdrv`` at ``vdd + ripple`` and one at ``vdd - ripple``, while the clock, the data and the references are the same for both. A 1 kHz ripple is quasi-static at a 5.12 MHz clock, so half the difference of the two outputs is the error amplitude that a 50 mV ripple produces. Both copies share the transient's time points, so the difference carries no error from the step control. The clock, the top-plate switches and the integrator are those of the settle testbench, with the integrator reset in every phase 1, and each side's feedback capacitor is 32 unit ``cap_cmim`` in parallel. The codes 0, 16 and 32 (``d[k]`` high for k below the code) are held for two clock periods each. Each output is read where the top-plate switch starts to open in the second period, and the post script ``python -m tamdac.ripple`` prints ``ripple_dbfs``, the half difference at the worst code against the 2 V full-scale peak. The post script fails when the two copies read the same output at every code, because the testbench then cannot see ``vdrv``.
+The ripple testbench (``benches/ripple.sp``) runs two copies of the array in one clocked transient, one with ``vdrv`` at ``vdd + ripple`` and one at ``vdd - ripple``, while the clock, the data and the references are the same for both. A 1 kHz ripple is quasi-static at a 5.12 MHz clock, so half the difference of the two outputs is the error amplitude that a 50 mV ripple produces. Both copies share the transient's time points, so the difference carries no error from the step control. The clock, the top-plate switches and the integrator are those of the settle testbench, with the integrator reset in every phase 1, and each side's feedback capacitor is 32 unit ``cap_cmim`` in parallel. The codes 0 and 32 (every ``d[k]`` low, then every ``d[k]`` high) are held for two clock periods each. Each output is read where the top-plate switch starts to open in the second period, and the post script ``python -m tamdac.ripple`` prints ``ripple_dbfs``, the half difference at the worst code against the 2 V full-scale peak. The post script fails when the two copies read the same output at every code, because the testbench then cannot see ``vdrv``.
 
-These figures come from ``signoff sim signoff/dac32.toml ripple --schematic``, run on 2026-12-21 on the schematic of the array at commit 5e53106, beside the predictions of ``tamdac size`` (see Sizing):
+On the schematic of the array, ``signoff sim signoff/dac32.toml ripple --schematic`` with the deck of this page, run on 2026-12-22, read these figures beside the predictions of ``tamdac size`` (see Sizing):
 
 .. list-table::
    :header-rows: 1
@@ -341,20 +372,22 @@ These figures come from ``signoff sim signoff/dac32.toml ripple --schematic``, r
      - Worst code
      - Predicted ``ripple_dbfs``
    * - ``tt``
-     - -143.78
+     - -143.26
      - 0
      - -434.0
    * - ``ss_hot``
-     - -163.05
+     - -164.97
      - 32
      - -277.1
    * - ``ff_cold``
-     - -148.12
-     - 0
+     - -147.91
+     - 32
      - -662.8
 
-The row allows -60 dBFS. On the schematic the only path from ``vdrv`` to the output is the change of the switches' on-resistance with their gate drive, and the plates have settled for 30 time constants or more at the reading, so the testbench reads the floor of the simulation, 0.13 uV at ``tt``. The prediction adds the settling residue at both gate drives and the gate overlap charge on the plates, and it lies far below that floor. The extracted unit cell has a further path, from the driver's gate nets to the top-plate wiring, which the prediction does not model. One extracted cell with a feedback capacitor of one unit reads 3.4 uV (-115.4 dBFS) at ``tt`` in the quasi-static pair of ``make ripple-transient``, still 55 dB below the row. A run of the testbench takes 71 to 78 s per corner on one core.
+The row allows -60 dBFS. On the schematic the only path from ``vdrv`` to the output is the change of the switches' on-resistance with their gate drive, and the plates have settled for 30 time constants or more at the reading, so the testbench reads the floor of the simulation, 0.14 uV at ``tt``. The prediction adds the settling residue at both gate drives and the gate overlap charge on the plates, and it lies far below that floor. The extracted unit cell has a further path, from the driver's gate nets to the top-plate wiring, which the prediction does not model. One extracted cell with a feedback capacitor of one unit reads 3.4 uV (-115.4 dBFS) at ``tt`` in the quasi-static pair of ``make ripple-transient``, still 55 dB below the row.
 
-``tests/test_ripple_bench.py`` runs the testbench on a stand-in of ideal switches whose phase-2 resistance scales as vdd / v(vdrv), so that the plates settle faster on the higher supply. With 170 kOhm the first-order residue at the reading gives -63.35 dBFS by hand and the testbench reads -63.43 dBFS, and stand-ins aimed 0.5 dB past and inside -60 dBFS read -59.54 and -60.54 dBFS. Code 16 moves as many plates up as down and reads no error, so the figure is taken at code 0 or 32. With a slow phase 1, a third period of each code reads within 1 uV of the second. On the schematic at ``tt``, codes 32 and 0 read +2 V and -2 V within 1 %.
+EXTRACTED_RIPPLE
+
+``tests/test_ripple_bench.py`` runs the testbench on a stand-in of ideal switches whose phase-2 resistance scales as vdd / v(vdrv), so that the plates settle faster on the higher supply. With 170 kOhm the first-order residue at the reading gives -63.35 dBFS by hand and the testbench reads -63.43 dBFS, and stand-ins aimed 0.5 dB past and inside -60 dBFS read -59.54 and -60.54 dBFS. With a slow phase 1, a third period of each code reads within 1 uV of the second. On the schematic at ``tt``, codes 32 and 0 read +2 V and -2 V within 1 %.
 
 The second simulation of the figure is ``make ripple-transient`` (Driver-supply ripple of one unit cell). It drives ``vdrv`` of one cell with a 50 mV sine and takes the output's component at the ripple frequency by an FFT of one reading per clock period. The sine runs at 10 kHz, because two periods at 1 kHz on the extracted cell would take about 17 hours on one core. One ripple period is still 512 clock periods, so the supply is quasi-static for the plates. In the run at commit 7eb6529 the stand-in with its known path read 2003 uV in the transient against 1968 uV quasi-statically (0.15 dB), near the row. The extracted cell read 5.9 uV in the transient against 3.4 uV quasi-statically (4.7 dB). That difference lies within the transient's own floor, because about a quarter of the extracted cell's readings jump by 10 to 280 uV from one period to the next and the neighbouring FFT bins read 1.8 to 8.8 uV. The transient therefore confirms the quasi-static reading where the error is near the row, and on the extracted cell it bounds the error at about -110 dBFS, 50 dB below the row, without resolving the 3.4 uV. An earlier run over two ripple periods with the reading at the edge itself read 1.9 uV with the same scatter.

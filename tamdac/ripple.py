@@ -7,7 +7,7 @@ from pathlib import Path
 
 from tamdac.bench import BenchError, environment, logged_figures
 
-CODES = (0, 16, 32)
+CODES = (0, 32)
 
 
 def readings(log):

@@ -18,7 +18,7 @@ CASES = ROOT / "tests" / "cases"
 FULLSCALE = 2.0
 RIPPLE = 0.05
 LIMIT_DBFS = -60.0
-CODES = (0, 16, 32)
+CODES = (0, 32)
 READINGS = tuple(f"{side}_{code}" for code in CODES for side in ("plus", "minus"))
 FIGURES = READINGS + ("fullscale_v",)
 
@@ -97,9 +97,9 @@ def residue(ron, vdrv):
 
 
 def hand_errors(ron):
-    """Half the difference between the supplies at each code; code 16 moves as many plates up as down."""
+    """Half the difference between the supplies at each code."""
     edge = abs(residue(ron, 3.3 + RIPPLE) - residue(ron, 3.3 - RIPPLE)) * FULLSCALE / 2
-    return {0: edge, 16: 0.0, 32: edge}
+    return {0: edge, 32: edge}
 
 
 def ron_for(target_dbfs):
@@ -123,7 +123,6 @@ def test_standin_reads_hand_figure(tmp_path):
         assert figures[f"plus_{code}"] == pytest.approx(sign * FULLSCALE * (1 - residue(ron, 3.3 + RIPPLE)), rel=1e-3)
         assert figures[f"minus_{code}"] == pytest.approx(sign * FULLSCALE * (1 - residue(ron, 3.3 - RIPPLE)), rel=1e-3)
         assert measured[code] == pytest.approx(hand[code], rel=0.02)
-    assert measured[16] < 1e-3 * hand[32]
     assert worst in (0, 32)
     assert figure == pytest.approx(expected, abs=1.0)
 
@@ -187,7 +186,7 @@ def log_text(values, skip=(), extra=""):
 
 def readings(errors, fullscale=FULLSCALE):
     """Readings whose half differences are the given errors, in V, code by code."""
-    levels = {0: -2.0, 16: 0.0, 32: 2.0}
+    levels = {0: -2.0, 32: 2.0}
     values = {}
     for code in CODES:
         values[f"plus_{code}"] = levels[code] + errors[code]
@@ -215,10 +214,10 @@ def test_post_reads_the_committed_log(tmp_path):
 
 
 @pytest.mark.parametrize("errors, fullscale, expected", [
-    ({0: 0.0, 16: 0.0, 32: 1e-3}, 2.0, -66.0206),
-    ({0: 2e-3, 16: 0.0, 32: 0.0}, 2.0, -60.0),
-    ({0: 1e-4, 16: 1e-3, 32: 1e-5}, 1.0, -60.0),
-    ({0: 2e-5, 16: 0.0, 32: 2e-5}, 2.0, -100.0),
+    ({0: 0.0, 32: 1e-3}, 2.0, -66.0206),
+    ({0: 2e-3, 32: 0.0}, 2.0, -60.0),
+    ({0: 1e-5, 32: 1e-3}, 1.0, -60.0),
+    ({0: 2e-5, 32: 2e-5}, 2.0, -100.0),
 ])
 def test_post_matches_hand_calculation(tmp_path, errors, fullscale, expected):
     value = post_figure(run_post(tmp_path, log_text(readings(errors, fullscale))))
@@ -226,10 +225,8 @@ def test_post_matches_hand_calculation(tmp_path, errors, fullscale, expected):
 
 
 @pytest.mark.parametrize("errors, code", [
-    ({0: 3e-3, 16: 1e-4, 32: 2e-3}, 0),
-    ({0: 2e-3, 16: 1e-4, 32: 3e-3}, 32),
-    ({0: 1e-4, 16: 3e-3, 32: 2e-3}, 16),
-    ({0: 2e-3, 16: 3e-3, 32: 1e-4}, 16),
+    ({0: 3e-3, 32: 2e-3}, 0),
+    ({0: 2e-3, 32: 3e-3}, 32),
 ])
 def test_post_picks_the_worst_code(tmp_path, errors, code):
     result = run_post(tmp_path, log_text(readings(errors)))
@@ -239,14 +236,14 @@ def test_post_picks_the_worst_code(tmp_path, errors, code):
 
 
 def test_post_reads_either_sense(tmp_path):
-    values = readings({0: 1e-3, 16: 0.0, 32: 0.0})
+    values = readings({0: 1e-3, 32: 0.0})
     values["plus_0"], values["minus_0"] = values["minus_0"], values["plus_0"]
     assert post_figure(run_post(tmp_path, log_text(values))) == pytest.approx(-66.0206, abs=1e-3)
 
 
 @pytest.mark.parametrize("error, inside", [(2.002e-3, False), (1.998e-3, True)])
 def test_post_near_the_row(tmp_path, error, inside):
-    value = post_figure(run_post(tmp_path, log_text(readings({0: 1e-5, 16: 1e-5, 32: error}))))
+    value = post_figure(run_post(tmp_path, log_text(readings({0: 1e-5, 32: error}))))
     assert (value <= LIMIT_DBFS) is inside
 
 
@@ -259,12 +256,12 @@ def refusal(tmp_path, log, drop=()):
     return lines[0]
 
 
-GOOD = readings({0: 1e-3, 16: 1e-5, 32: 2e-3})
+GOOD = readings({0: 1e-3, 32: 2e-3})
 
 REFUSALS = {
     "no SIGNOFF_DIR": {"drop": ("SIGNOFF_DIR",)},
     "no run.log": {"log": None},
-    "no plus_16 line": {"log": log_text(GOOD, skip=("plus_16",))},
+    "no plus_0 line": {"log": log_text(GOOD, skip=("plus_0",))},
     "no minus_32 line": {"log": log_text(GOOD, skip=("minus_32",))},
     "no fullscale_v line": {"log": log_text(GOOD, skip=("fullscale_v",))},
     "plus_0 printed twice": {"log": log_text(GOOD, extra="plus_0 = -1.999e+00\n")},
@@ -272,7 +269,7 @@ REFUSALS = {
     "not a finite number": {"log": log_text(GOOD, skip=("plus_32",), extra="plus_32 = nan\n")},
     "zero full scale": {"log": log_text(dict(GOOD, fullscale_v=0.0))},
     "negative full scale": {"log": log_text(dict(GOOD, fullscale_v=-2.0))},
-    "no difference at any code": {"log": log_text(readings({0: 0.0, 16: 0.0, 32: 0.0}))},
+    "no difference at any code": {"log": log_text(readings({0: 0.0, 32: 0.0}))},
     "empty log": {"log": ""},
 }
 
