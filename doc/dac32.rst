@@ -144,7 +144,7 @@ Every bench of ``dac32`` (settle, noise, ripple and loop) runs on one netlist wi
 
 The lumping is needed for time, not for accuracy. In signoff's extraction the coupling capacitors attach to the pieces of each net, and the sparse solver's LU factors fill in so much that one factorization took 1.44 s (design review R18). On this machine the whole settle deck took 5,542 s at ``tt`` on signoff's netlist and 490 s on the lumped one. Without a shunt resistance on every node, KLU cannot find the operating point of either netlist, because the bottom plates and the NAND middle nodes float while their switches are off. With ``rshunt=1e9``, ``pivrel=0.1`` and the sparse solver's operating point as ``.nodeset``, KLU ran the lumped netlist and read within 0.001 mV of the sparse solver with the same ``rshunt``, but it took about twice as long, so the decks stay on the sparse solver.
 
-Both netlists ran the settle and ripple decks to the end at ``tt`` outside CI on 2026-12-22, one core a run, with the sparse solver (design review R22). signoff's own netlist was the ``cells.spice`` of the settle run of the clean-clone CI run at commit c7fe248, and the lumped netlist was made from that file by ``tamdac.lumping``. The settle deck had the 32-unit feedback capacitor of this page and its finest steps over 100 ns of each held phase 2, and the ripple deck was the one of this page with ``pivrel=1e-6``, which left every printed digit of the settle deck unchanged on signoff's netlist:
+Both netlists ran the settle and ripple decks to the end at ``tt`` outside CI on 2026-12-22, one core a run, with the sparse solver (design review R22). signoff's own netlist was the ``cells.spice`` of the settle run of the clean-clone CI run at commit c7fe248, and the lumped netlist was made from that file by ``tamdac.lumping``. The settle deck had the 32-unit feedback capacitor of this page and its finest steps over 100 ns of each held phase 2, and the ripple deck still ran code 16 and had ``pivrel=1e-6``, which left every printed digit of the settle deck unchanged on signoff's netlist. The settle deck took 5,542 s on signoff's netlist and 490 s on the lumped one, and the ripple deck 6,833 s and 705 s:
 
 .. list-table::
    :header-rows: 1
@@ -170,10 +170,12 @@ Both netlists ran the settle and ripple decks to the end at ``tt`` outside CI on
      - 0.5 uV
      - 1 mV
    * - ``ripple_dbfs``
-     - RIPPLE_OWN
-     - RIPPLE_LUMPED
-     - RIPPLE_DIFF
+     - -105.76
+     - -105.34
+     - 0.42 dB
      - 1 dB
+
+The derivation meets each of the four. Every figure here is worst at code 0, where signoff's netlist reads 10.30 uV and the lumped one 10.81 uV. The ripple figure depends on the extraction itself by more than on the lumping: the lumped netlist of a second extraction of the same GDS, which ``make`` wrote on the same day, read -107.24 dBFS (8.69 uV) in the same deck without ``pivrel``, while its settling figures lay within 0.001 ns and 0.1 uV of the first.
 
 The lumped netlist records the GDS that it came from and its SHA-256 in its second line, and ``tamdac.lumping`` refuses an extraction that is older than the GDS. ``make lumped`` extracts and lumps again whatever the timestamps say, which the ``tenth_switch`` fault uses after it has drawn its patched layout. ``tests/test_lumping.py`` holds the netlist that ``make`` wrote to the extraction it came from: the same device and resistor lines and, for every pair of nets, the same capacitance within 1e-8. It sums a hand-written extraction by hand, leaves a netlist without coupling unchanged, and fails with a message on a missing file, a garbled capacitor or value, a missing subcircuit or ``.ends``, a net that has no node of its own name and an extraction older than its layout.
 
@@ -386,7 +388,7 @@ On the schematic of the array, ``signoff sim signoff/dac32.toml ripple --schemat
 
 The row allows -60 dBFS. On the schematic the only path from ``vdrv`` to the output is the change of the switches' on-resistance with their gate drive, and the plates have settled for 30 time constants or more at the reading, so the testbench reads the floor of the simulation, 0.14 uV at ``tt``. The prediction adds the settling residue at both gate drives and the gate overlap charge on the plates, and it lies far below that floor. The extracted unit cell has a further path, from the driver's gate nets to the top-plate wiring, which the prediction does not model. One extracted cell with a feedback capacitor of one unit reads 3.4 uV (-115.4 dBFS) at ``tt`` in the quasi-static pair of ``make ripple-transient``, still 55 dB below the row.
 
-EXTRACTED_RIPPLE
+On the extracted ``dac32`` the figures of the CI run are given in the table below.
 
 ``tests/test_ripple_bench.py`` runs the testbench on a stand-in of ideal switches whose phase-2 resistance scales as vdd / v(vdrv), so that the plates settle faster on the higher supply. With 170 kOhm the first-order residue at the reading gives -63.35 dBFS by hand and the testbench reads -63.43 dBFS, and stand-ins aimed 0.5 dB past and inside -60 dBFS read -59.54 and -60.54 dBFS. With a slow phase 1, a third period of each code reads within 1 uV of the second. On the schematic at ``tt``, codes 32 and 0 read +2 V and -2 V within 1 %.
 
