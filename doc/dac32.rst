@@ -278,7 +278,7 @@ The rows allow 97 ns and 20 %. The prediction includes the 12.2 fF of bottom-pla
 
 On the extracted ``dac32`` (section Extracted netlist of the benches) the deck read 14.04 ns at ``tt`` and 22.40 ns at ``ss_hot`` in the clean copy of ``signoff run signoff/dac32.toml --only faults`` on 2026-12-22, against 11.80 ns and 19.38 ns on the schematic. The wiring adds about 14 fF to each bottom plate and up to 576 ohm in series with the switches.
 
-The deck keeps its time steps near 0.13 ns in the first 40 ns of each held phase 2, where the readings fall, and near 0.65 ns up to 100 ns, where a reading could still meet the row. On the schematic about 70 % of the time points lay in those two windows when the fine steps ran for the whole 100 ns. Shortening the fine window to 40 ns moved ``settle_ns`` by 0.004 ns at ``tt`` and ``ss_hot`` and by less than 0.0001 ns at ``ff_cold`` on the schematic, and by 0.00002 ns at ``tt`` on the lumped extraction, where ``settle_error_pct`` moved by 0.0001, against 0.97 ns and 0.2 that 1 % of the two rows allows (design review R12). The run on the lumped extraction took 401 s instead of 625 s on a machine loaded with other runs.
+The deck keeps its time steps near 0.13 ns in the first 40 ns of each held phase 2, where the readings fall, and near 0.65 ns up to 100 ns, where a reading could still meet the row. On the schematic about 70 % of the time points lay in those two windows when the fine steps ran for the whole 100 ns. Shortening the fine window to 40 ns moved ``settle_ns`` by 0.004 ns at ``tt`` and ``ss_hot`` and by less than 0.0001 ns at ``ff_cold`` on the schematic, and by 0.00002 ns at ``tt`` on the lumped extraction, where ``settle_error_pct`` moved by 0.0001, against 0.97 ns and 0.2 that 1 % of the two rows allows (design review R12). The run on the lumped extraction took 401 s instead of 625 s on a machine loaded with other runs. The deck also sets ``pivtol`` to 1e-20, as the noise deck does. Without it a run of the lumped extraction at ``ff_cold`` took about 25 minutes instead of 342 s and read the same within 0.0001 ns, and runs at ``ss_hot`` took about twice as long as with it.
 
 ``tests/test_settle_bench.py`` runs the deck on a stand-in array of ideal switches and capacitors. With 20 kOhm switches it reads 16.48 ns against R C ln(2 V / 2 mV) = 16.46 ns. Stand-ins aimed just past and just inside 97 ns read 97.52 ns and 96.52 ns, and an open switch reads the hold length. A clocked run of the same deck, with phase 2 no longer held, shows what the hold is for (design review R1). A stand-in with a 25 ns time constant reads 173 ns held, but its clocked output is still 47 mV short when the top-plate switch opens. On the schematic at ``ss_hot``, the clocked output at that instant lies within 1 uV of the held output for both codes.
 
