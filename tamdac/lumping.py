@@ -89,8 +89,11 @@ def lump(text, path="netlist", cell=CELL):
             continue
 
         # keep every other line
-        elif inside and keyword and keyword[0] in "rx":
-            nodes.update(word for word in words[1:3] if "=" not in word)
+        elif inside and keyword.startswith("r"):
+            nodes.update(words[1:3])
+        elif inside and keyword.startswith("x"):
+            terminals = [word for word in words[1:] if "=" not in word]
+            nodes.update(terminals[:-1])
         output.extend(lines)
 
     if not seen:

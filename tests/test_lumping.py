@@ -82,6 +82,13 @@ def test_netlist_without_coupling_is_unchanged():
     assert lump(text, "case", "cell") == text
 
 
+def test_net_whose_own_node_is_only_a_device_source_is_lumped_on_it():
+    added = "X3 bot__a_1_1t0 gate mid vss sg13_hv_nmos w=0.345u l=0.45u\nCw8 top__a_3_3t0 mid__a_6_6t0 0.02f"
+    text = CASE.read_text().replace("Rw4 top top__a_3_3t0 5", f"Rw4 top top__a_3_3t0 5\n{added}")
+    capacitors = kinds(lump(text, "case", "cell"))[2]
+    assert "Cl4 mid top 2e-17" in capacitors
+
+
 # Missing and garbled input
 
 @pytest.mark.parametrize("edit, message", [
