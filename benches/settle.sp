@@ -118,10 +118,10 @@ SRn sumn outn top1 0 ideal
 .model ideal sw vt={vdd / 2} vh=0 ron=1 roff=1e15
 
 * pace the time step while each held step settles
-* A .tran has one step limit for the whole run. A 1 GHz sine on a spare capacitor, gated on for the first 40 ns
+* A .tran has one step limit for the whole run. A 1 GHz sine on a spare capacitor, gated on for the first 30 ns
 * of each held phase 2, keeps the steps near 0.13 ns where the readings fall, a 200 MHz sine keeps them near
 * 0.65 ns up to 100 ns, where a reading could still meet the row, and the long holds step at up to 5 ns.
-.param tfine = 40n
+.param tfine = 30n
 .param tpace = 100n
 Vfine fine 0 PWL(0 0 {fall3} 0 {fall3 + tnov} 1 {fall3 + tnov + tfine} 1 {fall3 + tnov + tfine + 1n} 0
 + {fall5} 0 {fall5 + tnov} 1 {fall5 + tnov + tfine} 1 {fall5 + tnov + tfine + 1n} 0)

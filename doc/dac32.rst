@@ -261,12 +261,12 @@ These figures on the schematic of the array come from ``signoff sim signoff/dac3
    * - ``tt``
      - 11.80
      - 12.52
-     - 6.1
+     - 6.0
      - 16.55
    * - ``ss_hot``
-     - 19.38
+     - 19.39
      - 21.21
-     - 9.5
+     - 9.4
      - 31.49
    * - ``ff_cold``
      - 7.05
@@ -276,9 +276,39 @@ These figures on the schematic of the array come from ``signoff sim signoff/dac3
 
 The rows allow 97 ns and 20 %. The prediction includes the 12.2 fF of bottom-plate wiring of the extracted unit cell, which the schematic lacks, and that is most of the difference at ``tt`` and ``ss_hot``. In the drawn array each bottom plate carries 12.11 to 14.73 fF of wiring, and the wiring in series with a switch reaches 576 ohm (``cells/dac32.wiring`` from ``make wiring`` on 2026-12-22, see Sizing), which the prediction does not hold yet.
 
-On the extracted ``dac32`` (section Extracted netlist of the benches) the deck read 14.04 ns at ``tt`` and 22.40 ns at ``ss_hot`` in the clean copy of ``signoff run signoff/dac32.toml --only faults`` on 2026-12-22, against 11.80 ns and 19.38 ns on the schematic. The wiring adds about 14 fF to each bottom plate and up to 576 ohm in series with the switches.
+On the lumped extraction of ``dac32`` (section Extracted netlist of the benches), the clean-clone CI run of ``signoff run signoff/dac32.toml`` at commit f263f62 on 2026-12-23 measured these figures:
 
-The deck keeps its time steps near 0.13 ns in the first 40 ns of each held phase 2, where the readings fall, and near 0.65 ns up to 100 ns, where a reading could still meet the row. On the schematic about 70 % of the time points lay in those two windows when the fine steps ran for the whole 100 ns. Shortening the fine window to 40 ns moved ``settle_ns`` by 0.004 ns at ``tt`` and ``ss_hot`` and by less than 0.0001 ns at ``ff_cold`` on the schematic, and by 0.00002 ns at ``tt`` on the lumped extraction, where ``settle_error_pct`` moved by 0.0001, against 0.97 ns and 0.2 that 1 % of the two rows allows (design review R12). The run on the lumped extraction took 401 s instead of 625 s on a machine loaded with other runs. The deck also sets ``pivtol`` to 1e-20, as the noise deck does. Without it a run of the lumped extraction at ``ff_cold`` took about 25 minutes instead of 342 s and read the same within 0.0001 ns, and runs at ``ss_hot`` took about twice as long as with it.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``settle_ns``
+     - ``settle_error_pct``
+     - ``final_up_v``
+     - ``final_down_v``
+     - Run on one core
+   * - ``tt``
+     - 14.04
+     - 10.8
+     - 2.0099
+     - -2.0131
+     - 324 s
+   * - ``ss_hot``
+     - 22.39
+     - 5.3
+     - 2.0092
+     - -2.0118
+     - 297 s
+   * - ``ff_cold``
+     - 8.66
+     - 17.8
+     - 2.0108
+     - -2.0146
+     - 288 s
+
+Both rows are met at every corner. The wiring adds 12 to 15 fF to each bottom plate and up to 576 ohm in series with the switches, so the array settles 1.6 to 3.0 ns later than the schematic. The prediction does not hold the drawn wiring yet, and at ``ff_cold`` its error of 17.8 % lies closest to the 20 % of the row. The final outputs lie 0.46 to 0.73 % further from zero than the 2 V of the schematic, which the transfer bench will have to predict from the extracted element weights.
+
+The deck keeps its time steps near 0.13 ns in the first 30 ns of each held phase 2, where the readings fall, and near 0.65 ns up to 100 ns, where a reading could still meet the row. On the schematic about 70 % of the time points lay in those two windows when the fine steps ran for the whole 100 ns. Shortening the fine window to 40 ns moved ``settle_ns`` by 0.004 ns at ``tt`` and ``ss_hot`` and by less than 0.0001 ns at ``ff_cold`` on the schematic, and by 0.00002 ns at ``tt`` on the lumped extraction, where ``settle_error_pct`` moved by 0.0001, against 0.97 ns and 0.2 that 1 % of the two rows allows (design review R12). The run on the lumped extraction took 401 s instead of 625 s on a machine loaded with other runs. Shortening it again to 30 ns, after the CI run at commit f263f62 had taken 50 min 41 s, moved ``settle_ns`` by at most 0.004 ns on the schematic and 0.00005 ns on that run's lumped extraction at every corner, and ``settle_error_pct`` by at most 0.0006. The deck also sets ``pivtol`` to 1e-20, as the noise deck does. Without it a run of the lumped extraction at ``ff_cold`` took about 25 minutes instead of 342 s and read the same within 0.0001 ns, and runs at ``ss_hot`` took about twice as long as with it.
 
 ``tests/test_settle_bench.py`` runs the deck on a stand-in array of ideal switches and capacitors. With 20 kOhm switches it reads 16.48 ns against R C ln(2 V / 2 mV) = 16.46 ns. Stand-ins aimed just past and just inside 97 ns read 97.52 ns and 96.52 ns, and an open switch reads the hold length. A clocked run of the same deck, with phase 2 no longer held, shows what the hold is for (design review R1). A stand-in with a 25 ns time constant reads 173 ns held, but its clocked output is still 47 mV short when the top-plate switch opens. On the schematic at ``ss_hot``, the clocked output at that instant lies within 1 uV of the held output for both codes.
 
@@ -331,7 +361,7 @@ These figures come from ``signoff sim signoff/dac32.toml noise --schematic``, ru
 
 The rows allow -100 dBFS for both noise figures and 20 % for the prediction. The sampled noise is kT/C noise, so it does not depend on the switches' resistance, and the tool's prediction from the unit capacitance alone lies within 0.7 %. The in-band figure is the switches' white noise, 4 kT R_on / N of each side, and it is largest at ``ss_hot``, where the gates are weakest. A run of the deck takes 10 to 17 s per corner on one core. At ``ff_cold`` the devices that are off leave pivots below ngspice's default pivot tolerance, and the sparse solver then reordered its matrix on most iterations and took 123 s. The deck sets ``pivtol`` to 1e-20, and the printed figures agree with the slower run to every digit. KLU is not used because the noise analyses printed no totals with it.
 
-On the extracted ``dac32``, ``signoff run signoff/dac32.toml`` at commit ``6d0b8f3`` measured these figures:
+On the lumped extraction of ``dac32`` (section Extracted netlist of the benches), the clean-clone CI run at commit f263f62 on 2026-12-23 measured these figures, each corner in 39 to 54 s on one core, against 6 to 9.5 minutes a corner on signoff's own netlist in the run at commit c7fe248:
 
 .. list-table::
    :header-rows: 1
@@ -341,19 +371,19 @@ On the extracted ``dac32``, ``signoff run signoff/dac32.toml`` at commit ``6d0b8
      - ``noise_error_pct``
      - ``band_dbfs``
    * - ``tt``
-     - -108.06
-     - 8.7
-     - -129.64
+     - -108.08
+     - 9.2
+     - -129.63
    * - ``ss_hot``
-     - -107.20
-     - 7.5
-     - -125.41
+     - -107.21
+     - 7.9
+     - -125.40
    * - ``ff_cold``
-     - -108.76
-     - 10.1
-     - -132.19
+     - -108.78
+     - 10.6
+     - -132.18
 
-All three rows are met. The measured gain from the held phase's terminals rises from 1.000 on the schematic to 1.0053 to 1.0070, because the wiring adds capacitance at the bottom plates, and the sizing tool's prediction does not hold the wiring yet, so its error grows from 0.6 % to 10.1 %. Until commit 1ed4db9 the deck ran an AC analysis and two noise sweeps a phase, each with its own operating point, and the band sweep, twenty points a decade from 10 Hz, ended at its last point below 20 kHz, 19,953 Hz. On this machine on 2026-12-22 that deck took 26 to 30 minutes a corner on the extracted array, at ``tt`` just past signoff's 30 minutes. The deck now takes one operating point and one sweep a phase. Each operating point of the extracted array still needs ngspice's dynamic gmin stepping, which took 4 to 7.5 minutes in those runs, and each sweep about 100 s. Going straight to 20 fixed gmin steps (``noopiter gminsteps=20``) brought a corner to 11 minutes at ``tt`` and ``ss_hot`` and 19 at ``ff_cold`` in runs outside signoff, but in the CI run at commit 57fd7f2 the fixed steps failed at ``ff_cold`` on an extraction whose elements Magic had numbered in another order, and ngspice fell back to source stepping, which had not finished when the run was stopped 20 minutes after it began, so the deck keeps the dynamic stepping. With the fixed steps, at every corner the deck printed the same whole-spectrum noise within 1e-9 on the extracted array, the gain within 1e-6, and the in-band noise 0.12 % higher in rms, 0.01 dB, because the band now runs to 20 kHz. The in-band figures in the tables above come from the older deck.
+All three rows are met. The measured gain from the held phase's terminals rises from 1.000 on the schematic to 1.0053 to 1.0070, because the wiring adds capacitance at the bottom plates, and the sizing tool's prediction does not hold the wiring yet, so its error grows from 0.6 % to 10.6 %. Until commit 1ed4db9 the deck ran an AC analysis and two noise sweeps a phase, each with its own operating point, and the band sweep, twenty points a decade from 10 Hz, ended at its last point below 20 kHz, 19,953 Hz. On this machine on 2026-12-22 that deck took 26 to 30 minutes a corner on the extracted array, at ``tt`` just past signoff's 30 minutes. The deck now takes one operating point and one sweep a phase. Each operating point of the extracted array still needs ngspice's dynamic gmin stepping, which took 4 to 7.5 minutes in those runs, and each sweep about 100 s. Going straight to 20 fixed gmin steps (``noopiter gminsteps=20``) brought a corner to 11 minutes at ``tt`` and ``ss_hot`` and 19 at ``ff_cold`` in runs outside signoff, but in the CI run at commit 57fd7f2 the fixed steps failed at ``ff_cold`` on an extraction whose elements Magic had numbered in another order, and ngspice fell back to source stepping, which had not finished when the run was stopped 20 minutes after it began, so the deck keeps the dynamic stepping. With the fixed steps, at every corner the deck printed the same whole-spectrum noise within 1e-9 on the extracted array, the gain within 1e-6, and the in-band noise 0.12 % higher in rms, 0.01 dB, because the band now runs to 20 kHz.
 
 Note that the ideal integrator passes the noise of the 55 mOhm that the PDK's ``cap_cmim`` holds in series with each feedback unit up to the 100 GHz end of the sweep. That adds 5.6e-12 V2 to each phase at ``tt``, 0.26 % of the sampled noise.
 
@@ -388,7 +418,33 @@ On the schematic of the array, ``signoff sim signoff/dac32.toml ripple --schemat
 
 The row allows -60 dBFS. On the schematic the only path from ``vdrv`` to the output is the change of the switches' on-resistance with their gate drive, and the plates have settled for 30 time constants or more at the reading, so the testbench reads the floor of the simulation, 0.14 uV at ``tt``. The prediction adds the settling residue at both gate drives and the gate overlap charge on the plates, and it lies far below that floor. The extracted unit cell has a further path, from the driver's gate nets to the top-plate wiring, which the prediction does not model. One extracted cell with a feedback capacitor of one unit reads 3.4 uV (-115.4 dBFS) at ``tt`` in the quasi-static pair of ``make ripple-transient``, still 55 dB below the row.
 
-On the extracted ``dac32`` the figures of the CI run are given in the table below.
+On the lumped extraction of ``dac32`` (section Extracted netlist of the benches), the clean-clone CI run at commit f263f62 on 2026-12-23 measured these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``ripple_dbfs``
+     - Code 0
+     - Code 32
+     - Run on one core
+   * - ``tt``
+     - -105.75
+     - 10.31 uV
+     - 0.66 uV
+     - 453 s
+   * - ``ss_hot``
+     - -106.59
+     - 9.36 uV
+     - 0.81 uV
+     - 430 s
+   * - ``ff_cold``
+     - -106.42
+     - 9.55 uV
+     - 0.97 uV
+     - 490 s
+
+The row is met at every corner by more than 45 dB. The error comes from the coupling of the gate nets, which swing to ``vdrv``, into the plates and the top-plate buses (design review R16), and it is largest at code 0 at every corner. The figure depends on the extraction at the level of a few uV. Four extractions of the same GDS on 2026-12-22 and 2026-12-23, each lumped, read -104.48, -105.34, -105.75 and -107.24 dBFS at ``tt``, in decks that read code 0 alike, a spread of 2.8 dB that lies far inside the row and well above what the lumping moves (0.42 dB). The deck ran codes 0, 16 and 32 until this change. On one lumped extraction code 16 read 3.80, 3.22 and 6.20 uV at ``tt``, ``ss_hot`` and ``ff_cold`` against 8.69, 9.29 and 8.41 uV at code 0, and on another the deck with and without code 16 read code 0 within 6 nV at ``tt`` (0.003 dB), in 737 s and 536 s. The deck therefore runs codes 0 and 32 only. A step limit of 10 ns instead of 5 ns moved the figure by 1.2 dB at ``tt``, more than 1 % of the row, and was not taken.
 
 ``tests/test_ripple_bench.py`` runs the testbench on a stand-in of ideal switches whose phase-2 resistance scales as vdd / v(vdrv), so that the plates settle faster on the higher supply. With 170 kOhm the first-order residue at the reading gives -63.35 dBFS by hand and the testbench reads -63.43 dBFS, and stand-ins aimed 0.5 dB past and inside -60 dBFS read -59.54 and -60.54 dBFS. With a slow phase 1, a third period of each code reads within 1 uV of the second. On the schematic at ``tt``, codes 32 and 0 read +2 V and -2 V within 1 %.
 

@@ -130,7 +130,7 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - With the coupling lumped a net, settle and ripple at three corners and a fault that reruns its own command would bring CI to about 77 minutes.
      - high
      - signoff takes the lumped netlist (R23), a fault reruns one row, and every window is shortened only where the change moves its figure by less than 1 % of its row.
-     - The settle deck keeps its finest steps for 40 ns instead of 100 ns of each held phase 2, which moved ``settle_ns`` by at most 0.004 ns. The ripple deck runs codes 0 and 32 only, because code 16 read 2.6 to 9.2 dB below code 0 at every corner on the lumped netlist, so the figure did not move. A 10 ns step limit in the ripple deck moved its figure by 1.2 dB at ``tt`` and was not taken. Every bench of ``dac32`` was timed at ``tt`` on the lumped netlist before the windows were fixed, and the README gives the CI times.
+     - The settle deck keeps its finest steps for 30 ns instead of 100 ns of each held phase 2, which moved ``settle_ns`` by at most 0.004 ns at every corner. The ripple deck runs codes 0 and 32 only, because code 16 read 2.6 to 9.2 dB below code 0 at every corner on the lumped netlist, so the figure did not move. A 10 ns step limit in the ripple deck moved its figure by 1.2 dB at ``tt`` and was not taken. Every bench of ``dac32`` was timed at ``tt`` on the lumped netlist before the windows were fixed, and the README gives the CI times.
      - Extracted array
      - None
    * - R21
