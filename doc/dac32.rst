@@ -39,7 +39,7 @@ Ports
      - ground
      - Substrate, guard ring and driver ground
 
-The references are clean supplies from outside the block. Ripple on ``vdrv`` can reach the output only through the gate drive (overlap capacitance, charge injection and incomplete settling).
+The references are clean supplies from outside the block. The figures of this page are for references and inputs driven without source resistance, as in the testbenches. In phase 2 each reference feeds 32 bottom plates at every code, and they draw their charge through its source at once, so a source resistance slows the settling (see Settling). Ripple on ``vdrv`` can reach the output only through the gate drive (overlap capacitance, charge injection and incomplete settling).
 
 Unit cell
 ---------
@@ -177,6 +177,8 @@ Both netlists ran the settle and ripple decks to the end at ``tt`` outside CI on
 
 The derivation meets each of the four. Every figure here is worst at code 0, where signoff's netlist reads 10.30 uV and the lumped one 10.81 uV. The ripple figure depends on the extraction itself by more than on the lumping: the lumped netlist of a second extraction of the same GDS, which ``make`` wrote on the same day, read -107.24 dBFS (8.69 uV) in the same deck without ``pivrel``, while its settling figures lay within 0.001 ns and 0.1 uV of the first.
 
+At ``ff_cold`` both netlists of the extraction that ``make`` wrote at commit 681ab58 ran the settle deck of that commit outside CI on 2026-12-23, one core a run, once as it stands and once with 10 ohm in series with ``vrefp``, ``vrefn``, ``inp`` and ``inn`` (section Settling). signoff's netlist read ``settle_ns`` 8.6610 ns and 8.8896 ns, and the lumped netlist 8.6598 ns and 8.8878 ns, with the final outputs equal in every printed digit. The runs on signoff's netlist took 2,798 s and 2,373 s.
+
 The lumped netlist records the GDS that it came from and its SHA-256 in its second line, and ``tamdac.lumping`` refuses an extraction that is older than the GDS. ``make lumped`` extracts and lumps again whatever the timestamps say, which the ``tenth_switch`` fault uses after it has drawn its patched layout. ``tests/test_lumping.py`` holds the netlist that ``make`` wrote to the extraction it came from: the same device and resistor lines and, for every pair of nets, the same capacitance within 1e-8. It sums a hand-written extraction by hand, leaves a netlist without coupling unchanged, and fails with a message on a missing file, a garbled capacitor or value, a missing subcircuit or ``.ends``, a net that has no node of its own name and an extraction older than its layout.
 
 Timing of the selection lines
@@ -306,7 +308,43 @@ On the lumped extraction of ``dac32`` (section Extracted netlist of the benches)
      - -2.0146
      - 288 s
 
-Both rows are met at every corner. The wiring adds 12 to 15 fF to each bottom plate and up to 576 ohm in series with the switches, so the array settles 1.6 to 3.0 ns later than the schematic. The prediction does not hold the drawn wiring yet, and at ``ff_cold`` its error of 17.8 % lies closest to the 20 % of the row. The final outputs lie 0.46 to 0.73 % further from zero than the 2 V of the schematic, which the transfer bench will have to predict from the extracted element weights.
+Both rows are met at every corner with ideal references. The wiring adds 12 to 15 fF to each bottom plate and up to 576 ohm in series with the switches, so the array settles 1.6 to 3.0 ns later than the schematic. The prediction does not hold the drawn wiring yet, and at ``ff_cold`` its error of 17.8 % lies closest to the 20 % of the row. The final outputs lie 0.46 to 0.73 % further from zero than the 2 V of the schematic, which the transfer bench will have to predict from the extracted element weights.
+
+A resistance in series with a reference is shared by the 32 plates on it, which draw their charge at once, so R there acts like about 32 R beside each switch. The prediction takes the references as ideal. For 10 ohm, its 7.01 ns of plate settling at ``ff_cold`` scaled by 320 ohm against the largest on-resistance of 10.67 kOhm gives 0.21 ns or more. Runs of the settle testbench with the same resistance added in series with ``vrefp``, ``vrefn``, ``inp`` and ``inn``, on the lumped extraction of commit 681ab58 and otherwise unchanged, measured these figures on 2026-12-23 (one run on one core each, outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Series resistance
+     - ``settle_ns``
+     - ``settle_error_pct``
+   * - ``ff_cold``
+     - none
+     - 8.66
+     - 17.8
+   * - ``ff_cold``
+     - 2 ohm
+     - 8.70
+     - 18.2
+   * - ``ff_cold``
+     - 10 ohm
+     - 8.89
+     - 19.9
+   * - ``ff_cold``
+     - 12 ohm
+     - 8.93
+     - 20.3
+   * - ``tt``
+     - 10 ohm
+     - 14.31
+     - 12.5
+   * - ``ss_hot``
+     - 10 ohm
+     - 22.69
+     - 6.5
+
+The runs measured 0.23 ns for 10 ohm, about 0.023 ns an ohm at ``ff_cold``. With 10 ohm the error is 0.07 points inside the 20 % of ``settling_prediction``, and with 12 ohm the row fails at ``ff_cold``. signoff's own netlist of the same extraction read 8.661 ns and 8.890 ns at ``ff_cold`` without and with 10 ohm, within 0.002 ns of the lumped one (section Extracted netlist of the benches). The 97 ns of ``settling`` keeps a wide margin in every case. Resistors of 200 ohm in series with ``phi1``, ``phi2`` and every ``d[k]`` moved ``settle_ns`` at ``ff_cold`` by 0.001 ns in the same kind of run.
 
 The deck keeps its time steps near 0.13 ns in the first 30 ns of each held phase 2, where the readings fall, and near 0.65 ns up to 100 ns, where a reading could still meet the row. On the schematic about 70 % of the time points lay in those two windows when the fine steps ran for the whole 100 ns. Shortening the fine window to 40 ns moved ``settle_ns`` by 0.004 ns at ``tt`` and ``ss_hot`` and by less than 0.0001 ns at ``ff_cold`` on the schematic, and by 0.00002 ns at ``tt`` on the lumped extraction, where ``settle_error_pct`` moved by 0.0001, against 0.97 ns and 0.2 that 1 % of the two rows allows (design review R12). The run on the lumped extraction took 401 s instead of 625 s on a machine loaded with other runs. Shortening it again to 30 ns, after the CI run at commit f263f62 had taken 50 min 41 s, moved ``settle_ns`` by at most 0.004 ns on the schematic and 0.00005 ns on that run's lumped extraction at every corner, and ``settle_error_pct`` by at most 0.0006. The deck also sets ``pivtol`` to 1e-20, as the noise deck does. Without it a run of the lumped extraction at ``ff_cold`` took about 25 minutes instead of 342 s and read the same within 0.0001 ns, and runs at ``ss_hot`` took about twice as long as with it.
 

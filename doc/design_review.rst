@@ -144,7 +144,7 @@ Before any design work, a review of the plan listed nine failing cases (Design r
      - A comparison on settling alone passes a derivation that moves the outputs at codes 32 and 0 by 10 to 13 mV or drops the ripple path.
      - high
      - The lumped netlist is compared once with signoff's own netlist run to the end at ``tt``: ``settle_ns`` within 0.97 ns, ``final_up_v`` and ``final_down_v`` within 1 mV and the ripple within 1 dB.
-     - Runs of both netlists to the end at ``tt`` outside CI on 2026-12-22 (dac32 feedback DAC, Extracted netlist of the benches): ``settle_ns`` 14.0374 against 14.0338 ns, ``final_up_v`` and ``final_down_v`` within 0.5 uV, and the ripple -105.34 against -105.76 dBFS. The lumped netlist is used.
+     - Runs of both netlists to the end at ``tt`` outside CI on 2026-12-22 (dac32 feedback DAC, Extracted netlist of the benches): ``settle_ns`` 14.0374 against 14.0338 ns, ``final_up_v`` and ``final_down_v`` within 0.5 uV, and the ripple -105.34 against -105.76 dBFS. At ``ff_cold`` on 2026-12-23, the settle deck with and without 10 ohm in series with the references and inputs read ``settle_ns`` within 0.002 ns on both netlists of one extraction. The lumped netlist is used.
      - Extracted array
      - None
    * - R23

@@ -98,7 +98,7 @@ The top-plate buses carry 185.979 fF (``topp``) and 167.685 fF (``topn``). In th
 Settling prediction
 -------------------
 
-The bound is deliberately pessimistic, so the prediction that signoff compares with the settle testbench is computed separately. In the testbench, both plates of every element start at ``vcm`` after phase 1. In phase 2 one plate goes to ``vrefp`` and the other to ``vrefn``, and the differential output follows the sum of their charges. Each plate is modelled as dV/dt = (V_final - V) / (R_on(V) C), with R_on(V) taken from the sweep at the plate's own voltage. The two remaining errors are summed, and the predicted ``settle_ns`` is the driver delay plus the time at which the sum falls below 2 mV. The plate going to ``vrefp`` passes the slow region near 2 V and dominates. Its final approach runs through the on-resistance near ``vrefp`` (21.9 kOhm at ``ss_hot``) instead of the worst one, and the other plate has settled by then, so the sum needs ln(1 V / 2 mV) time constants instead of ln(1000).
+The bound is deliberately pessimistic, so the prediction that signoff compares with the settle testbench is computed separately. In the testbench, both plates of every element start at ``vcm`` after phase 1. In phase 2 one plate goes to ``vrefp`` and the other to ``vrefn``, and the differential output follows the sum of their charges. Each plate is modelled as dV/dt = (V_final - V) / (R_on(V) C), with R_on(V) taken from the sweep at the plate's own voltage. The references are taken as ideal sources. The two remaining errors are summed, and the predicted ``settle_ns`` is the driver delay plus the time at which the sum falls below 2 mV. The plate going to ``vrefp`` passes the slow region near 2 V and dominates. Its final approach runs through the on-resistance near ``vrefp`` (21.9 kOhm at ``ss_hot``) instead of the worst one, and the other plate has settled by then, so the sum needs ln(1 V / 2 mV) time constants instead of ln(1000).
 
 Driver
 ------
