@@ -78,4 +78,4 @@ Everything that `make` and signoff generate is written to `build/` and `spec/`, 
 
 ## Continuous integration
 
-CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. It prints the time of `make`, of the tests and of signoff as each ends, and the time of every signoff group at the end. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 50 min 41 s on 2026-12-23 at commit f263f62, the first run with every bench of `dac32` on the lumped extraction. `make` took 116 s, the tests 223 s on two pytest-xdist workers, and signoff 2700 s, of which 21 s on DRC of the five cells, 32 s on LVS and extraction, 1477 s on the specification's benches and 1222 s on the seven planted faults. Each settle run of the extracted array took 288 to 324 s on one core and each ripple run 430 to 490 s, and the `tenth_switch` fault reruns the settle deck at three corners on its own extraction, sharing the two cores with the other faults. The settle deck's finest steps were then cut from 40 ns to 30 ns of each held phase 2 (`doc/dac32.rst`, section Settling). The loop bench runs 40 mismatch samples.
+CI runs `.ci/run`. It checks that every program above is installed and prints their versions, checks `PDK_ROOT`, runs `make` and `make check`, and prints `signoff/pending`. It prints the time of `make`, of the tests and of signoff as each ends, and the time of every signoff group at the end. You can run the same script on your own machine before you submit a change. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) the whole script took 34 min 31 s on 2026-12-23 at commit 5f30780, with no other simulation running on the machine. `make` took 92 s, the tests 201 s on two pytest-xdist workers, and signoff 1776 s, of which 19 s on DRC of the five cells, 230 s on LVS and 233 s on extraction (the two ran side by side), 1081 s on the specification's benches and 694 s on the seven planted faults. The clean-clone run at commit f263f62, the first with every bench of `dac32` on the lumped extraction, took 50 min 41 s, with 1477 s on the benches and 1222 s on the faults. Each settle run of the extracted array took 288 to 324 s on one core in that run and each ripple run 430 to 490 s, and the `tenth_switch` fault reruns the settle deck at three corners on its own extraction, sharing the two cores with the other faults. The loop bench runs 40 mismatch samples.
