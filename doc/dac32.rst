@@ -39,7 +39,7 @@ Ports
      - ground
      - Substrate, guard ring and driver ground
 
-The references are clean supplies from outside the block. The figures of this page are for references and inputs driven without source resistance, as in the testbenches. In phase 2 each reference feeds 32 bottom plates at every code, and they draw their charge through its source at once, so a source resistance slows the settling (see Settling). Ripple on ``vdrv`` can reach the output only through the gate drive (overlap capacitance, charge injection and incomplete settling).
+The references are clean supplies from outside the block. The figures of this page are for references and inputs driven without source resistance, as in the testbenches, because a source resistance slows the settling (see Settling). Ripple on ``vdrv`` can reach the output only through the gate drive (overlap capacitance, charge injection and incomplete settling).
 
 Unit cell
 ---------
@@ -310,7 +310,7 @@ On the lumped extraction of ``dac32`` (section Extracted netlist of the benches)
 
 Both rows are met at every corner with ideal references. The wiring adds 12 to 15 fF to each bottom plate and up to 576 ohm in series with the switches, so the array settles 1.6 to 3.0 ns later than the schematic. The prediction does not hold the drawn wiring yet, and at ``ff_cold`` its error of 17.8 % lies closest to the 20 % of the row. The final outputs lie 0.46 to 0.73 % further from zero than the 2 V of the schematic, which the transfer bench will have to predict from the extracted element weights.
 
-A resistance in series with a reference is shared by the 32 plates on it, which draw their charge at once, so R there acts like about 32 R beside each switch. The prediction takes the references as ideal. For 10 ohm, its 7.01 ns of plate settling at ``ff_cold`` scaled by 320 ohm against the largest on-resistance of 10.67 kOhm gives 0.21 ns or more. Runs of the settle testbench with the same resistance added in series with ``vrefp``, ``vrefn``, ``inp`` and ``inn``, on the lumped extraction of commit 681ab58 and otherwise unchanged, measured these figures on 2026-12-23 (one run on one core each, outside CI):
+In phase 2 each reference feeds 32 bottom plates at every code, and they draw their charge through its source at once, so a resistance R there acts like about 32 R beside each switch. The prediction takes the references as ideal. For 10 ohm, its 7.01 ns of plate settling at ``ff_cold`` scaled by 320 ohm against the largest on-resistance of 10.67 kOhm gives 0.21 ns or more. Runs of the settle testbench with the same resistance added in series with ``vrefp``, ``vrefn``, ``inp`` and ``inn``, on the lumped extraction of commit 681ab58 and otherwise unchanged, measured these figures on 2026-12-23 (one run on one core each, outside CI):
 
 .. list-table::
    :header-rows: 1
